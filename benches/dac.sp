@@ -14,6 +14,7 @@ vhalf half 0 0
 xdut vdd 0 en ibias rfp rfn lop lon clk outp outn outp outn cms cms
 + d0 d1 d2 d3 d4 d5 half cmp rdy flerm_analog
 .include cells/flerm_analog.spice
+.option reltol=1e-3
 .save v(outp) v(outn)
 .control
 tran 50p 900n 0 50p

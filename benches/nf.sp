@@ -6,11 +6,12 @@ FLERM DSB noise figure at a 1 MHz IF, estimated from .noise with the LO held in 
 * fundamental's. Sbb is the output noise of the other sources (switches, op-amp, Rf, sinks, DAC, comparator, load)
 * at 1 MHz with the summing nodes loaded by the running quad's impedance (rquad, noiseless), taken as
 * 2 Ron plus the Gm stage's differential output impedance at fLO, which a second flerm_gm (xgmz)
-* gives, with Ron of 15 ohm from the core's switch run at tt. G = (2/pi) |H(fLO+1M)| |Zt(1M)| /
+* gives, with Ron from the drop across the conducting switches at 10 kHz in the same run. G = (2/pi) |H(fLO+1M)| |Zt(1M)| /
 * |Zt(fLO+1M)| is the conversion gain from the source EMF, Ssrc = 4 k 290 K 100 ohm. Source and
 * shunt are held at 290 K by the fixture; the average of both held phases is taken.
 .param prf1=-300 prf2=-300 frf1=100e6 frf2=101e6 flo=97.5e6 flo2=97.5e6 loswitch=1 lostart=0 rfstart=0
-.param lodc={vdd} rq=1e12 ainj=0
+.param lodc={vdd} rq=1e12 ainj=0 aron=0
+.csparam flo_bench={flo}
 .param acrf=1
 .include benches/fixture.inc
 vsup vdd 0 {vdd}
@@ -31,6 +32,8 @@ xcomp vdd 0 half clk outp outn cmp nb pb flerm_comp
 * running quad seen from the summing nodes at the IF, noiseless
 rquad sump sumn {rq} noisy=0
 iinj sump sumn dc 0 ac {ainj}
+* switch resistance probe, current through the conducting switches into the summing nodes
+iron xn xp dc 0 ac {aron}
 
 * gm output impedance: a copy on the same bias, inputs on the source network, outputs held at 0.33 V
 xgmz vdd 0 rfzp rfzn xzp xzn cmsz cmsz nb pb flerm_gm
@@ -43,61 +46,58 @@ izinj xzp xzn dc 0 ac {ainj}
 .control
 set filetype=ascii
 * per-device listings at each folded sideband, LO held in phase a
-noise v(outp,outn) vtone1 lin 1 96.5meg 96.5meg 1
-write rf_a_0.raw
-noise v(outp,outn) vtone1 lin 1 98.5meg 98.5meg 1
-write rf_a_1.raw
-noise v(outp,outn) vtone1 lin 1 291.5meg 291.5meg 1
-write rf_a_2.raw
-noise v(outp,outn) vtone1 lin 1 293.5meg 293.5meg 1
-write rf_a_3.raw
-noise v(outp,outn) vtone1 lin 1 486.5meg 486.5meg 1
-write rf_a_4.raw
-noise v(outp,outn) vtone1 lin 1 488.5meg 488.5meg 1
-write rf_a_5.raw
-noise v(outp,outn) vtone1 lin 1 681.5meg 681.5meg 1
-write rf_a_6.raw
-noise v(outp,outn) vtone1 lin 1 683.5meg 683.5meg 1
-write rf_a_7.raw
+foreach n 1 3 5 7
+  let fbelow = $n * flo_bench - 1e6
+  let fabove = $n * flo_bench + 1e6
+  noise v(outp,outn) vtone1 lin 1 $&fbelow $&fbelow 1
+  write rf_a_{$n}lo.raw
+  noise v(outp,outn) vtone1 lin 1 $&fabove $&fabove 1
+  write rf_a_{$n}hi.raw
+end
 ac dec 100 500k 800meg
 wrdata h_a.txt mag(v(outp,outn))
+
+* transimpedance and the gm stage's output impedance
 alterparam acrf=0
 alterparam ainj=1
 reset
 ac dec 100 500k 800meg
 wrdata zt_a.txt mag(v(outp,outn))
 let zgmv = mag(v(xzp,xzn))
-meas ac zgm find zgmv at=97.5meg
-let rqrun = zgm + 30
-print rqrun
+meas ac zgm find zgmv at=$&flo_bench
+set zgmval = "$&zgm"
+
+* switch resistance, the smaller drop on each side is the conducting switch
+alterparam ainj=0
+alterparam aron=1
+reset
+ac lin 1 10k 10k
+let ron_p = min(mag(v(xp) - v(sump)), mag(v(xp) - v(sumn)))
+let ron_n = min(mag(v(xn) - v(sumn)), mag(v(xn) - v(sump)))
+let rqrun = $zgmval + ron_p + ron_n
+print ron_p ron_n rqrun
 set rqval = "$&rqrun"
+
 * baseband noise with the running quad's impedance on the summing nodes
 alterparam acrf=1
-alterparam ainj=0
+alterparam aron=0
 alterparam rq=$rqval
 reset
 noise v(outp,outn) vtone1 lin 1 1meg 1meg 1
 write bb_a.raw
+
 * phase b
 alterparam rq=1e12
 alterparam lodc=0
 reset
-noise v(outp,outn) vtone1 lin 1 96.5meg 96.5meg 1
-write rf_b_0.raw
-noise v(outp,outn) vtone1 lin 1 98.5meg 98.5meg 1
-write rf_b_1.raw
-noise v(outp,outn) vtone1 lin 1 291.5meg 291.5meg 1
-write rf_b_2.raw
-noise v(outp,outn) vtone1 lin 1 293.5meg 293.5meg 1
-write rf_b_3.raw
-noise v(outp,outn) vtone1 lin 1 486.5meg 486.5meg 1
-write rf_b_4.raw
-noise v(outp,outn) vtone1 lin 1 488.5meg 488.5meg 1
-write rf_b_5.raw
-noise v(outp,outn) vtone1 lin 1 681.5meg 681.5meg 1
-write rf_b_6.raw
-noise v(outp,outn) vtone1 lin 1 683.5meg 683.5meg 1
-write rf_b_7.raw
+foreach n 1 3 5 7
+  let fbelow = $n * flo_bench - 1e6
+  let fabove = $n * flo_bench + 1e6
+  noise v(outp,outn) vtone1 lin 1 $&fbelow $&fbelow 1
+  write rf_b_{$n}lo.raw
+  noise v(outp,outn) vtone1 lin 1 $&fabove $&fabove 1
+  write rf_b_{$n}hi.raw
+end
 alterparam rq=$rqval
 reset
 noise v(outp,outn) vtone1 lin 1 1meg 1meg 1

@@ -1,14 +1,16 @@
 FLERM output offset before and after trim, supply ramp with EN tied high, LO at 100 MHz
 .param prf1=-300 prf2=-300 frf1=100e6 frf2=101e6 flo=100e6 flo2=100e6 loswitch=1 lodc=0 lostart=0 rfstart=0 acrf=0
 .include benches/fixture.inc
-vsup vdd 0 pwl(0 0 0.5u {vdd})
+vsup vdd 0 pwl(0 0 0.2u {vdd})
 ven en vdd 0
 xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .include cells/flerm.spice
 .include cells/flerm_analog.spice
+* reltol of 1e-3 moved the offsets by under 0.01 mV against 1e-4 and runs 2.7 times faster
+.option reltol=1e-3
 .save v(outp) v(outn) v(done) v(xdut.half)
 .control
-tran 50p 2.6u 0 50p
+tran 0.1n 1.5u
 meas tran tdone when v(done)=0.5 rise=1
 meas tran tstart when v(xdut.half)=0.5 rise=1
 * pre-trim level: code 100000 settled, just before the first decision

@@ -6,18 +6,24 @@ ven en 0 pwl(0 0 100n 0 101n {vdd})
 xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .include cells/flerm.spice
 .include cells/flerm_analog.spice
+.option reltol=1e-3
 .save i(vsup) v(done) v(ibias) v(vdd)
 .control
 tran 50p 1.7u 0 50p
-meas tran tdone when v(done)=0.5 rise=1
 meas tran idown avg i(vsup) from=20n to=90n
 meas tran irun avg i(vsup) from=1.6u to=1.7u
 meas tran vsupply avg v(vdd) from=1.6u to=1.7u
 meas tran vbias avg v(ibias) from=1.6u to=1.7u
-let calibrated = tdone lt 1.5u
+meas tran donelevel find v(done) at=1.5u
+let calibrated = donelevel gt 0.5 * vsupply
 let pd_ua = -idown * 1e6
+print calibrated pd_ua
 * the bias pin's 50 uA is drawn from the bench, so it counts
-let power_mw = (-irun * vsupply + 50u * vbias) * 1000
-print calibrated pd_ua power_mw
+if calibrated
+  let power_mw = (-irun * vsupply + 50u * vbias) * 1000
+  print power_mw
+else
+  echo the search had not finished before the lo switched, no power is taken
+end
 .endc
 .end

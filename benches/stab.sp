@@ -63,11 +63,11 @@ let zo = ac6.v(cmg) / ac5.v(cmg)
 let tgm = (1 / ac5.v(cmg) - 1 - zo / zl) * zl / (zl + zo)
 
 let tdm_mag = mag(tdm)
-let tdm_ph = cph(tdm) * 180 / pi
+let tdm_ph = ph(tdm) * 180 / pi
 let tcm_mag = mag(tcm)
-let tcm_ph = cph(tcm) * 180 / pi
+let tcm_ph = ph(tcm) * 180 / pi
 let tgm_mag = mag(tgm)
-let tgm_ph = cph(tgm) * 180 / pi
+let tgm_ph = ph(tgm) * 180 / pi
 meas ac tia_ugf when tdm_mag=1 fall=1
 meas ac tia_ph find tdm_ph at=tia_ugf
 meas ac tia_cm_ugf when tcm_mag=1 fall=1
@@ -77,10 +77,10 @@ meas ac gm_cm_ph find tgm_ph at=gm_cm_ugf
 let tia_dc_db = db(tdm_mag[0])
 let tia_cm_dc_db = db(tcm_mag[0])
 let gm_cm_dc_db = db(tgm_mag[0])
-* phase measured from the low-frequency phase of each loop
-let tia_pm_deg = 180 + tia_ph - tdm_ph[0]
-let tia_cm_pm_deg = 180 + tia_cm_ph - tcm_ph[0]
-let gm_cm_pm_deg = 180 + gm_cm_ph - tgm_ph[0]
+* absolute phase at unity, taken as a lag in (-360, 0], so a loop of the wrong sign reads far below zero
+let tia_pm_deg = 180 + tia_ph - 360 * (tia_ph gt 0)
+let tia_cm_pm_deg = 180 + tia_cm_ph - 360 * (tia_cm_ph gt 0)
+let gm_cm_pm_deg = 180 + gm_cm_ph - 360 * (gm_cm_ph gt 0)
 print tia_dc_db tia_cm_dc_db gm_cm_dc_db tia_ugf tia_cm_ugf gm_cm_ugf
 print tia_pm_deg tia_cm_pm_deg gm_cm_pm_deg
 .endc

@@ -78,12 +78,27 @@ def noise_factor(rf_phases, baseband_phases, h_grid, h_mag, zt_grid, zt_mag, flo
             "conversion_gain_db": 20 * math.log10(gain), "baseband_share": float(np.mean(baseband_terms)) / total}
 
 
-def from_folder(folder, flo=97.5e6):
-    rf, baseband = [], []
+def sideband_lo(listings, fif=1e6):
+    """The LO frequency that a held phase's sideband listings were taken around, checked on every one."""
+    flo = listings[1][0]["frequency"] + fif
+    for n, (below, above) in listings.items():
+        for listing, offset in ((below, -fif), (above, fif)):
+            if not math.isclose(listing["frequency"], n * flo + offset, rel_tol=1e-5):
+                raise MeasureError(f"sideband at {listing['frequency']:.6g} Hz is not {n} x {flo:.6g} Hz "
+                                   f"{'+' if offset > 0 else '-'} {fif:.3g} Hz")
+    return flo
+
+
+def from_folder(folder):
+    rf, baseband, los = [], [], []
     for phase in ("a", "b"):
-        points = [referred(read_raw(folder / f"rf_{phase}_{k}.raw")) for k in range(2 * len(HARMONICS))]
-        rf.append({n: (points[2 * k], points[2 * k + 1]) for k, n in enumerate(HARMONICS)})
+        listings = {n: (read_raw(folder / f"rf_{phase}_{n}lo.raw"), read_raw(folder / f"rf_{phase}_{n}hi.raw"))
+                    for n in HARMONICS}
+        los.append(sideband_lo(listings))
+        rf.append({n: (referred(below), referred(above)) for n, (below, above) in listings.items()})
         baseband.append(split_sources(read_raw(folder / f"bb_{phase}.raw"))[1])
+    if not math.isclose(los[0], los[1], rel_tol=1e-5):
+        raise MeasureError(f"the held phases were taken around {los[0]:.6g} and {los[1]:.6g} Hz")
     h_grid, (h_mag,) = read_waves(folder / "h_a.txt", 1)
     zt_grid, (zt_mag,) = read_waves(folder / "zt_a.txt", 1)
-    return noise_factor(rf, baseband, h_grid, h_mag, zt_grid, zt_mag, flo)
+    return noise_factor(rf, baseband, h_grid, h_mag, zt_grid, zt_mag, los[0])

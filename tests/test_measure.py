@@ -136,3 +136,9 @@ def test_settle_time_ignores_lo_ripple():
         measure.settle_time(time, outp + ripple, outn + ripple, ready, 101e-9, cm_tolerance=5e-3)
     settled = measure.settle_time(time, outp + ripple, outn + ripple, ready, 101e-9, period=1 / 97.5e6, cm_tolerance=5e-3)
     assert settled == pytest.approx(99e-9, abs=12e-9)
+
+
+def test_whole_without_waves_gives_no_gain(tmp_path, capsys):
+    from flerm import post
+    assert post.main(["whole", "--dir", str(tmp_path)]) == 2
+    assert "gain_db" not in capsys.readouterr().out

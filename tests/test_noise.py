@@ -71,3 +71,17 @@ def test_missing_or_garbled_listing_fails(tmp_path):
     (tmp_path / "bad.raw").write_text("Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n")
     with pytest.raises(MeasureError, match="raw"):
         noise.read_raw(tmp_path / "bad.raw")
+
+
+def sidebands(flo, shift=0.0):
+    return {n: ({"frequency": n * flo - 1e6}, {"frequency": n * flo + 1e6 + shift}) for n in noise.HARMONICS}
+
+
+def test_lo_taken_from_the_listings():
+    assert noise.sideband_lo(sidebands(197.5e6)) == pytest.approx(197.5e6)
+    assert noise.sideband_lo(sidebands(47.5e6)) == pytest.approx(47.5e6)
+
+
+def test_sideband_off_its_harmonic_fails():
+    with pytest.raises(MeasureError):
+        noise.sideband_lo(sidebands(97.5e6, shift=2e6))
