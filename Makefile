@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python3
 BUILD := build
 
-.PHONY: all setup tables rtl logic-bench slow-ramp test signoff check run clean
+.PHONY: all setup tables rtl logic-bench slow-ramp crossings test signoff check run clean
 
 all: setup tables rtl
 
@@ -32,6 +32,9 @@ slow-ramp: setup
 	cd $(BUILD)/slow_ramp && sed 's|\$$PDK_ROOT|$(PDK_ROOT)|' ../../benches/slow_ramp.sp > run.sp && \
 		SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1; status=$$?; \
 		grep -E '^(vdd_at_rdy|dac_ratio_at_rdy|glitch) =' run.log; exit $$status
+
+crossings: all
+	$(PYTHON) -m flerm.crossings --out $(BUILD)/crossings
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
