@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python3
 BUILD := build
 
-.PHONY: all setup tables rtl logic-bench slow-ramp test signoff check run clean
+.PHONY: all setup tables rtl layout layout-picture logic-bench slow-ramp test signoff check run clean
 
-all: setup tables rtl
+all: setup tables rtl layout
 
 setup: .venv/.installed
 
@@ -21,6 +21,14 @@ $(BUILD)/rtl/flerm_sar: rtl/flerm_sar.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+layout: $(BUILD)/gds/flerm_core.gds $(BUILD)/layout/flerm_core.spice
+
+$(BUILD)/gds/flerm_core.gds $(BUILD)/layout/flerm_core.spice &: .venv/.installed layout/flerm_core.py layout/pcells.py cells/flerm_core.spice
+	$(PYTHON) layout/flerm_core.py --out $(BUILD)/gds/flerm_core.gds --drawn-schematic $(BUILD)/layout/flerm_core.spice
+
+layout-picture: layout
+	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/gds/flerm_core.gds -rd png=doc/flerm_core_layout.png -rd width=640
+
 logic-bench: rtl
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -Wall -o $(BUILD)/logic/flerm_sar_tb rtl/flerm_sar.sv tests/logic/flerm_sar_tb.sv
@@ -37,6 +45,7 @@ test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/flerm_core.toml
 	signoff run signoff/flerm.toml
 
 check: all test signoff

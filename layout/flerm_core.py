@@ -65,11 +65,15 @@ MOS_STYLE = {
     "pmos": {"gate": "down", "tap": "up", "lower": "s", "upper": "d"},
     "nmos": {"gate": "down", "tap": "up", "lower": "d", "upper": "s"},
 }
-RES_SIDES = {"feedback": ("up", "down"), "passives": ("down", "down")}
-CAP_SIDES = {"cb0": ("up", "up"), "cb1": ("down", "down"), "feedback": ("up", "down"), "passives": ("down", "down")}
+# passive terminals by net: the channel below or above their row ("down" or "up")
+PASSIVE_SIDES = {
+    "cb0": {None: "up"},
+    "cb1": {None: "down"},
+    "feedback": {None: "up", "SUMP": "down", "SUMN": "down", "VSS": "down"},
+    "passives": {None: "down"},
+}
 # where the top and bottom plate tabs leave a capacitor, as fractions of its width
 CAP_TABS = {"cb0": (0.85, 0.15), "cb1": (0.62, 0.38)}
-OWN_SIDES = {"xsinkp": ("down", "down"), "xsinkn": ("down", "down")}
 
 DUMMIES = {"dummy.inl": "xinp", "dummy.inr": "xinn"}
 
@@ -401,13 +405,15 @@ def build_items(drawn, pcells):
             continue
         row = row_of[name]
         pcell = pcells[pcell_name(kind, sizes)]
-        base = name.split(".")[0]
         if kind in ("nmos", "pmos"):
             items[name] = mos_item(name, kind, nets, pcell, MOS_STYLE[row])
-        elif kind == "rppd":
-            items[name] = res_item(name, nets, pcell, OWN_SIDES.get(base, RES_SIDES[row]))
         else:
-            items[name] = cap_item(name, nets, pcell, OWN_SIDES.get(base, CAP_SIDES[row]), CAP_TABS.get(row, (0.72, 0.28)))
+            table = PASSIVE_SIDES[row]
+            sides = [table.get(net, table[None]) for net in nets[:2]]
+            if kind == "rppd":
+                items[name] = res_item(name, nets, pcell, sides)
+            else:
+                items[name] = cap_item(name, nets, pcell, sides, CAP_TABS.get(row, (0.72, 0.28)))
     return items, row_of
 
 
