@@ -459,74 +459,106 @@ def place_rows(items):
     return placed
 
 
-def allocate(placed):
-    """Stub x positions per channel, crossings first. Channel k lies below row k."""
-    taken = defaultdict(list)
-    nets = defaultdict(set)
-    crossings = defaultdict(list)
+def plan_tracks(placed):
+    """Track order in every channel: nets reached from the row below lie low, those from above lie high."""
+    votes = defaultdict(lambda: defaultdict(list))
+    for index, (_, members) in enumerate(placed):
+        for item in members:
+            for terminal in item.terminals:
+                if item.kind == "crossing":
+                    votes[index][terminal.net].append(1.0)
+                    votes[index + 1][terminal.net].append(0.0)
+                elif terminal.side == "down":
+                    votes[index][terminal.net].append(1.0)
+                else:
+                    votes[index + 1][terminal.net].append(0.0)
+    order = {}
+    for channel, found in votes.items():
+        order[channel] = sorted(found, key=lambda net: (sum(found[net]) / len(found[net]), track_order(net)))
+    return order
 
-    def free(channel, layer, x0, x1):
-        return all(x1 <= a or x0 >= b for a, b in taken[channel, layer])
+
+def allocate(placed, order):
+    """Stub x positions per channel, crossings first. Channel k lies below row k.
+
+    A stub runs from its row's edge to its own track, so stubs from the rows below and above a channel
+    may share an x when their tracks keep them apart.
+    """
+    taken = defaultdict(list)
+    layers = defaultdict(list)
+
+    def reach(channel, net, above):
+        level = order[channel].index(net)
+        return (level, len(order[channel])) if above else (-1, level)
+
+    def clash(channel, x, net, span):
+        for other, at, low, high in taken[channel]:
+            if abs(at - x) < STUB_PITCH - 1e-6 and not (span[1] < low or high < span[0]):
+                if other != net or abs(at - x) > 1e-6:
+                    return True
+        return False
+
+    def claim(channel, x, net, span):
+        taken[channel].append((net, x, *span))
 
     for index, (_, members) in enumerate(placed):
         for item in members:
-            if item.kind == "crossing":
-                terminal = item.terminals[0]
-                for offset in (0.9, 0.3, 1.5):
-                    x = snap(item.x + offset)
-                    near = [(other, at) for channel in (index, index + 1) for other, at in crossings[channel]
-                            if abs(at - x) < STUB_PITCH]
-                    if all(other == terminal.net for other, _ in near):
-                        x = near[0][1] if near else x
-                        break
-                else:
-                    raise SystemExit(f"the crossing of {terminal.net} in row {index} has no free place")
-                for channel in (index, index + 1):
-                    crossings[channel].append((terminal.net, x))
-                    taken[channel, 3].append((x - STUB_PITCH / 2, x + STUB_PITCH / 2))
-                    nets[channel].add(terminal.net)
-                terminal.stubs = [x]
+            if item.kind != "crossing":
+                continue
+            terminal = item.terminals[0]
+            spans = {index: reach(index, terminal.net, True), index + 1: reach(index + 1, terminal.net, False)}
+            for offset in (0.9, 0.3, 1.5):
+                x = snap(item.x + offset)
+                if not any(clash(channel, x, terminal.net, span) for channel, span in spans.items()):
+                    break
+            else:
+                raise SystemExit(f"the crossing of {terminal.net} in row {placed[index][0]} has no free place")
+            for channel, span in spans.items():
+                claim(channel, x, terminal.net, span)
+            terminal.stubs = [x]
+
     for index, (_, members) in enumerate(placed):
         for item in members:
             if item.kind == "crossing":
                 continue
             for terminal in item.terminals:
                 channel = index if terminal.side == "down" else index + 1
-                nets[channel].add(terminal.net)
                 x0, x1 = item.x + terminal.x0, item.x + terminal.x1
                 if terminal.layer in ("tm1", 5):
                     if item.mirrored:
                         x0, x1 = 2 * item.x + item.box[0] + item.box[2] - x1, 2 * item.x + item.box[0] + item.box[2] - x0
                     keep = "tm1" if terminal.layer == "tm1" else 5
                     space = 1.7 if keep == "tm1" else 0.3
-                    if not free(channel, keep, x0 - space, x1 + space) or not free(channel, 5, x0 - 0.3, x1 + 0.3):
-                        raise SystemExit(f"{item.name}: its {terminal.net} tab collides in channel {channel}")
-                    taken[channel, keep].append((x0, x1))
-                    taken[channel, 5].append((x0, x1))
+                    for layer, gap in ((keep, space), (5, 0.3)):
+                        if any(not (x1 + gap <= a or x0 - gap >= b) for a, b in layers[channel, layer]):
+                            raise SystemExit(f"{item.name}: its {terminal.net} tab collides in channel {channel}")
+                    layers[channel, keep].append((x0, x1))
+                    layers[channel, 5].append((x0, x1))
                     terminal.stubs = [(x0 + x1) / 2]
                     continue
+                span = reach(channel, terminal.net, terminal.side == "down")
                 count = 1 if x1 - x0 < 12 else 2 if x1 - x0 < 30 else 3
                 candidates = [snap(x0 + 0.25 + k * STUB_PITCH) for k in range(int((x1 - x0 - 0.5) / STUB_PITCH) + 1)]
                 if item.mirrored:
                     candidates = [snap(x0 + x1 - c) for c in candidates]
                 if count > 1:
                     # spread several stubs over a wide bar
-                    order = []
+                    spread = []
                     for k in range(count):
                         target = x0 + (x1 - x0) * (k + 0.5) / count
-                        order += sorted(candidates, key=lambda c: abs(c - target))[:len(candidates) // count + 1]
-                    candidates = order
+                        spread += sorted(candidates, key=lambda c: abs(c - target))[:len(candidates) // count + 1]
+                    candidates = spread
                 chosen = []
                 for candidate in candidates:
                     if len(chosen) == count:
                         break
-                    if free(channel, 3, candidate - STUB_PITCH / 2, candidate + STUB_PITCH / 2):
-                        taken[channel, 3].append((candidate - STUB_PITCH / 2, candidate + STUB_PITCH / 2))
+                    if not clash(channel, candidate, None, span) and candidate not in chosen:
+                        claim(channel, candidate, terminal.net, span)
                         chosen.append(candidate)
                 if not chosen:
                     raise SystemExit(f"{item.name}: no room for the {terminal.net} stub in channel {channel}")
                 terminal.stubs = chosen
-    return nets
+    return {channel: set(nets) for channel, nets in order.items()}
 
 
 def check_connected(placed, nets):
@@ -555,7 +587,7 @@ def track_order(net):
     return (order.index(net) if net in order else 2, net.lower().rstrip("pn"), net)
 
 
-def draw(placed, nets, pcells):
+def draw(placed, order, pcells):
     top = gdstk.Cell("flerm_core")
     library = gdstk.Library("flerm_core", unit=1e-6, precision=1e-9)
     for cell in pcells.values():
@@ -566,7 +598,7 @@ def draw(placed, nets, pcells):
     tracks = {}
     heights = []
     for channel in range(count):
-        names = sorted(nets.get(channel, ()), key=track_order)
+        names = order.get(channel, [])
         y = CHANNEL_MARGIN
         tracks[channel] = {}
         for net in names:
@@ -702,9 +734,10 @@ def main():
     pcells = make_pcells(drawn, Path(args.pcells))
     items, _ = build_items(drawn, pcells)
     placed = place_rows(items)
-    nets = allocate(placed)
+    order = plan_tracks(placed)
+    nets = allocate(placed, order)
     check_connected(placed, nets)
-    library = draw(placed, nets, pcells)
+    library = draw(placed, order, pcells)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
