@@ -1,0 +1,204 @@
+Core layout
+===========
+
+The drawn core is written by ``layout/flerm_core.py``. It reads every instance of
+``cells/flerm_core.spice``, takes each device from the kit's KLayout PCells (library SG13_dev:
+nmos, pmos, rppd, cmim) and places it by instance name in one of seven rows. The wiring between
+rows runs in horizontal channels, and ``make layout`` writes ``build/gds/flerm_core.gds`` in about
+4 s (``make all`` includes it). ``make layout-picture`` renders ``doc/flerm_core_layout.png``
+through ``layout/picture.py``.
+
+.. image:: ../flerm_core_layout.png
+   :width: 320
+
+Floorplan
+---------
+
+The core is 285 x 488 um. The rows are listed from the bottom up, with the P side of every
+differential pair left of the vertical axis and the N side mirrored to its right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - cb0, cb1
+     - Cb, four 64.5 um units a side in a 2 x 2 array, P left and N right
+   * - quads
+     - the eight switches in one row: xmain1 xaux3 xmain3 xaux1 | xaux2 xmain4 xaux4 xmain2
+   * - feedback
+     - Rf halves in the centre (P N N P), then the summing-node sinks and Cf on each side
+   * - pmos
+     - input pair ABBA with a dummy at each end, tail halves, diodes, output sources, CM output
+       devices, then the CMFB pair (xcmsense left, xcmref right), xtailcm and xcmdiodeout
+   * - nmos
+     - first-stage loads in the centre, output sinks, cross devices, divider switches, CMFB mirror
+       (xcmdiode left, xcmload right), xcmgain and xcmlimit
+   * - passives
+     - the 154 um sense, reference and first-stage load resistors, the nulling resistors and the
+       Miller, sense and CMFB capacitors
+
+Each device terminal ends in a Metal2 bar (source, drain, gate strap, body tap) or, for a
+capacitor, a Metal5 tab from the bottom plate and a TopMetal1 tab from the top plate. A Metal3 stub
+leaves each bar for the channel below or above the row, where every net has its own Metal4 track.
+A crossing (``^NET`` in the row lists) is a Metal3 column between devices that joins a net's tracks
+on both sides of a row. The script checks that every net's tracks are joined by crossings and that no
+stub, tab or crossing meets another net's. Each channel orders its tracks so that nets reached from
+the row below lie low and nets from the row above lie high, so stubs from both rows can share a
+column. Every NMOS has a p+ tap strip on VSS and every PMOS an n+ tap strip on VDD. One NWell covers
+the PMOS row.
+
+Matching
+--------
+
+The switches sit in mirror pairs about the axis (xmain1 and xmain2 outermost, xaux1 and xaux2
+innermost), so each pair and each LO phase has its centroid on the axis, and the XP and XN wiring
+is mirrored. The op-amp input pair is split into halves placed xinp xinn xinn xinp, with a dummy of
+one finger at each end whose every terminal is on VDD. The tail is split in two halves beside the
+pair. Rf is split into two parallel halves of w = 3 um interdigitated P N N P. The Cb and Cf arrays
+and every other P/N pair are mirrored. LVS merges the parallel halves and drops the shorted dummies.
+
+Sizes and names
+---------------
+
+Every w, l and ng of a MOS and every w and l of a resistor or capacitor comes from the schematic, so
+a resized core is drawn without editing the script. A schematic in which the input pair and tail
+were six times wider, the loads 48u/2u and Rf 16.2 um long was drawn and passed DRC and LVS. The
+script stops and names the instances when the schematic holds an instance that the rows do not
+place, when the rows name one that the schematic no longer holds, when a split device has an ng that
+does not divide, and when a finger under 0.3 um is no multiple of 10 nm. The resistors are drawn
+straight (b = 0), so the kit's bent-resistor faults do not arise. ``tests/test_layout.py`` covers the
+added and renamed cases.
+
+The script also writes ``build/layout/flerm_core.spice``, the schematic as drawn, which the core's
+configuration compares with the layout. It differs from ``cells/flerm_core.spice`` in two ways:
+
+* The eight estimated wire loads (``xwire*``, kit ``cparasitic``) are left out. LVS reports them as
+  ideal elements that can't be drawn ("the schematic holds ideal elements, which can't be drawn:
+  xwirelo, ..."), so the check stops before any comparison.
+* Every MIM over 5625 um\ :sup:`2` (the kit's MIM.g, 129 x 129 um for Cb) is written as equal square
+  units, four of 64.5 x 64.5 um for each Cb.
+
+Checks
+------
+
+.. code-block:: text
+
+   make layout
+   signoff run signoff/flerm_core.toml
+   signoff extract signoff/flerm_core.toml flerm_core
+   python3 layout/wiring.py build/extracted/flerm_core.spice
+
+The run ends SIGNOFF PASS: the kit's KLayout DRC decks (main and maximal rule sets, density and
+antennas not run) find no violation, Magic's extraction matches the drawn schematic in netgen, and
+the extracted netlist meets tia_pm_core at all three corners. The run takes about 10 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stab.tia_pm_deg, extracted (limit at least 60 deg)
+     - 72.5
+     - 77.2
+     - 70.1
+   * - stab.tia_pm_deg, drawn schematic
+     - 72.9
+     -
+     -
+
+The extracted area is 139,000 um\ :sup:`2` and the extracted wiring capacitance 1985 fF in all.
+The extraction is capacitance only. Wiring capacitance of the main nets, coupling included, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To VSS (fF)
+     - Estimated wire load (fF)
+   * - SUMP, SUMN
+     - 300, 304
+     - 217, 220
+     - 100
+   * - XP, XN
+     - 51, 50
+     - 5, 3
+     - 50
+   * - OUTP, OUTN
+     - 64, 60
+     - 41, 37
+     - 80
+   * - OAP, OAN
+     - 61, 62
+     - 24, 25
+     -
+   * - LO, LOB
+     - 30, 29
+     - 13, 12
+     - 60
+
+About 147 fF of each summing node is the Metal5 bottom plates of Cb and Cf, which the schematic puts
+on SUMP and SUMN. With the plates swapped (top plate on the summing node, bottom plate on AP/AN and
+OUTP/OUTN) the summing nodes fall to 154 and 155 fF, AP/AN rise from 97 to 215 fF and OUTP/OUTN to
+94 and 89 fF, while the phase margin moves by less than 0.02 degree (72.55, 77.18 and 70.09
+degrees).
+
+Stability bench
+---------------
+
+``benches/stab_core.sp`` probes the TIA's differential loop at the OAP/OAN to OUTP/OUTN break with
+the Tian probes and loop-gain arithmetic of ``benches/stab.sp``. PM is 180 degrees plus the phase of
+the loop gain at unity, folded into (-360, 0], so a loop of the wrong sign gives no margin. With
+OUTP and OUTN exchanged at the core's feedback ports the bench printed -107 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Source
+   * - LO, LOB
+     - VDD through 20 ohm, 0 V through 14 ohm
+     - on-resistance of flerm_lo's output devices, .op at tt with 10 mV across
+   * - Cc
+     - cap_cmim 70 x 70 um, m = 8 (59 pF) a side
+     - flerm_gm
+   * - Gm drain
+     - 611 ohm and 1.63 pF to ground a side
+     - .ac of flerm_bias and flerm_gm at tt, differential current into the drains with XP and XN
+       open and XP's wire load removed, read between 25 and 100 MHz
+   * - NB, PB
+     - sg13_lv_nmos 8u/1u ng=4 fed 40 uA, sg13_lv_pmos 32u/1u ng=4 drawing 40 uA
+     - flerm_bias's output diodes
+   * - load
+     - 2 pF from each output to VSS, 10 kohm across
+     - the mixer's load
+
+The drain resistance is 854 ohm at ss_cold and 429 ohm at ff_hot. With each corner's own drain
+network the margins were 76.0 and 71.7 degrees. The DAC's output capacitance on the summing nodes is
+not in the bench.
+
+Failures found while drawing
+----------------------------
+
+* A one-finger dummy had no room for four stubs. A gate or tap on the same net as the bar beside it
+  is now joined to that bar on Metal2.
+* Narrow devices (xcmsense) and dense rows had no free stub column. Bars of narrow devices are
+  widened to 3.2 um and the stub pitch is 0.6 um.
+* The first LVS run found fb, cms, dp and VSS shorted. Crossings of two rows met in the channel
+  between them, which nothing checked. Each crossing column now offers three places, and a crossing
+  that meets another net's stub or crossing stops the script.
+* DRC found 0.195 um vias (V1.a, V3.a). Via centres off the 5 nm grid were snapped edge by edge.
+  Centres are snapped first.
+* DRC found an M2.b notch where a widened bar was thinner than the bar it extended, and 48 M2.c1
+  errors at the outermost source and drain vias, whose bars ended at the strip edge. Widened bars keep
+  the bar's height and bars reach 0.07 um past the outer strips.
+* DRC found MIM.g on Cb, 16,641 um\ :sup:`2` against 5625 um\ :sup:`2` per device. Cb is drawn as
+  four units a side, and the drawn schematic splits it the same way.
+* With the capacitor plates swapped, OUTP lost its crossing because tabs were sent to a channel by
+  plate. Passive terminals now choose their channel by net.
+* The resized schematic ran out of stub columns in the channel under the passives row, which led to
+  ordering the tracks by the side their nets come from.
