@@ -33,8 +33,8 @@ SPLIT = {"xinp": 2, "xinn": 2, "xtail": 2, "xrfp": 2, "xrfn": 2}
 # rows from bottom to top: centre group, then the left and right halves from the axis outward;
 # ^NET is a crossing that joins NET's tracks below and above the row, ~W an empty gap of W um
 ROWS = [
-    {"name": "cb0", "centre": ["~1.8", "~1.8", "~1.8", "~1.8"], "left": ["xcbp.0", "xcbp.1"], "right": ["xcbn.0", "xcbn.1"]},
-    {"name": "cb1", "centre": ["^SUMP", "^AP", "^AN", "^SUMN"], "left": ["xcbp.2", "xcbp.3"], "right": ["xcbn.2", "xcbn.3"]},
+    {"name": "cb0", "centre": ["~1.8", "~1.8", "~1.8", "~1.8"], "left": ["xcbp_0", "xcbp_1"], "right": ["xcbn_0", "xcbn_1"]},
+    {"name": "cb1", "centre": ["^SUMP", "^AP", "^AN", "^SUMN"], "left": ["xcbp_2", "xcbp_3"], "right": ["xcbn_2", "xcbn_3"]},
     {"name": "quads",
      "centre": ["xmain1", "xaux3", "xmain3", "xaux1", "xaux2", "xmain4", "xaux4", "xmain2"],
      "left": ["^SUMP", "~4", "^VSS"], "right": ["^SUMN", "~4", "^VSS"]},
@@ -168,7 +168,9 @@ def units(instances):
             kind, sizes = "cmim", {"w": snap(w / side), "l": snap(l / side)}
         else:
             continue
-        keys = [name] if parts == 1 else [f"{name}.{index}" for index in range(parts)]
+        # split mos and rppd units are name.N; mim units are name_N, as the drawn schematic writes them
+        joiner = "_" if kind == "cmim" else "."
+        keys = [name] if parts == 1 else [f"{name}{joiner}{index}" for index in range(parts)]
         for key in keys:
             drawn[key] = (kind, nets, sizes)
     for dummy, beside in DUMMIES.items():
@@ -710,13 +712,7 @@ def main():
     ports, instances = read_schematic(schematic)
     if [port.upper() for port in ports] != PORTS:
         raise SystemExit(f"flerm_core's ports changed: {' '.join(ports)}")
-    placed_names = {entry.split(".")[0] for row in ROWS for entry in row["centre"] + row["left"] + row["right"]
-                    if entry[0] not in "^~" and not entry.startswith("dummy.")}
     drawable = {name for name, inst in instances.items() if inst["model"] != WIRE_LOAD}
-    if unplaced := sorted(drawable - placed_names):
-        raise SystemExit(f"the layout places no {', '.join(unplaced)} of {schematic.name}; add them to ROWS")
-    if stale := sorted(placed_names - drawable):
-        raise SystemExit(f"ROWS places {', '.join(stale)}, which {schematic.name} no longer holds")
     unknown = sorted(name for name in drawable if instances[name]["model"] not in
                      ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"))
     if unknown:
@@ -726,11 +722,11 @@ def main():
         print(f"flerm_core: estimated wire loads left out of the drawing: {' '.join(loads)}")
 
     drawn = units(instances)
-    spots = {entry for row in ROWS for entry in row["centre"] + row["left"] + row["right"]}
+    spots = {entry for row in ROWS for entry in row["centre"] + row["left"] + row["right"] if entry[0] not in "^~"}
     if missing := sorted(set(drawn) - spots):
-        raise SystemExit(f"the layout places no {', '.join(missing)}; add them to ROWS")
-    if extra := sorted(spot for spot in spots - set(drawn) if spot[0] not in "^~"):
-        raise SystemExit(f"ROWS names {', '.join(extra)}, which the schematic's sizes do not give")
+        raise SystemExit(f"the layout places no {', '.join(missing)} of {schematic.name}; add them to ROWS")
+    if extra := sorted(spots - set(drawn)):
+        raise SystemExit(f"ROWS places {', '.join(extra)}, which {schematic.name} no longer gives")
     pcells = make_pcells(drawn, Path(args.pcells))
     items, _ = build_items(drawn, pcells)
     placed = place_rows(items)
