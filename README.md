@@ -83,9 +83,12 @@ A fresh machine needs the tools named below on its PATH and `PDK_ROOT` pointing 
 | Command | What it does |
 |---|---|
 | `make run` | sets up Python, builds the search logic, and runs the whole circuit (enable, calibration, conversion at 100 MHz) at the typical corner, printing its figures |
-| `make check` | sets up, builds, runs the pytest cases, then `signoff run signoff/flerm.toml` over every corner; this is what `.ci/run` calls |
+| `make check` | sets up, builds, runs the pytest cases, then `signoff run signoff/flerm_core.toml` and `signoff run signoff/flerm.toml` over every corner; this is what `.ci/run` calls |
 | `make tables` | writes the gm/ID and inverter delay tables to `build/tables/` |
 | `make logic-bench` | runs the self-checking bench of the search logic in Icarus |
+| `make layout` | draws the core from the kit's PCells into `build/gds/flerm_core.gds` (part of `make all`) |
+| `make layout-picture` | renders the core layout into `doc/flerm_core_layout.png` |
+| `signoff run signoff/flerm_core.toml` | DRC, LVS, extraction and the loop's phase margin of the drawn core, in about 10 s |
 
 `signoff` is the project's sign-off tool and is needed to check the design. It runs the benches at
 the typical, slow-cold and fast-hot corners, holds every figure to the specification's limits in
@@ -104,7 +107,8 @@ inside ngspice through d_cosim), GNU make and Python 3.11. Python packages are p
 | cells | one block a file; `flerm_analog.spice` and `flerm.spice` are the wiring levels |
 | benches | ngspice decks; `fixture.inc` holds the bench sources and loads |
 | rtl, tests/logic | search logic and its self-checking bench |
+| layout | the core layout script, its PCell runner and picture script |
 | flerm | measurement (two-tone FFT, gain, noise), the gm/ID and delay tables, the DAC generator |
 | tests | pytest cases, with `cases/` and `fixtures/` |
-| signoff | `flerm.toml`, the locked `flerm.limits.toml`, `pending` |
+| signoff | `flerm.toml` and `flerm_core.toml`, the locked `flerm.limits.toml` and `flerm_core.limits.toml`, `pending` |
 | doc | design review, porting note, design notes |
