@@ -254,11 +254,6 @@ class Item:
         return self.box[3] - self.box[1]
 
 
-def via_stack(cell, x, y, low, high):
-    for level in range(low, high):
-        square(cell, VIA[level], x, y, 0.19)
-
-
 def mos_item(name, kind, nets, pcell, style):
     drain, gate, source, bulk = nets
     cell = gdstk.Cell(name.replace(".", "_"))
