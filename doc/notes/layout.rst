@@ -181,6 +181,33 @@ The drain resistance is 854 ohm at ss_cold and 429 ohm at ff_hot. With each corn
 network the margins were 76.0 and 71.7 degrees. The DAC's output capacitance on the summing nodes is
 not in the bench.
 
+In the mixer
+------------
+
+``signoff/flerm.toml`` does not yet name the core's layout. A copy of it with a ``[[cell]]`` entry for
+flerm_core (layout ``build/gds/flerm_core.gds``, schematic ``build/layout/flerm_core.spice``) ran the
+gain and stability benches at tt with ``signoff sim COPY BENCH --corner tt``, against the schematic
+core with its wire loads from ``signoff sim signoff/flerm.toml BENCH --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic core
+     - Extracted core
+   * - gain.gain_db
+     - 14.439
+     - 14.423
+   * - stab.tia_pm_deg
+     - 72.84
+     - 72.49
+   * - stab.tia_cm_pm_deg
+     - 66.09
+     - 62.52
+   * - stab.gm_cm_pm_deg
+     - 82.71
+     - 82.72
+
 Failures found while drawing
 ----------------------------
 
