@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python3
 BUILD := build
 
-.PHONY: all setup tables rtl layout layout-picture logic-bench slow-ramp crossings test signoff check run clean
+.PHONY: all setup tables rtl layout extract layout-picture logic-bench slow-ramp crossings test signoff check run clean
 
-all: setup tables rtl layout
+all: setup tables rtl layout extract
 
 setup: .venv/.installed
 
@@ -25,6 +25,13 @@ layout: $(BUILD)/gds/flerm_core.gds $(BUILD)/layout/flerm_core.spice
 
 $(BUILD)/gds/flerm_core.gds $(BUILD)/layout/flerm_core.spice &: .venv/.installed layout/flerm_core.py layout/pcells.py cells/flerm_core.spice
 	$(PYTHON) layout/flerm_core.py --out $(BUILD)/gds/flerm_core.gds --drawn-schematic $(BUILD)/layout/flerm_core.spice
+
+# the whole mixer's benches simulate the extracted core with its fingers merged
+extract: $(BUILD)/extracted/flerm_core_merged.spice
+
+$(BUILD)/extracted/flerm_core_merged.spice: $(BUILD)/gds/flerm_core.gds cells/flerm_core.spice flerm/merge_fingers.py
+	signoff extract signoff/flerm_core.toml flerm_core
+	$(PYTHON) -m flerm.merge_fingers $(BUILD)/extracted/flerm_core.spice $@
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/gds/flerm_core.gds -rd png=doc/flerm_core_layout.png -rd width=640

@@ -14,8 +14,15 @@ xaux2 XN LOB AN VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux3 XP LO AN VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux4 XN LO AP VSS sg13_lv_nmos w=84u l=0.13u ng=14
 * 25 pf with r0 near 185 ohm puts the aux path corner at 35 mhz
-xcbp AP SUMP cap_cmim w=129u l=129u
-xcbn AN SUMN cap_cmim w=129u l=129u
+* four units a side, under the kit's largest mim
+xcbp_0 AP SUMP cap_cmim w=64.5u l=64.5u
+xcbp_1 AP SUMP cap_cmim w=64.5u l=64.5u
+xcbp_2 AP SUMP cap_cmim w=64.5u l=64.5u
+xcbp_3 AP SUMP cap_cmim w=64.5u l=64.5u
+xcbn_0 AN SUMN cap_cmim w=64.5u l=64.5u
+xcbn_1 AN SUMN cap_cmim w=64.5u l=64.5u
+xcbn_2 AN SUMN cap_cmim w=64.5u l=64.5u
+xcbn_3 AN SUMN cap_cmim w=64.5u l=64.5u
 
 * feedback
 * 630 ohm from the first cut's gain of 15.4 db, 6.3 pf keeps the 40 mhz pole
@@ -110,13 +117,4 @@ xcmdiodeout fb fb VDD VDD sg13_lv_pmos w=15u l=0.25u ng=3
 * caps the control current at twice nominal, and at zero while nb is low
 xcmlimit cl NB VSS VSS sg13_lv_nmos w=32u l=1u ng=4
 
-* wire loads
-xwirelo LO VSS cparasitic c=60f
-xwirelob LOB VSS cparasitic c=60f
-xwirexp XP VSS cparasitic c=50f
-xwirexn XN VSS cparasitic c=50f
-xwiresump SUMP VSS cparasitic c=100f
-xwiresumn SUMN VSS cparasitic c=100f
-xwireoutp OUTP VSS cparasitic c=80f
-xwireoutn OUTN VSS cparasitic c=80f
 .ends flerm_core

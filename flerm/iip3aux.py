@@ -8,11 +8,19 @@ from pathlib import Path
 from flerm import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
-REMOVED = re.compile(r"(?i)^x(aux|cb)\w*\s")
+AUX_NETS = {"ap", "an"}
+
+
+def nodes(words):
+    """Node names of one element line: a subcircuit call ends in its subcircuit's name."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[:-1] if words[0][0].lower() == "x" else names[:2]
 
 
 def without_aux(netlist):
-    """The netlist with the auxiliary quad's switches and Cb taken out of flerm_core."""
+    """The netlist with every element on the auxiliary quad's outputs AP and AN taken out of
+    flerm_core: the auxiliary switches, Cb and their wiring capacitance. The nets keep their
+    names in the extracted core, where the devices are renumbered."""
     kept, inside, removed = [], False, 0
     for line in netlist.split("\n"):
         words = line.split()
@@ -20,12 +28,12 @@ def without_aux(netlist):
             inside = len(words) > 1 and words[1].lower() == "flerm_core"
         elif words[:1] and words[0].lower() == ".ends":
             inside = False
-        elif inside and REMOVED.match(line):
+        elif inside and words and words[0][0].isalpha() and AUX_NETS & {name.lower() for name in nodes(words)}:
             removed += 1
             continue
         kept.append(line)
     if removed == 0:
-        raise measure.MeasureError("flerm_core has no xaux or xcb lines to take out")
+        raise measure.MeasureError("flerm_core has no element on AP or AN to take out")
     return "\n".join(kept)
 
 
