@@ -27,11 +27,12 @@ logic-bench: rtl
 	vvp -n $(BUILD)/logic/flerm_sar_tb
 
 slow-ramp: setup
-	mkdir -p $(BUILD)/slow_ramp
-	$(PYTHON) -c "from flerm.kit import spiceinit; spiceinit('$(BUILD)/slow_ramp')"
-	cd $(BUILD)/slow_ramp && sed 's|\$$PDK_ROOT|$(PDK_ROOT)|' ../../benches/slow_ramp.sp > run.sp && \
-		SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1; status=$$?; \
-		grep -E '^(vdd_at_rdy|dac_ratio_at_rdy|glitch) =' run.log; exit $$status
+	mkdir -p $(BUILD)
+	cp signoff/flerm.toml $(BUILD)/slow_ramp.toml
+	printf '\n[[bench]]\nname = "slow_ramp"\ndeck = "benches/slow_ramp.sp"\nminutes = 5\n' >> $(BUILD)/slow_ramp.toml
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(BUILD)/slow_ramp.toml slow_ramp --corner $$corner --out $(BUILD)/signoff/slow_ramp_$$corner || exit 1; \
+	done
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

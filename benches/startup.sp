@@ -1,4 +1,4 @@
-FLERM start-up: supply ramp with EN high, then EN rising on a steady supply
+FLERM start-up of the outputs and the Gm gate bias: supply ramp with EN high, then EN rising on a steady supply
 .param prf1=-300 prf2=-300 frf1=100e6 frf2=101e6 flo=97.5e6 flo2=97.5e6 loswitch=1 lodc=0 lostart=0 rfstart=0 acrf=0
 .param enstep=0
 .include benches/fixture.inc
@@ -15,13 +15,13 @@ vhalf half 0 0
 xdut vdd 0 en ibias rfp rfn lop lon clk outp outn outp outn cms cms
 + d0 d1 d2 d3 d4 d5 half cmp rdy flerm_analog
 .include cells/flerm_analog.spice
-.save v(outp) v(outn) v(rdy)
+.save v(outp) v(outn) v(rdy) v(xdut.xgm.vg) v(xdut.xgm.gp) v(xdut.xgm.gn)
 .control
 tran 50p 700n 0 50p
-wrdata ramp.txt v(outp) v(outn) v(rdy)
+wrdata ramp.txt v(outp) v(outn) v(rdy) v(xdut.xgm.vg) v(xdut.xgm.gp) v(xdut.xgm.gn)
 alterparam enstep=1
 reset
 tran 50p 700n 0 50p
-wrdata enable.txt v(outp) v(outn) v(rdy)
+wrdata enable.txt v(outp) v(outn) v(rdy) v(xdut.xgm.vg) v(xdut.xgm.gp) v(xdut.xgm.gn)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt flerm_bias VDD VSS EN IBIAS RDY NB PB
+.subckt flerm_bias VDD VSS EN IBIAS RDY NB PB PRE
 * minimum inverter
 xmenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -15,12 +15,13 @@ xm3 pc pc VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 xm4 nc pc VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 
 * output diodes
-* four units each, so the loaded bias lines settle in about 5 ns outside the core loop
+* four units on nb, so its loaded line settles in about 5 ns outside the core loop
 xmno NB pc VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 xmnd NB NB VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+* sixteen units on pb, because with the gm precharge source on it four units slewed for 75 ns
 * narrowed 8 % for its larger vds
-xmpo PB nc VSS VSS sg13_lv_nmos w=7.4u l=1u ng=4
-xmpd PB PB VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+xmpo PB nc VSS VSS sg13_lv_nmos w=29.6u l=1u ng=16
+xmpd PB PB VDD VDD sg13_lv_pmos w=128u l=1u ng=16
 xcpnb NB VSS cparasitic c=200f
 xcppb PB VSS cparasitic c=200f
 
@@ -52,26 +53,30 @@ xmrp pr pr VDD VDD sg13_lv_pmos w=8u l=1u
 xmroff pr EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * supply detector
-* slo stays high until the current of rsup exceeds 0.4 of a core unit plus 6 uA from ibias.
-* the core part rises with temperature against the fall of vgs, so vdd trips at 0.95 to 1.03 V over corners.
-xmss ss enb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xrsup ss sd VSS rppd w=0.5u l=110u b=0
-xmsd sd sd VSS VSS sg13_lv_nmos w=2u l=1u
-xmslp slo pc VDD VDD sg13_lv_pmos w=3.2u l=1u
-xmslr slo pr VDD VDD sg13_lv_pmos w=4.8u l=1u
-xmsln slo sd VSS VSS sg13_lv_nmos w=2u l=1u
-xmsloff slo EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* minimum inverters
-xms1p slob slo VDD VDD sg13_lv_pmos w=1u l=0.13u
-xms1n slob slo VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xms2p slod slob VDD VDD sg13_lv_pmos w=1u l=0.13u
-xms2n slod slob VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* sok rises once the mirrored current of rsup exceeds 6 uA from ibias plus 1 uA from nb.
+* the ibias sink holds sok low at any supply, so the detector fails safe during a slow ramp.
+xmsu su su VDD VDD sg13_lv_pmos w=2u l=1u
+* 52 kohm, sets the trip at 1.04 V at tt
+xrsup su sr VSS rppd w=0.5u l=100u b=0
+xmssw sr EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmsup sok su VDD VDD sg13_lv_pmos w=2u l=1u
+xmsni sok IBIAS VSS VSS sg13_lv_nmos w=1.2u l=1u
+* the nb part rises with temperature against the fall of vsg
+xmsnc sok NB VSS VSS sg13_lv_nmos w=0.2u l=1u
+* hysteresis, 0.5 uA more sink until the supply is good
+xmshy sh IBIAS VSS VSS sg13_lv_nmos w=0.2u l=2u
+xmshs sok sokb sh VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsoff sok enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* minimum inverter
+xms1p sokb sok VDD VDD sg13_lv_pmos w=1u l=0.13u
+xms1n sokb sok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* ready delay, one core unit into 0.6 pF
-xmdly dly pc VDD VDD sg13_lv_pmos w=8u l=1u
+* ready delay, 10 uA from ibias into 1.2 pF, about 70 ns
+* from ibias, because a core unit gave 47 ns at tt and 77 ns at ss_cold
+xmdly dly pr VDD VDD sg13_lv_pmos w=8u l=1u
 xmdlyn dly okb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmdlys dly slod VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcdly dly VSS cap_cmim w=20u l=20u
+xmdlys dly sokb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xcdly dly VSS cap_cmim w=28u l=28u
 * minimum inverter
 xmd1p dlyb dly VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmd1n dlyb dly VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -82,4 +87,11 @@ xmr1 rup dlyb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmr2 RDY enb rup VDD sg13_lv_pmos w=2u l=0.13u
 xmr3 RDY dlyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmr4 RDY enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* gm gate precharge while en is high and rdy low
+* nor2, pmos doubled for the series stack
+xmq1 qup RDY VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmq2 PRE enb qup VDD sg13_lv_pmos w=2u l=0.13u
+xmq3 PRE RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmq4 PRE enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends flerm_bias

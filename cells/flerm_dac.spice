@@ -1,40 +1,20 @@
 * written by flerm/gen_dac.py, do not edit by hand
-.subckt flerm_dac VDD VSS EN D0 D1 D2 D3 D4 D5 HALF SUMP SUMN NB PB
+.subckt flerm_dac VDD VSS EN D0 D1 D2 D3 D4 D5 HALF SUMP SUMN NB PB IBIAS
 
 * enable
 xen_inv_n en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_inv_p en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* reference at vdd/4
-* four equal segments, 5.8 uA
-xrdiv0 VDD div3 VSS rppd w=0.5u l=100u b=0
-xrdiv1 div3 div2 VSS rppd w=0.5u l=100u b=0
-xrdiv2 div2 vref VSS rppd w=0.5u l=100u b=0
-xrdiv3 vref div_foot VSS rppd w=0.5u l=100u b=0
-* on resistance below 0.5 % of a segment
-xdiv_sw div_foot EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-
-* v/r loop
-* 10 uA, copy of the pb diode
-xota_tail ota_tail PB VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-* 1.25 uA/um, tail keeps 0.2 V at ss_cold
-xota_ref ota_mirror vref ota_tail VDD sg13_lv_pmos w=4u l=1u ng=1
-xota_sense follow_gate sense ota_tail VDD sg13_lv_pmos w=4u l=1u ng=1
-* long mirror for offset
-xota_diode ota_mirror ota_mirror VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-xota_out follow_gate ota_mirror VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-* dominant pole near 14 MHz
-xpole_cap follow_gate VSS cap_cmim w=18u l=18u
-* wide follower, low vgs keeps the ota output stage in saturation
-xfollow unit_gate follow_gate sense VSS sg13_lv_nmos w=20u l=1u ng=4
-* 21.2 kohm, eight units of 1.7 uA at 0.29 V, tracks rf of 630 ohm
-xrref sense VSS VSS rppd w=0.5u l=40.5u b=0
-xfollow_off follow_gate en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* reference from ibias
+* copy of the 5 uA/um ibias diode, tuned to rf of 630 ohm
+xref_mirror ref_drain IBIAS VSS VSS sg13_lv_nmos w=5.560u l=1u ng=2
+xref_switch unit_gate EN ref_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xgate_off unit_gate EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xwire_gate unit_gate VSS cparasitic c=60f
 
-* reference diode, eight units
-* w 1 l 2, gm/id 7 at 1.5 uA, tt table
+* reference diode, sixteen units
+* w 1 l 2, gm/id 7 at 1.7 uA, tt table
+* twice the units of a bit 3 group, so the gate settles in about 10 ns
 xref0 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xref1 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xref2 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
@@ -43,6 +23,14 @@ xref4 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xref5 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xref6 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xref7 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref8 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref9 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref10 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref11 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref12 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref13 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref14 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref15 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 
 * sink bias, eight units
 xfeed0 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1

@@ -1,4 +1,4 @@
-.subckt flerm_gm VDD VSS RFP RFN XP XN CMS CMG NB PB
+.subckt flerm_gm VDD VSS RFP RFN XP XN CMS CMG NB PB PRE
 * replica bias
 * five pb units, 50 uA
 xmrb vg PB VDD VDD sg13_lv_pmos w=40u l=1u ng=5
@@ -11,6 +11,45 @@ xrrep3 rr2 rr3 VSS rppd w=2.5u l=6.2u b=0
 xrrep4 rr3 VSS VSS rppd w=2.5u l=6.2u b=0
 * replica decoupling
 xcvg vg VSS cap_cmim w=36u l=36u
+
+* gate precharge
+* sixteen replicas, 0.8 mA, so vq charges 2 x 31 pF in about 40 ns
+* five percent short of current, because the floating source's common mode, charged through cin,
+* returns over 30 us and holds the gates 10 mV below vg meanwhile
+xmqb vq qg VDD VDD sg13_lv_pmos w=608u l=1u ng=76
+xmqrep vq vq qrep VSS sg13_lv_nmos w=320u l=0.13u ng=16
+xrq1 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+xrq2 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+xrq3 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+xrq4 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+* source gate on pb only while precharging, because a switch in its drain kicked pb by 10 mV on release
+xmqtn qg PRE PB VSS sg13_lv_nmos w=8u l=0.13u
+xmqtp qg preb PB VDD sg13_lv_pmos w=8u l=0.13u
+xmqoff qg PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
+* minimum inverter
+xmqip preb PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmqin preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* load replica, an eighth of a side at vq, so cq sits where the drains and the load gates settle
+* the drains, the sense midpoint and the load gates are all held there, because the gm common mode
+* otherwise settles over 150 ns after release and drags the gates through cgs and cgd
+xmqlp cq cq tq tq sg13_lv_pmos w=150u l=0.5u ng=15
+xrql1 VDD tq VSS rppd w=2.5u l=6.2u b=0
+xrql2 VDD tq VSS rppd w=2.5u l=6.2u b=0
+xmqln cq vq qls VSS sg13_lv_nmos w=160u l=0.13u ng=8
+xrqs1 qls VSS VSS rppd w=2.5u l=6.2u b=0
+xrqs2 qls VSS VSS rppd w=2.5u l=6.2u b=0
+xmqcn cq PRE CMG VSS sg13_lv_nmos w=10u l=0.13u
+xmqcp cq preb CMG VDD sg13_lv_pmos w=20u l=0.13u ng=2
+xmqdpn cq PRE dp VSS sg13_lv_nmos w=10u l=0.13u
+xmqdpp cq preb dp VDD sg13_lv_pmos w=20u l=0.13u ng=2
+xmqdnn cq PRE dn VSS sg13_lv_nmos w=10u l=0.13u
+xmqdnp cq preb dn VDD sg13_lv_pmos w=20u l=0.13u ng=2
+
+* transmission gates onto both gates
+xmqpn vq PRE gp VSS sg13_lv_nmos w=20u l=0.13u ng=2
+xmqpp vq preb gp VDD sg13_lv_pmos w=40u l=0.13u ng=4
+xmqnn vq PRE gn VSS sg13_lv_nmos w=20u l=0.13u ng=2
+xmqnp vq preb gn VDD sg13_lv_pmos w=40u l=0.13u ng=4
 
 * gate bias and input coupling
 * 20 kohm, input corner 0.3 MHz with cin

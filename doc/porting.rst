@@ -17,7 +17,9 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
      - The Gm stage runs at about 13 mS a side so that its noise resistance stays within the
        noise budget. The first cut with 700 ohm gave 15.4 dB of gain at tt (gain bench, schematic),
        about 0.9 dB above the 14.5 dB target, so Rf was scaled to 630 ohm. The summing-node sinks
-       (0.75 kohm) and the DAC's reference resistor scale with it.
+       (0.75 kohm) scale with it. The DAC's unit is a copy of IBIAS, so its range scales with Rf
+       unless the DAC is regenerated with ``flerm/gen_dac.py --rf OHMS``, which narrows the
+       reference mirror by 630 ohm over Rf.
    * - Cf
      - 4 pF
      - 6.3 pF

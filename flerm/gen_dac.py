@@ -1,49 +1,36 @@
 """Writes cells/flerm_dac.spice: 63 unit cells, their switches and the half cell, repeated instance by instance."""
-import sys
+import argparse
 from pathlib import Path
 
-RREF_L = sys.argv[1] if len(sys.argv) > 1 else "40.5u"
+parser = argparse.ArgumentParser()
+parser.add_argument("--rf", type=float, default=630.0, help="TIA feedback resistance in ohm")
+args = parser.parse_args()
+
+# 28 uA into sixteen reference units at rf of 630 ohm, for a range of 65 mV at ff_hot; the mirror
+# narrows as rf grows, so the range stays put.
+MIRROR_W = 5.56 * 630.0 / args.rf
 
 lines = []
 add = lines.append
 add("* written by flerm/gen_dac.py, do not edit by hand")
-add(".subckt flerm_dac VDD VSS EN D0 D1 D2 D3 D4 D5 HALF SUMP SUMN NB PB")
+add(".subckt flerm_dac VDD VSS EN D0 D1 D2 D3 D4 D5 HALF SUMP SUMN NB PB IBIAS")
 add("")
 add("* enable")
 add("xen_inv_n en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1")
 add("xen_inv_p en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1")
 add("")
-add("* reference at vdd/4")
-for k, (top, bot) in enumerate([("VDD", "div3"), ("div3", "div2"), ("div2", "vref"), ("vref", "div_foot")]):
-    if k == 0:
-        add("* four equal segments, 5.8 uA")
-    add(f"xrdiv{k} {top} {bot} VSS rppd w=0.5u l=100u b=0")
-add("* on resistance below 0.5 % of a segment")
-add("xdiv_sw div_foot EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1")
-add("")
-add("* v/r loop")
-add("* 10 uA, copy of the pb diode")
-add("xota_tail ota_tail PB VDD VDD sg13_lv_pmos w=8u l=1u ng=1")
-add("* 1.25 uA/um, tail keeps 0.2 V at ss_cold")
-add("xota_ref ota_mirror vref ota_tail VDD sg13_lv_pmos w=4u l=1u ng=1")
-add("xota_sense follow_gate sense ota_tail VDD sg13_lv_pmos w=4u l=1u ng=1")
-add("* long mirror for offset")
-add("xota_diode ota_mirror ota_mirror VSS VSS sg13_lv_nmos w=2u l=2u ng=1")
-add("xota_out follow_gate ota_mirror VSS VSS sg13_lv_nmos w=2u l=2u ng=1")
-add("* dominant pole near 14 MHz")
-add("xpole_cap follow_gate VSS cap_cmim w=18u l=18u")
-add("* wide follower, low vgs keeps the ota output stage in saturation")
-add("xfollow unit_gate follow_gate sense VSS sg13_lv_nmos w=20u l=1u ng=4")
-add("* 21.2 kohm, eight units of 1.7 uA at 0.29 V, tracks rf of 630 ohm")
-add(f"xrref sense VSS VSS rppd w=0.5u l={RREF_L} b=0")
-add("xfollow_off follow_gate en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1")
+add("* reference from ibias")
+add(f"* copy of the 5 uA/um ibias diode, tuned to rf of {args.rf:.0f} ohm")
+add(f"xref_mirror ref_drain IBIAS VSS VSS sg13_lv_nmos w={MIRROR_W:.3f}u l=1u ng=2")
+add("xref_switch unit_gate EN ref_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1")
 add("xgate_off unit_gate EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1")
 add("xwire_gate unit_gate VSS cparasitic c=60f")
 add("")
-add("* reference diode, eight units")
-for k in range(8):
+add("* reference diode, sixteen units")
+for k in range(16):
     if k == 0:
-        add("* w 1 l 2, gm/id 7 at 1.5 uA, tt table")
+        add("* w 1 l 2, gm/id 7 at 1.7 uA, tt table")
+        add("* twice the units of a bit 3 group, so the gate settles in about 10 ns")
     add(f"xref{k} unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1")
 add("")
 add("* sink bias, eight units")

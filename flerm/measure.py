@@ -104,33 +104,40 @@ def headroom(time, outputs, supply, start, length, step=10e-12):
     return least
 
 
-def settle_time(time, outp, outn, ready, event, period=0.0, cm_tolerance=10e-3, dm_tolerance=2e-3, tail=50e-9):
-    """Time from the event until the output common mode, the differential output and RDY have settled.
-    The outputs are averaged over one LO period first, so the LO ripple does not count."""
+def settle_time(time, outp, outn, ready, event, bias=(), period=0.0, tolerance=0.01, dm_tolerance=2e-3, tail=50e-9):
+    """Time from the event until RDY is high and the output common mode, the differential output and
+    each bias trace have settled. The common mode and the bias traces must come within `tolerance` of
+    their final values, the differential output within dm_tolerance volts, because it ends near zero.
+    Every trace is averaged over one LO period first, so the LO ripple does not count."""
     if time[-1] - tail <= event:
         raise MeasureError("the run ends before the settling window")
     step = 10e-12
     grid = np.arange(time[0], time[-1], step)
-    common = np.interp(grid, time, (outp + outn) / 2)
-    differential = np.interp(grid, time, outp - outn)
+    traces = [np.interp(grid, time, (outp + outn) / 2), np.interp(grid, time, outp - outn)]
+    traces += [np.interp(grid, time, values) for values in bias]
     ready = np.interp(grid, time, ready)
     if period > 0:
         taps = max(1, int(round(period / step)))
         kernel = np.ones(taps) / taps
-        common = np.convolve(common, kernel, mode="same")
-        differential = np.convolve(differential, kernel, mode="same")
+        traces = [np.convolve(values, kernel, mode="same") for values in traces]
         keep = slice(taps, len(grid) - taps)
-        grid, common, differential, ready = grid[keep], common[keep], differential[keep], ready[keep]
+        grid, ready = grid[keep], ready[keep]
+        traces = [values[keep] for values in traces]
     late = grid >= grid[-1] - tail
     if np.count_nonzero(late) < 4:
         raise MeasureError("too few points in the final window")
+
     last = event
-    for values, tolerance in ((common, cm_tolerance), (differential, dm_tolerance)):
-        outside = np.abs(values - np.mean(values[late])) > tolerance
+    names = ["output common mode", "differential output"] + [f"bias trace {k}" for k in range(len(bias))]
+    for index, (name, values) in enumerate(zip(names, traces)):
+        final = float(np.mean(values[late]))
+        limit = dm_tolerance if index == 1 else tolerance * abs(final)
+        outside = np.abs(values - final) > limit
         if np.any(outside[late]):
-            raise MeasureError("the output has not settled by the end of the run")
+            raise MeasureError(f"the {name} has not settled by the end of the run")
         if np.any(outside):
             last = max(last, float(grid[np.nonzero(outside)[0][-1] + 1]))
+
     high = ready > np.max(ready) / 2
     if not np.all(high[late]) or np.max(ready) < 0.5:
         raise MeasureError("RDY is not high at the end of the run")

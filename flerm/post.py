@@ -43,8 +43,8 @@ def whole(folder):
 def startup(folder):
     settle = []
     for name, event in (("ramp", 200e-9), ("enable", 101e-9)):
-        time, (outp, outn, ready) = measure.read_waves(folder / f"{name}.txt", 3)
-        settle.append(measure.settle_time(time, outp, outn, ready, event, period=1 / 97.5e6))
+        time, (outp, outn, ready, *bias) = measure.read_waves(folder / f"{name}.txt", 6)
+        settle.append(measure.settle_time(time, outp, outn, ready, event, bias=bias, period=1 / 97.5e6))
         print(f"{name}_ns = {settle[-1] * 1e9:.3f}")
     print(f"settle_ns = {max(settle) * 1e9:.3f}")
 

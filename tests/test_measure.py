@@ -102,11 +102,67 @@ def step_response(settle_at, cm=0.6, dm=0.004, stop=700e-9, ready_at=150e-9):
     return time, outp, outn, ready
 
 
+def gate_bias(time, event, tau, final=0.5):
+    return np.where(time < event, 0.0, final * (1 - np.exp(-(time - event) / tau)))
+
+
 def test_settle_time_takes_the_latest_of_output_and_ready():
     time, outp, outn, ready = step_response(settle_at=260e-9, ready_at=150e-9)
     assert measure.settle_time(time, outp, outn, ready, 101e-9) == pytest.approx(159e-9, abs=1e-9)
     time, outp, outn, ready = step_response(settle_at=120e-9, ready_at=300e-9)
     assert measure.settle_time(time, outp, outn, ready, 101e-9) == pytest.approx(199e-9, abs=1e-9)
+
+
+def test_settle_time_of_a_gate_bias_to_one_percent():
+    time, outp, outn, ready = step_response(settle_at=120e-9, ready_at=130e-9)
+    gate = gate_bias(time, 101e-9, 20e-9)
+    expected = 20e-9 * math.log(100)
+    settled = measure.settle_time(time, outp, outn, ready, 101e-9, bias=[gate, gate, gate])
+    assert settled == pytest.approx(expected, abs=1e-9)
+
+
+def test_settle_time_takes_the_slowest_bias_trace():
+    time, outp, outn, ready = step_response(settle_at=120e-9, ready_at=130e-9)
+    fast, slow = gate_bias(time, 101e-9, 10e-9), gate_bias(time, 101e-9, 40e-9, final=0.45)
+    settled = measure.settle_time(time, outp, outn, ready, 101e-9, bias=[fast, slow, fast])
+    assert settled == pytest.approx(40e-9 * math.log(100), abs=1e-9)
+
+
+def test_settle_time_fails_when_a_gate_bias_never_settles():
+    time, outp, outn, ready = step_response(settle_at=120e-9, ready_at=130e-9)
+    gate = gate_bias(time, 101e-9, 620e-9)
+    with pytest.raises(measure.MeasureError, match="bias trace 1"):
+        measure.settle_time(time, outp, outn, ready, 101e-9, bias=[gate_bias(time, 101e-9, 5e-9), gate])
+
+
+def test_settle_time_common_mode_to_one_percent():
+    time, outp, outn, ready = step_response(settle_at=120e-9, ready_at=130e-9)
+    outp = outp + 0.007 * (time < 200e-9)
+    outn = outn + 0.007 * (time < 200e-9)
+    assert measure.settle_time(time, outp, outn, ready, 101e-9) == pytest.approx(99e-9, abs=1e-9)
+    outp = outp - 0.002 * (time < 200e-9)
+    outn = outn - 0.002 * (time < 200e-9)
+    assert measure.settle_time(time, outp, outn, ready, 101e-9) == pytest.approx(29e-9, abs=1e-9)
+
+
+def test_startup_post_with_missing_file_fails(tmp_path):
+    from flerm import post
+    with pytest.raises(measure.MeasureError, match="no waveform"):
+        post.startup(tmp_path)
+
+
+def test_startup_post_reads_both_events(tmp_path, capsys):
+    from flerm import post
+    for name, event in (("ramp", 200e-9), ("enable", 101e-9)):
+        time, outp, outn, ready = step_response(settle_at=event + 40e-9, ready_at=event + 60e-9)
+        gate = gate_bias(time, event, 10e-9 if name == "ramp" else 20e-9)
+        columns = [outp, outn, ready, gate, gate, gate]
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack([c for values in columns for c in (time, values)]))
+    post.startup(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ramp_ns"]) == pytest.approx(60, abs=2)
+    assert float(printed["enable_ns"]) == pytest.approx(92.1, abs=2)
+    assert float(printed["settle_ns"]) == pytest.approx(92.1, abs=2)
 
 
 def test_settle_time_fails_when_ready_never_rises():
@@ -133,6 +189,6 @@ def test_settle_time_ignores_lo_ripple():
     time, outp, outn, ready = step_response(settle_at=200e-9)
     ripple = 0.01 * np.sin(2 * np.pi * 97.5e6 * time)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, outp + ripple, outn + ripple, ready, 101e-9, cm_tolerance=5e-3)
-    settled = measure.settle_time(time, outp + ripple, outn + ripple, ready, 101e-9, period=1 / 97.5e6, cm_tolerance=5e-3)
+        measure.settle_time(time, outp + ripple, outn + ripple, ready, 101e-9)
+    settled = measure.settle_time(time, outp + ripple, outn + ripple, ready, 101e-9, period=1 / 97.5e6)
     assert settled == pytest.approx(99e-9, abs=12e-9)
