@@ -22,8 +22,8 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 vhalf half 0 0
-xbias vdd 0 en ibias rdy nb pb pre flerm_bias
-xgm vdd 0 rfp rfn xp xn cms cms nb pb pre flerm_gm
+xbias vdd 0 en ibias rdy nb pb pre pq flerm_bias
+xgm vdd 0 rfp rfn xp xn cms cms nb pb pre pq flerm_gm
 xlo vdd 0 en lop lon lo lob flerm_lo
 xcore vdd 0 xp xn lo lob sump sumn outp outn outp outn nb pb flerm_core
 xdac vdd 0 en d0 d1 d2 d3 d4 d5 half sump sumn nb pb ibias flerm_dac
@@ -33,7 +33,7 @@ rquad sump sumn {rq} noisy=0
 iinj sump sumn dc 0 ac {ainj}
 
 * gm output impedance: a copy on the same bias, inputs on the source network, outputs held at 0.33 V
-xgmz vdd 0 rfzp rfzn xzp xzn cmsz cmsz nb pb pre flerm_gm
+xgmz vdd 0 rfzp rfzn xzp xzn cmsz cmsz nb pb pre pq flerm_gm
 rrfzp rfzp 0 25
 rrfzn rfzn 0 25
 vxz xzmid 0 0.33

@@ -1,7 +1,7 @@
 FLERM ready under a 1 ms supply ramp with EN tied high: supply at RDY, bias and DAC currents at RDY, RDY edges
 vsup vdd 0 pwl(0 0 1m {vdd})
 ibias 0 ibias 50u
-xbias vdd 0 vdd ibias rdy nb pb pre flerm_bias
+xbias vdd 0 vdd ibias rdy nb pb pre pq flerm_bias
 
 * code 000000 with both summing nodes held at 0.32 V
 vsp sp 0 0.32

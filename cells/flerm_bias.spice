@@ -1,4 +1,4 @@
-.subckt flerm_bias VDD VSS EN IBIAS RDY NB PB PRE
+.subckt flerm_bias VDD VSS EN IBIAS RDY NB PB PRE PQ
 * minimum inverter
 xmenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -94,4 +94,17 @@ xmq1 qup RDY VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmq2 PRE enb qup VDD sg13_lv_pmos w=2u l=0.13u
 xmq3 PRE RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmq4 PRE enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* gate line of the precharge source, 32 units at 320 uA while pre is high
+* pb itself slowed to 100 ns at ss_cold with the precharge source's 11 pF on it
+* the source's gate is switched, because a switch in its drain had too little drive at ss_cold
+xmqo PQ qn VSS VSS sg13_lv_nmos w=59.2u l=1u ng=32
+xmqd PQ PQ VDD VDD sg13_lv_pmos w=256u l=1u ng=32
+xmqoff PQ PRE VDD VDD sg13_lv_pmos w=2u l=0.13u
+* minimum inverter
+xmqip preb PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmqin preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmqtn qn PRE nc VSS sg13_lv_nmos w=2u l=0.13u
+xmqtp qn preb nc VDD sg13_lv_pmos w=2u l=0.13u
+xmqgoff qn preb VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends flerm_bias

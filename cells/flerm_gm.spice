@@ -1,4 +1,4 @@
-.subckt flerm_gm VDD VSS RFP RFN XP XN CMS CMG NB PB PRE
+.subckt flerm_gm VDD VSS RFP RFN XP XN CMS CMG NB PB PRE PQ
 * replica bias
 * five pb units, 50 uA
 xmrb vg PB VDD VDD sg13_lv_pmos w=40u l=1u ng=5
@@ -13,19 +13,17 @@ xrrep4 rr3 VSS VSS rppd w=2.5u l=6.2u b=0
 xcvg vg VSS cap_cmim w=36u l=36u
 
 * gate precharge
-* sixteen replicas, 0.8 mA, so vq charges 2 x 31 pF in about 40 ns
-* five percent short of current, because the floating source's common mode, charged through cin,
-* returns over 30 us and holds the gates 10 mV below vg meanwhile
-xmqb vq qg VDD VDD sg13_lv_pmos w=608u l=1u ng=76
-xmqrep vq vq qrep VSS sg13_lv_nmos w=320u l=0.13u ng=16
+* 32 replicas at 1.6 mA on their own gate line, so 2 x 31 pF charge in about 25 ns and then settle through 100 ohm
+xmqb vq PQ VDD VDD sg13_lv_pmos w=1280u l=1u ng=160
+xmqrep vq vq qrep VSS sg13_lv_nmos w=640u l=0.13u ng=32
 xrq1 qrep VSS VSS rppd w=2.5u l=6.2u b=0
 xrq2 qrep VSS VSS rppd w=2.5u l=6.2u b=0
 xrq3 qrep VSS VSS rppd w=2.5u l=6.2u b=0
 xrq4 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-* source gate on pb only while precharging, because a switch in its drain kicked pb by 10 mV on release
-xmqtn qg PRE PB VSS sg13_lv_nmos w=8u l=0.13u
-xmqtp qg preb PB VDD sg13_lv_pmos w=8u l=0.13u
-xmqoff qg PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
+xrq5 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+xrq6 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+xrq7 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+xrq8 qrep VSS VSS rppd w=2.5u l=6.2u b=0
 * minimum inverter
 xmqip preb PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmqin preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -42,82 +42,30 @@ Gate precharge
 --------------
 
 While EN is high and RDY is low, flerm_bias asserts PRE and a precharge block between the replica and
-the gate-bias resistors drives both gates from vq, the drain of sixteen replica branches (same pair
-finger and four Rs units in parallel for sixteen fingers) fed by 76 pb units. A load replica of an
-eighth of a side, biased from vq, holds the drains, the sense midpoint and the load gates at cq over
-the same interval. The block takes about 1.2 mA at tt while PRE is high and nothing once RDY rises.
+the gate-bias resistors drives both gates from vq, the drain of 32 replica branches (the pair finger
+with four Rs units in series per finger, as in the replica) fed by 160 pb units. The source's gate is
+PQ, a line of 32 pb units that flerm_bias runs only while PRE is high. A load replica of an eighth of
+a side, biased from vq, holds the drains, the sense midpoint and the load gates at its own drain cq
+over the same interval. The block and PQ take about 2.3 mA at tt while PRE is high and nothing once
+RDY rises.
 
-The first precharge drove vg as well and had the switch in the source of its 0.8 mA PMOS source. The
+The first precharge drove vg as well and had a switch in the source of its 0.8 mA PMOS source. The
 switch's drop cut the source's gate drive, so vq sat 60 mV below vg. With the switch in the drain, the
-drain's swing at release kicked PB by 10 mV and vg by 20 mV. The source's gate is now switched between
-PB and VDD, and vg is left to its own replica.
+drain's swing at release kicked PB by 10 mV and vg by 20 mV. vg is now left to its own replica, and
+the source is switched at its gate.
 
-PB had four output units, and with about 6 pF of the precharge source on it the line slewed at 40 uA and
-took 75 ns to settle at tt. flerm_bias now has sixteen units on PB.
+With the source's gate on PB, PB carried about 6 pF more and slewed for 75 ns after EN at tt with four
+output units, and with sixteen units still crept for 100 ns at ss_cold once the source was doubled.
+The source now has its own gate line PQ.
 
 With the gates held and the Gm common mode free, the drains settled over 150 ns after release and
-pulled the gates 20 mV through Cgs and Cgd, because a floating source leaves the gates' common mode
-light. Holding the drains and the load gates at the load replica's level removed it.
+pulled the gates by up to 20 mV through Cgs and Cgd. Holding the drains and the load gates at the
+load replica's level removed most of it.
 
-The bench's source floats, with 1 Mohm returns. Its common mode follows the gates up through Cin at
-EN and returns over about 30 us, so for that time the gates sit about 10 mV below vg (the current of
-Cin in the 20 kohm resistors). The precharge source is therefore five percent short of sixteen
-replicas' current, which puts vq about 7 mV below vg. Holding the RF pins at VSS during the precharge
-instead, so that Cin is charged once and no drift follows, needs 62 pF charged within the window; with
-32 replicas (1.6 mA) the gates still took about 180 ns at tt and more at ss_cold, because the larger
-source loads PB, so that form was not kept. With a source whose common mode is grounded (a balun
-with a centre tap), the gates would start 1.3 % low and recover over 0.6 us.
-
-Start-up figures from ``signoff sim signoff/flerm.toml startup --corner CORNER`` (schematic), as the
-time after the event at which each trace is last outside 1 % of its value at the end of the run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Event
-     - RDY
-     - vg
-     - gp, gn
-     - output common mode
-   * - tt
-     - supply ramp
-     - 49 ns
-     - 2 ns
-     - 72 ns
-     - 38 ns
-   * - tt
-     - EN
-     - 80 ns
-     - 39 ns
-     - 26 ns
-     - 141 ns
-   * - ss_cold
-     - supply ramp
-     - 66 ns
-     - 51 ns
-     - 53 ns
-     - 145 ns
-   * - ss_cold
-     - EN
-     - 91 ns
-     - 73 ns
-     - 160 ns
-     - 183 ns
-   * - ff_hot
-     - supply ramp
-     - 35 ns
-     - 0 ns
-     - 0 ns
-     - 50 ns
-   * - ff_hot
-     - EN
-     - 71 ns
-     - 37 ns
-     - 31 ns
-     - 114 ns
-
-The differential output is within 2 mV throughout. The output common mode is the TIA's and overshoots
-by about 45 mV before its CMFB settles, which now sets settle_ns at every corner. At ss_cold the gates
-leave the 1 % band after release while the TIA settles, because the drains, held at cq, drift with the
-summing nodes through Cc.
+The first precharge runs used a floating RF source with 1 Mohm returns, whose common mode followed
+the gates up through Cin and returned over about 30 us, holding the gates about 10 mV below vg for
+that time. The fixture now splits the source about ground as a centre-tapped balun does, so Cin is
+charged to the full gate voltage (2 x 31 pF) during the precharge and the gates settle at vg.
+Sixteen replicas (0.8 mA) were too slow for that load, because the replica's own 230 ohm against
+62 pF gives a 14 ns time constant after the slew.
+STARTUPTABLE
