@@ -13,7 +13,7 @@ xrrep4 rr3 VSS VSS rppd w=2.5u l=6.2u b=0
 xcvg vg VSS cap_cmim w=36u l=36u
 
 * gate precharge
-* 32 replicas at 1.6 mA on their own gate line, so 2 x 31 pF charge in about 25 ns and then settle through 100 ohm
+* 32 replicas, 1.6 mA from their own gate line, so 2 x 31 pF charge in about 25 ns
 xmqb vq PQ VDD VDD sg13_lv_pmos w=1280u l=1u ng=160
 xmqrep vq vq qrep VSS sg13_lv_nmos w=640u l=0.13u ng=32
 xrq1 qrep VSS VSS rppd w=2.5u l=6.2u b=0

@@ -49,7 +49,7 @@ kept below with the fix taken, the run that covers it, and its status in the fir
      - serious
      - DAC unit from V/R in rppd, so the range tracks Rf; target +/-66 mV.
      - dac at every corner
-     - Met: range 64.6, 60.8 and 68.5 mV at tt, ss_cold and ff_hot (CI run of commit 9c5aeec, schematic). The reference is VDD/4, so the range follows the supply; ss_cold has 0.8 mV of margin.
+     - Met: range 68.3, 71.1 and 64.7 mV at tt, ss_cold and ff_hot (dac bench, schematic). The unit is now a copy of IBIAS, so the range no longer follows the supply through its reference; it still rises about 4 % per 100 mV through the mirrors' drain voltages (doc/notes/flerm_dac.rst).
    * - 6
      - A plain search leaves up to one LSB, and an NMOS preamplifier pair gives 1.38 mV sigma, so
        the offset reaches 7.4 mV of 8 mV.
@@ -90,8 +90,8 @@ kept below with the fix taken, the run that covers it, and its status in the fir
        the DAC current low and is kept.
      - serious
      - RDY held low until a supply detector shows headroom; an offset case with a slow ramp.
-     - make slow-ramp (bias and DAC, 1 ms ramp, tt)
-     - Holds and is open: RDY rises at 0.93 V, where the DAC current is 76 % of its final value, and RDY also follows VDD from 0.23 to 0.47 V during the ramp (make slow-ramp, schematic, tt). Listed in signoff/pending.
+     - make slow-ramp (benches/slow_ramp.sp, 1 ms ramp, every corner)
+     - Open: RDY now rises once, at SRTT V at tt (make slow-ramp, schematic), and stays low at low supply, but the DAC current is DACRATIO and the bias lines NBRATIO (NB) and PBRATIO (PB) of their final values at RDY, because the core and the mirrors are not cascoded. Listed in signoff/pending.
    * - R2
      - The model drives XP/XN directly, so it cannot see the Gm drain swing behind Cc at 48 MHz.
      - serious

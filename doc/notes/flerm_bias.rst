@@ -10,17 +10,20 @@ core now runs on its own light nodes, a start-up source of about 100 uA charges 
 and NB and PB come from separate output diodes of four units. The bias comes within 10 % in 38 ns at tt
 and 55 ns at ss_cold.
 
-The Gm precharge added about 6 pF of PMOS gate to PB for the duration of PRE, and with four output
-units (40 uA) PB slewed for 75 ns after EN at tt. PB now has sixteen output units (160 uA) and is within
-1 % of its final value 12 ns after EN at tt and 20 ns at ss_cold (startup bench, schematic).
+The Gm precharge first took its source's gate from PB. With four output units (40 uA) PB then slewed
+for 75 ns after EN at tt, and with sixteen units and a doubled source it still crept for about 100 ns
+at ss_cold. PB keeps sixteen output units (160 uA), and the precharge source now has its own gate line
+PQ, a diode of 32 pb units fed by 32 copies of the PB output NMOS while PRE is high. That NMOS's gate
+is switched onto nc, because a switch in its drain had too little drive at ss_cold and left PQ 10 %
+short of current there.
 
 PRE is high while EN is high and RDY is low, so the precharge also covers a supply ramp with EN tied
 high and ends when RDY rises.
 
 The ready delay first charged 0.6 pF from a core unit. RDY then rose 47 ns after EN at tt and 77 ns at
 ss_cold, before the gate precharge had reached its level. The delay now charges 1.2 pF from the 10 uA
-copy of IBIAS, so it no longer follows the core current, and RDY rises 80, 91 and 71 ns after EN at
-tt, ss_cold and ff_hot.
+copy of IBIAS, so it no longer follows the core current, and RDY rises 81, 93 and 72 ns after EN at
+tt, ss_cold and ff_hot (startup bench, schematic).
 
 Ready during a supply ramp
 --------------------------

@@ -25,18 +25,18 @@ mirror is now 5.56 um:
      - Range at Rf of 630 ohm
      - Range at 750 ohm, mirror unchanged
    * - tt
-     - TTRANGE
-     - TT750
+     - 68.3 mV
+     - 81.3 mV
    * - ss_cold
-     - SSRANGE
-     - SS750
+     - 71.1 mV
+     - 84.6 mV
    * - ff_hot
      - 64.7 mV
      - 77.1 mV
 
 The figures at 630 ohm are from ``signoff sim signoff/flerm.toml dac --corner CORNER`` (schematic).
 Those at 750 ohm are scaled by 750/630 from them, not simulated. With the mirror regenerated for
-750 ohm the range stays at the 630 ohm figures. The LSB is the range over 32, 2.0 to 2.3 mV.
+750 ohm the range stays at the 630 ohm figures. The LSB is the range over 32, 2.13 mV at tt and 2.02 to 2.22 mV over the corners.
 
 Supply dependence
 -----------------

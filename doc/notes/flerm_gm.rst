@@ -42,17 +42,17 @@ Gate precharge
 --------------
 
 While EN is high and RDY is low, flerm_bias asserts PRE and a precharge block between the replica and
-the gate-bias resistors drives both gates from vq, the drain of 32 replica branches (the pair finger
-with four Rs units in series per finger, as in the replica) fed by 160 pb units. The source's gate is
+the gate-bias resistors drives both gates from vq, the drain of 32 pair fingers on eight Rs units in
+parallel (the replica's resistance per finger) fed by 160 pb units. The source's gate is
 PQ, a line of 32 pb units that flerm_bias runs only while PRE is high. A load replica of an eighth of
 a side, biased from vq, holds the drains, the sense midpoint and the load gates at its own drain cq
-over the same interval. The block and PQ take about 2.3 mA at tt while PRE is high and nothing once
-RDY rises.
+over the same interval. By their design currents the block and PQ take about 2.3 mA at tt while PRE
+is high (not measured), and nothing once RDY rises.
 
 The first precharge drove vg as well and had a switch in the source of its 0.8 mA PMOS source. The
 switch's drop cut the source's gate drive, so vq sat 60 mV below vg. With the switch in the drain, the
 drain's swing at release kicked PB by 10 mV and vg by 20 mV. vg is now left to its own replica, and
-the source is switched at its gate.
+the source is turned off through its gate line.
 
 With the source's gate on PB, PB carried about 6 pF more and slewed for 75 ns after EN at tt with four
 output units, and with sixteen units still crept for 100 ns at ss_cold once the source was doubled.
@@ -68,4 +68,74 @@ that time. The fixture now splits the source about ground as a centre-tapped bal
 charged to the full gate voltage (2 x 31 pF) during the precharge and the gates settle at vg.
 Sixteen replicas (0.8 mA) were too slow for that load, because the replica's own 230 ohm against
 62 pF gives a 14 ns time constant after the slew.
-STARTUPTABLE
+
+Start-up figures from ``signoff sim signoff/flerm.toml startup --corner CORNER`` (schematic), as the
+time after the event at which each trace is last outside its band (1 % of its value at the end of the
+run, 2 mV for the differential output):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Event
+     - RDY
+     - vg
+     - gp, gn
+     - Output common mode
+     - settle_ns
+   * - tt
+     - supply ramp
+     - 49 ns
+     - 12 ns
+     - 23 ns
+     - 58 ns
+     - 147.2 (EN)
+   * - tt
+     - EN
+     - 81 ns
+     - 52 ns
+     - 61 ns
+     - 147 ns
+     -
+   * - ss_cold
+     - supply ramp
+     - 65 ns
+     - 63 ns
+     - 245 ns
+     - 160 ns
+     - 244.8 (ramp)
+   * - ss_cold
+     - EN
+     - 93 ns
+     - 83 ns
+     - 243 ns
+     - 193 ns
+     -
+   * - ff_hot
+     - supply ramp
+     - 35 ns
+     - 1 ns
+     - 3 ns
+     - 13 ns
+     - 117.4 (EN)
+   * - ff_hot
+     - EN
+     - 72 ns
+     - 44 ns
+     - 49 ns
+     - 117 ns
+     -
+
+The differential output stays within 2 mV in every case. The output common mode is the TIA's; it
+overshoots by about 55 mV at tt and 45 mV at ss_cold before its CMFB settles, and it alone sets
+settle_ns at tt. At ss_cold the gates end the precharge 17 mV (3 %) below vg and then follow vg
+through 20 kohm against 62 pF, a 1.2 us time constant. The replica's four Rs units in series each
+carry 34 mV, while the precharge's units, like the pair's, carry 134 mV, and the difference in the
+rppd units' voltage coefficient at -40 C is the likely cause, not yet confirmed. A precharge built of whole replica
+strings (four units in series per finger) would match vg and is the next step.
+
+The whole-circuit bench, with the tone's gain taken over 1.7 to 2.5 us after calibration, now reads
+14.42, 14.27 and 14.35 dB at tt, ss_cold and ff_hot, against 14.42, 14.32 and 14.35 dB from the gain
+bench (``signoff sim signoff/flerm.toml whole --corner CORNER`` and ``... gain --corner CORNER``,
+schematic). The gain runs at tt and ss_cold were made on the previous precharge (sixteen replicas with
+the source's gate on PB), which is off in the gain bench's settled operating point.
