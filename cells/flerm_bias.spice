@@ -87,6 +87,8 @@ xmr1 rup dlyb VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmr2 RDY enb rup VDD sg13_lv_pmos w=2u l=0.13u
 xmr3 RDY dlyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmr4 RDY enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* 0.5 uA from ibias holds rdy low below 0.2 V of supply, where the nor's leakage lifted it at ss
+xmrhold RDY IBIAS VSS VSS sg13_lv_nmos w=0.2u l=2u
 
 * gm gate precharge while en is high and rdy low
 * nor2, pmos doubled for the series stack

@@ -91,7 +91,7 @@ kept below with the fix taken, the run that covers it, and its status in the fir
      - serious
      - RDY held low until a supply detector shows headroom; an offset case with a slow ramp.
      - make slow-ramp (benches/slow_ramp.sp, 1 ms ramp, every corner)
-     - Open: RDY now rises once, at SRTT V at tt (make slow-ramp, schematic), and stays low at low supply, but the DAC current is DACRATIO and the bias lines NBRATIO (NB) and PBRATIO (PB) of their final values at RDY, because the core and the mirrors are not cascoded. Listed in signoff/pending.
+     - Open: RDY now rises once, at 1.045, 1.032 and 1.056 V at tt, ss_cold and ff_hot (make slow-ramp, schematic), between 1.012 and 1.092 V at the crossings, and stays low at low supply, but at tt the DAC current is 0.944 and the bias lines 0.925 (NB) and 0.886 (PB) of their final values at RDY, because the core and the mirrors are not cascoded (doc/notes/flerm_bias.rst). Listed in signoff/pending.
    * - R2
      - The model drives XP/XN directly, so it cannot see the Gm drain swing behind Cc at 48 MHz.
      - serious

@@ -76,7 +76,103 @@ temperature against the fall of Vsg. A DC sweep of the supply with EN high gave 
      - 1.088 V
 
 The spread over these cases is 86 mV of the 100 mV window, so mismatch has 5 mV of room below and
-9 mV above. Mismatch was not simulated. The mirror and the sinks are 1 to 2 um^2 devices, whose offset
+9 mV above. On the slow ramp the trip points are a few mV lower, between 1.012 and 1.092 V. Mismatch was not simulated. The mirror and the sinks are 1 to 2 um^2 devices, whose offset
 is expected to move the trip point by about 20 mV (one sigma), so the threshold over mismatch is not
 yet shown to hold.
-SLOWRAMP
+
+On the 1 ms ramp of ``benches/slow_ramp.sp`` (flerm_bias and flerm_dac, EN tied high, code 000000 with
+both summing nodes at 0.32 V, 0.6 V across a load on each bias line) the detector gave the figures
+below (``make slow-ramp`` for the three corners, and a scratch copy of the configuration with the
+crossings added as corners for the rest, schematic). The ratios are the currents at RDY over those at
+the end of the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - vdd_at_rdy
+     - rdy_edges
+     - dac_ratio_at_rdy
+     - nb_ratio_at_rdy
+     - pb_ratio_at_rdy
+   * - tt, 27 C, 1.2 V
+     - 1.045 V
+     - 1
+     - 0.944
+     - 0.925
+     - 0.886
+   * - ss, wcs, -40 C, 1.14 V (ss_cold)
+     - 1.032 V
+     - 1
+     - 0.950
+     - 0.929
+     - 0.889
+   * - ff, bcs, 125 C, 1.26 V (ff_hot)
+     - 1.056 V
+     - 1
+     - 0.945
+     - 0.926
+     - 0.893
+   * - ff, 125 C, 1.14 V
+     - 1.090 V
+     - 1
+     - 0.985
+     - 0.980
+     - 0.971
+   * - ss, 125 C, 1.14 V
+     - 1.092 V
+     - 1
+     - 0.984
+     - 0.977
+     - 0.967
+   * - ff, bcs, 27 C, 1.2 V
+     - 1.016 V
+     - 1
+     - 0.937
+     - 0.918
+     - 0.876
+   * - ff, wcs, 27 C, 1.2 V
+     - 1.089 V
+     - 1
+     - 0.963
+     - 0.952
+     - 0.925
+   * - ss, bcs, 27 C, 1.2 V
+     - 1.012 V
+     - 1
+     - 0.925
+     - 0.897
+     - 0.848
+   * - ss, wcs, 27 C, 1.2 V
+     - 1.075 V
+     - 1
+     - 0.952
+     - 0.933
+     - 0.898
+
+At ss devices RDY first passed half the supply once at 0.10 V, where the NOR's leakage lifted it,
+so the edge count read 2 at ss_cold and at ss with bcs passives. A sink of 0.5 uA from IBIAS on RDY now
+holds it low there. With it the run with ss devices and wcs passives, which had stopped near the trip
+point with a time step too small, also completes. The cases with ff devices at 125 C and 1.14 V and at
+27 C were run before the sink was added, which only acts below about 0.2 V of supply.
+
+Every ratio is below the 0.99 that the plan asks for. The core is a plain constant-gm cell with
+1 um devices and no cascodes, so its current rises about 5 % per 100 mV of supply at tt, and the IBIAS
+mirror of the DAC rises about 4 % per 100 mV. A trip point of 1.00 to 1.10 V cannot meet 1 % at RDY
+without cascoded core and mirrors, which is the next change to this cell.
+
+Figures proposed for the project's own configuration, from ``benches/slow_ramp.sp``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+   * - slow_ramp.vdd_at_rdy
+     - at least 1.00 V and at most 1.10 V
+   * - slow_ramp.rdy_edges
+     - exactly 1
+   * - slow_ramp.dac_ratio_at_rdy
+     - at least 0.99
+   * - slow_ramp.nb_ratio_at_rdy, slow_ramp.pb_ratio_at_rdy
+     - at least 0.99
