@@ -176,3 +176,12 @@ Figures proposed for the project's own configuration, from ``benches/slow_ramp.s
      - at least 0.99
    * - slow_ramp.nb_ratio_at_rdy, slow_ramp.pb_ratio_at_rdy
      - at least 0.99
+
+Power-down and calibration
+--------------------------
+
+With EN low the supply current is 0.99 uA, and the IP takes 13.15 mW once calibrated (``signoff sim
+signoff/flerm.toml power --corner tt``, schematic). The offset bench, whose supply ramps over 0.5 us
+with EN tied high, ends at 0.54 mV from 4.0 mV before the trim in its nominal run at tt (``signoff
+sim signoff/flerm.toml offset --corner tt --samples 0``, schematic). Both runs were made before the
+0.5 uA hold on RDY was added; the mismatch samples of the offset bench were not run.
