@@ -10,11 +10,178 @@ core now runs on its own light nodes, a start-up source of about 100 uA charges 
 and NB and PB come from separate output diodes of four units. The bias comes within 10 % in 38 ns at tt
 and 55 ns at ss_cold.
 
+The Gm precharge first took its source's gate from PB. With four output units (40 uA) PB then slewed
+for 75 ns after EN at tt, and with sixteen units and a doubled source it still crept for about 100 ns
+at ss_cold. PB keeps sixteen output units (160 uA), and the precharge source now has its own gate line
+PQ, a diode of 32 pb units fed by 32 copies of the PB output NMOS while PRE is high. That NMOS's gate
+is switched onto nc, because a switch in its drain had too little drive at ss_cold and left PQ 10 %
+short of current there.
+
+PRE is high while EN is high and RDY is low, so the precharge also covers a supply ramp with EN tied
+high and ends when RDY rises.
+
+The ready delay first charged 0.6 pF from a core unit. RDY then rose 47 ns after EN at tt and 77 ns at
+ss_cold, before the gate precharge had reached its level. The delay now charges 1.2 pF from the 10 uA
+copy of IBIAS, so it no longer follows the core current, and RDY rises 81, 93 and 72 ns after EN at
+tt, ss_cold and ff_hot (startup bench, schematic).
+
 Ready during a supply ramp
 --------------------------
 
 RDY first followed only the level detector, and the core current passes half its final value at 0.55 V
 of supply, so RDY rose 0.55 us into a 1 us ramp. A supply detector now holds RDY low below about 1 V.
 Its first reference was a copy of the core current, which made the trip point rise with the core current
-to above 1.26 V at ff_hot, so RDY never rose there. The reference is now 0.4 of a core unit plus 6 uA
-from IBIAS, and the supply at which RDY rises is 0.99 V at tt, 1.03 V at ss_cold and 1.05 V at ff_hot.
+to above 1.26 V at ff_hot, so RDY never rose there. The reference became 0.4 of a core unit plus 6 uA
+from IBIAS, and the supply at which RDY rose on a 1 us ramp was 0.99 V at tt, 1.03 V at ss_cold and
+1.05 V at ff_hot.
+
+On a 1 ms ramp that detector tripped at 0.93 V at tt and had two faults. Below 0.5 V of supply its
+output read the supply as good, because the rsup branch conducted before the pull-up copies of the
+core and IBIAS did, and RDY followed VDD between 0.23 and 0.47 V. At the trip point the comparator had
+no hysteresis, and RDY rose five times. The detector now compares a PMOS mirror of the rsup current
+against a sink of 6 uA from IBIAS and 1 uA from NB. The IBIAS sink conducts at any supply, so the
+detector reads the supply as low until rsup carries enough current. A further 0.5 uA of sink is removed
+once the supply is good, which gives the trip point hysteresis.
+
+The trip point is set by rsup (52 kohm), the PMOS diode's Vsg and the sink, whose core part rises with
+temperature against the fall of Vsg. A DC sweep of the supply with EN high gave these trip points
+(schematic, flerm_bias alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices, passives, temperature
+     - Trip point
+   * - tt, typical, 27 C
+     - 1.044 V
+   * - ss, wcs, -40 C
+     - 1.032 V
+   * - ff, bcs, 125 C
+     - 1.053 V
+   * - ff, typical, 125 C
+     - 1.086 V
+   * - ss, typical, 125 C
+     - 1.091 V
+   * - ss, wcs, 27 C
+     - 1.074 V
+   * - ff, bcs, 27 C
+     - 1.015 V
+   * - ss, bcs, 27 C
+     - 1.012 V
+   * - ff, wcs, 27 C
+     - 1.087 V
+   * - tt, typical, -40 C
+     - 1.005 V
+   * - tt, typical, 125 C
+     - 1.088 V
+
+The spread over these cases is 86 mV of the 100 mV window, so mismatch has 5 mV of room below and
+9 mV above. On the slow ramp the trip points are a few mV lower, between 1.012 and 1.092 V. Mismatch was not simulated. The mirror and the sinks are 1 to 2 um^2 devices, whose offset
+is expected to move the trip point by about 20 mV (one sigma), so the threshold over mismatch is not
+yet shown to hold.
+
+On the 1 ms ramp of ``benches/slow_ramp.sp`` (flerm_bias and flerm_dac, EN tied high, code 000000 with
+both summing nodes at 0.32 V, 0.6 V across a load on each bias line) the detector gave the figures
+below (``make slow-ramp`` for the three corners, and a scratch copy of the configuration with the
+crossings added as corners for the rest, schematic). The ratios are the currents at RDY over those at
+the end of the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - vdd_at_rdy
+     - rdy_edges
+     - dac_ratio_at_rdy
+     - nb_ratio_at_rdy
+     - pb_ratio_at_rdy
+   * - tt, 27 C, 1.2 V
+     - 1.045 V
+     - 1
+     - 0.944
+     - 0.925
+     - 0.886
+   * - ss, wcs, -40 C, 1.14 V (ss_cold)
+     - 1.032 V
+     - 1
+     - 0.950
+     - 0.929
+     - 0.889
+   * - ff, bcs, 125 C, 1.26 V (ff_hot)
+     - 1.056 V
+     - 1
+     - 0.945
+     - 0.926
+     - 0.893
+   * - ff, 125 C, 1.14 V
+     - 1.090 V
+     - 1
+     - 0.985
+     - 0.980
+     - 0.971
+   * - ss, 125 C, 1.14 V
+     - 1.092 V
+     - 1
+     - 0.984
+     - 0.977
+     - 0.967
+   * - ff, bcs, 27 C, 1.2 V
+     - 1.016 V
+     - 1
+     - 0.937
+     - 0.918
+     - 0.876
+   * - ff, wcs, 27 C, 1.2 V
+     - 1.089 V
+     - 1
+     - 0.963
+     - 0.952
+     - 0.925
+   * - ss, bcs, 27 C, 1.2 V
+     - 1.012 V
+     - 1
+     - 0.925
+     - 0.897
+     - 0.848
+   * - ss, wcs, 27 C, 1.2 V
+     - 1.075 V
+     - 1
+     - 0.952
+     - 0.933
+     - 0.898
+
+At ss devices RDY first passed half the supply once at 0.10 V, where the NOR's leakage lifted it,
+so the edge count read 2 at ss_cold and at ss with bcs passives. A sink of 0.5 uA from IBIAS on RDY now
+holds it low there. With it the run with ss devices and wcs passives, which had stopped near the trip
+point with a time step too small, also completes. The cases with ff devices at 125 C and 1.14 V and at
+27 C were run before the sink was added, which only acts below about 0.2 V of supply.
+
+Every ratio is below the 0.99 that the plan asks for. The core is a plain constant-gm cell with
+1 um devices and no cascodes, so its current rises about 5 % per 100 mV of supply at tt, and the IBIAS
+mirror of the DAC rises about 4 % per 100 mV. A trip point of 1.00 to 1.10 V cannot meet 1 % at RDY
+without cascoded core and mirrors, which is the next change to this cell.
+
+Figures proposed for the project's own configuration, from ``benches/slow_ramp.sp``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+   * - slow_ramp.vdd_at_rdy
+     - at least 1.00 V and at most 1.10 V
+   * - slow_ramp.rdy_edges
+     - exactly 1
+   * - slow_ramp.dac_ratio_at_rdy
+     - at least 0.99
+   * - slow_ramp.nb_ratio_at_rdy, slow_ramp.pb_ratio_at_rdy
+     - at least 0.99
+
+Power-down and calibration
+--------------------------
+
+With EN low the supply current is 0.99 uA, and the IP takes 13.15 mW once calibrated (``signoff sim
+signoff/flerm.toml power --corner tt``, schematic). The offset bench, whose supply ramps over 0.5 us
+with EN tied high, ends at 0.54 mV from 4.0 mV before the trim in its nominal run at tt (``signoff
+sim signoff/flerm.toml offset --corner tt --samples 0``, schematic). Both runs were made before the
+0.5 uA hold on RDY was added; the mismatch samples of the offset bench were not run.
