@@ -41,12 +41,9 @@ logic-bench: rtl
 	iverilog -g2012 -Wall -o $(BUILD)/logic/flerm_sar_tb rtl/flerm_sar.sv tests/logic/flerm_sar_tb.sv
 	vvp -n $(BUILD)/logic/flerm_sar_tb
 
-slow-ramp: setup
-	mkdir -p $(BUILD)
-	cp signoff/flerm.toml $(BUILD)/slow_ramp.toml
-	printf '\n[[bench]]\nname = "slow_ramp"\ndeck = "benches/slow_ramp.sp"\nminutes = 5\n' >> $(BUILD)/slow_ramp.toml
+slow-ramp: all
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim $(BUILD)/slow_ramp.toml slow_ramp --corner $$corner --out $(BUILD)/signoff/slow_ramp_$$corner || exit 1; \
+		signoff sim signoff/flerm.toml slow_ramp --corner $$corner || exit 1; \
 	done
 
 crossings: all
