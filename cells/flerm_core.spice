@@ -19,36 +19,43 @@ xcbn AN SUMN cap_cmim w=129u l=129u
 
 * feedback
 * 630 ohm from the first cut's gain of 15.4 db, 6.3 pf keeps the 40 mhz pole
-xrfp OUTP SUMP VSS rppd w=6u l=14.3u
-xrfn OUTN SUMN VSS rppd w=6u l=14.3u
-xcfp OUTP SUMP cap_cmim w=64.9u l=64.9u
-xcfn OUTN SUMN cap_cmim w=64.9u l=64.9u
+xrfp OUTP SUMP VSS rppd w=6u l=15.6u
+xrfn OUTN SUMN VSS rppd w=6u l=15.6u
+xcfp OUTP SUMP cap_cmim w=61.9u l=61.9u
+xcfn OUTN SUMN cap_cmim w=61.9u l=61.9u
 
 * summing node sinks
 * 0.75 kohm, so the summing nodes sit at 0.54 of the output cm
-xsinkp SUMP VSS VSS rppd w=6u l=17u
-xsinkn SUMN VSS VSS rppd w=6u l=17u
+xsinkp SUMP VSS VSS rppd w=6u l=18.55u
+xsinkn SUMN VSS VSS rppd w=6u l=18.55u
 
 * input stage
-* 200 ua from twenty pb units
-xtail tail PB VDD VDD sg13_lv_pmos w=160u l=1u ng=20
-* gm/id 17 at l 0.5, ss_cold table
-xinp gn SUMP tail VDD sg13_lv_pmos w=100u l=0.5u ng=10
-xinn gp SUMN tail VDD sg13_lv_pmos w=100u l=0.5u ng=10
-* a third of the output sink device
-xloadp gp mid VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
-xloadn gn mid VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
-* 40 kohm sets the first-stage gain and leaves the load diode-connected for cm
+* 1.2 ma from 120 pb units
+xtail tail PB VDD VDD sg13_lv_pmos w=1200u l=1u ng=150
+* gm/id 16 at l 0.5, 0.75 ua/um, tt
+xinp gn SUMP tail VDD sg13_lv_pmos w=1250u l=0.5u ng=125
+xinn gp SUMN tail VDD sg13_lv_pmos w=1250u l=0.5u ng=125
+* long loads, thirteen times the bias diode, 0.54 ma a side, gm/id 5.6 at tt
+xloadp gp lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
+xloadn gn lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
+* one load finger on 42.5 ua, 4.25 pb units
+xlfeed lb PB VDD VDD sg13_lv_pmos w=41.25u l=1u ng=5
+xlbias lb lb VSS VSS sg13_lv_nmos w=5u l=2u ng=1
+* the rest, about 55 ua a side, in short devices diode-connected for cm, 4.5 ua/um,
+* so the output sink quiescent follows them
+xcmlp gp mid VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xcmln gn mid VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* 40 kohm sets the first-stage gain and leaves the short devices diode-connected for cm
 xmidp gp mid VSS rppd w=1u l=154u
 xmidn gn mid VSS rppd w=1u l=154u
 
 * class-ab output stage
 * 0.3 ma quiescent, 0.8 ma with 0.12 v across at ss_cold
-xsinkoutp OAP gp VSS VSS sg13_lv_nmos w=72u l=0.13u ng=12
-xsinkoutn OAN gn VSS VSS sg13_lv_nmos w=72u l=0.13u ng=12
+xsinkoutp OAP gp VSS VSS sg13_lv_nmos w=54u l=0.13u ng=9
+xsinkoutn OAN gn VSS VSS sg13_lv_nmos w=54u l=0.13u ng=9
 * the opposite first-stage output drives each pmos side, so the stage pushes and pulls
-xcrossp dp gn VSS VSS sg13_lv_nmos w=18u l=0.13u ng=3
-xcrossn dn gp VSS VSS sg13_lv_nmos w=18u l=0.13u ng=3
+xcrossp dp gn VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xcrossn dn gp VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
 xdiodep dp dp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 xdioden dn dn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * four times the diode
@@ -61,12 +68,12 @@ xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 * miller compensation
 * 4 kohm adds phase near 20 mhz, where cb and cc lower the feedback factor
 * 0.7 pf across it ends that phase boost above 50 mhz, so the loop also holds without the aux quad
-xrzp gp zp VSS rppd w=1u l=16u
-xrzn gn zn VSS rppd w=1u l=16u
-xczp gp zp cap_cmim w=21.6u l=21.6u
-xczn gn zn cap_cmim w=21.6u l=21.6u
-xccp zp OAP cap_cmim w=25.8u l=25.8u
-xccn zn OAN cap_cmim w=25.8u l=25.8u
+xrzp gp zp VSS rppd w=2u l=3.7u
+xrzn gn zn VSS rppd w=2u l=3.7u
+xczp gp zp cap_cmim w=62.3u l=62.3u
+xczn gn zn cap_cmim w=62.3u l=62.3u
+xccp zp OAP cap_cmim w=108u l=108u
+xccn zn OAN cap_cmim w=108u l=108u
 
 * cm sense at half the output
 * 40 kohm units, 7.5 ua from the outputs

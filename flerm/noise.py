@@ -87,3 +87,88 @@ def from_folder(folder, flo=97.5e6):
     h_grid, (h_mag,) = read_waves(folder / "h_a.txt", 1)
     zt_grid, (zt_mag,) = read_waves(folder / "zt_a.txt", 1)
     return noise_factor(rf, baseband, h_grid, h_mag, zt_grid, zt_mag, flo)
+
+
+# device groups of the noise table, first match wins; names are the listing's device totals
+GROUPS = (
+    ("source and shunt", r"^onoise_(rsrc[pn]|rshunt)$"),
+    ("Gm pair", r"\.xgm\.xm[pn]\."),
+    ("Rs", r"\.xgm\.xrs[pn]\."),
+    ("Gm loads", r"\.xgm\.(xml[pn]|xrt[pn])\."),
+    ("bias", r"\.xbias\.|\.xgm\."),
+    ("switches", r"\.xcore\.(xmain|xaux)\d"),
+    ("op-amp pair", r"\.xcore\.(xin[pn]|xtail)\."),
+    ("op-amp loads", r"\.xcore\.(xload[pn]|xmid[pn]|xcml[pn]|xlbias|xlfeed)\."),
+    ("second stage", r"\.xcore\.(xsinkout|xcross|xdiode|xsource|xcmout|xrz|xcz|xcc[pn])\w*\."),
+    ("Rf", r"\.xcore\.xrf[pn]\."),
+    ("sinks", r"\.xcore\.xsink[pn]\."),
+    ("DAC", r"\.xdac\."),
+)
+
+
+def device_totals(listing):
+    """{device: output noise power} from each device's own total, the names split_sources sums."""
+    devices = sorted(name for name in listing if name.startswith("onoise_") and name != "onoise_spectrum")
+    return {name: listing[name] ** 2 for name in devices
+            if not any(name.startswith(other + "_") for other in devices if other != name)}
+
+
+def group_of(device):
+    for group, pattern in GROUPS:
+        if re.search(pattern, device, re.I):
+            return group
+    return "other"
+
+
+def shares(folder, flo=97.5e6, fif=1e6):
+    """{device: its part of the noise factor F}, combined as noise_factor does, so the parts sum to F."""
+    source = 4 * BOLTZMANN * T0 * SOURCE_OHMS
+    h_grid, (h_mag,) = read_waves(folder / "h_a.txt", 1)
+    zt_grid, (zt_mag,) = read_waves(folder / "zt_a.txt", 1)
+    f1 = flo + fif
+    gain = (2 / math.pi) * at(f1, h_grid, h_mag) * at(fif, zt_grid, zt_mag) / at(f1, zt_grid, zt_mag)
+    parts = {}
+    phases = ("a", "b")
+    for phase in phases:
+        for k in range(2 * len(HARMONICS)):
+            listing = read_raw(folder / f"rf_{phase}_{k}.raw")
+            transfer = listing["onoise_spectrum"] / listing["inoise_spectrum"]
+            weight = 1 / HARMONICS[k // 2] ** 2
+            for name, power in device_totals(listing).items():
+                if not BASEBAND.search(name):
+                    parts[name] = parts.get(name, 0.0) + weight * power / transfer ** 2 / len(phases)
+        for name, power in device_totals(read_raw(folder / f"bb_{phase}.raw")).items():
+            if BASEBAND.search(name):
+                parts[name] = parts.get(name, 0.0) + power / gain ** 2 / len(phases)
+    return {name: value / (2 * source) for name, value in parts.items()}
+
+
+def grouped(parts):
+    """{group: part of F} over GROUPS and 'other', in the table's order."""
+    table = {group: 0.0 for group, _ in GROUPS}
+    table["other"] = 0.0
+    for name, value in parts.items():
+        table[group_of(name)] += value
+    return table
+
+
+def main(argv=None):
+    """Print each group's part of F, and the largest devices, for an nf run folder."""
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--devices", type=int, default=15, help="how many of the largest devices to list")
+    args = parser.parse_args(argv)
+    parts = shares(args.folder)
+    total = sum(parts.values())
+    print(f"F = {total:.3f} ({10 * math.log10(total):.2f} dB)")
+    for group, value in grouped(parts).items():
+        print(f"{group:18s} {value:8.3f} {100 * value / total:6.1f} %")
+    for name, value in sorted(parts.items(), key=lambda item: -item[1])[:args.devices]:
+        print(f"  {name:50s} {value:8.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -71,3 +71,44 @@ def test_missing_or_garbled_listing_fails(tmp_path):
     (tmp_path / "bad.raw").write_text("Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n")
     with pytest.raises(MeasureError, match="raw"):
         noise.read_raw(tmp_path / "bad.raw")
+
+
+def listing_folder(folder):
+    """A run folder whose every listing is the test case, with flat transfers."""
+    text = (CASES / "noise_listing.txt").read_text()
+    for phase in ("a", "b"):
+        for k in range(2 * len(noise.HARMONICS)):
+            (folder / f"rf_{phase}_{k}.raw").write_text(text)
+        (folder / f"bb_{phase}.raw").write_text(text)
+    rows = "\n".join(f"{f:.6e} 2.0" for f in np.logspace(np.log10(5e5), np.log10(8e8), 20))
+    (folder / "h_a.txt").write_text(rows + "\n")
+    (folder / "zt_a.txt").write_text(rows.replace(" 2.0", " 700.0") + "\n")
+    return folder
+
+
+def test_device_shares_add_up_to_the_noise_factor(tmp_path):
+    folder = listing_folder(tmp_path)
+    parts = noise.shares(folder)
+    assert sum(parts.values()) == pytest.approx(10 ** (noise.from_folder(folder)["nf_db"] / 10), rel=1e-9)
+    # the summing node's sources count only in the baseband listing, the rest only in the rf ones
+    assert set(parts) == {"onoise_rsrcp", "onoise_n.xgm.xmp.nsg13_lv_nmos", "onoise_n.xcore.xmain1.nsg13_lv_nmos",
+                          "onoise_n.xcore.xrfp.nr1"}
+
+
+def test_groups_sort_devices_and_keep_the_total(tmp_path):
+    assert noise.group_of("onoise_rshunt") == "source and shunt"
+    assert noise.group_of("onoise_n.xgm.xrsp.nr1") == "Rs"
+    assert noise.group_of("onoise_n.xgm.xmlp.nsg13_lv_pmos") == "Gm loads"
+    assert noise.group_of("onoise_n.xgm.xmrep.nsg13_lv_nmos") == "bias"
+    assert noise.group_of("onoise_n.xcore.xaux3.nsg13_lv_nmos") == "switches"
+    assert noise.group_of("onoise_n.xcore.xinn.nsg13_lv_pmos") == "op-amp pair"
+    assert noise.group_of("onoise_n.xcore.xcmln.nsg13_lv_nmos") == "op-amp loads"
+    assert noise.group_of("onoise_n.xcore.xsinkoutp.nsg13_lv_nmos") == "second stage"
+    assert noise.group_of("onoise_n.xcore.xsinkn.nr1") == "sinks"
+    assert noise.group_of("onoise_n.xdac.xsink_sump0.nsg13_lv_nmos") == "DAC"
+    assert noise.group_of("onoise_n.xcomp.xload_p.nr1") == "other"
+    parts = noise.shares(listing_folder(tmp_path))
+    table = noise.grouped(parts)
+    assert list(table)[0] == "source and shunt" and list(table)[-1] == "other"
+    assert sum(table.values()) == pytest.approx(sum(parts.values()), rel=1e-12)
+    assert table["Rf"] == pytest.approx(parts["onoise_n.xcore.xrfp.nr1"], rel=1e-12)
