@@ -1,14 +1,13 @@
-* rf: two floating tones behind 100 ohm differential, shunt across the pins
+* rf: two tones in one emf behind 100 ohm differential, split about ground as by a centre-tapped balun
 .param asrc1={sqrt(800*pow(10,(prf1-30)/10))} asrc2={sqrt(800*pow(10,(prf2-30)/10))}
-vtone1 rfsp rfmid dc 0 sin(0 {asrc1} {frf1} {rfstart}) ac {acrf}
-vtone2 rfmid rfsn dc 0 sin(0 {asrc2} {frf2} {rfstart})
+vtone1 rfemf rfmid dc 0 sin(0 {asrc1} {frf1} {rfstart}) ac {acrf}
+vtone2 rfmid 0 dc 0 sin(0 {asrc2} {frf2} {rfstart})
+esrcp rfsp 0 rfemf 0 0.5
+esrcn 0 rfsn rfemf 0 0.5
 * source and shunt at 290 k, whatever the corner
 rsrcp rfsp rfp 50 temp=16.85
 rsrcn rfsn rfn 50 temp=16.85
 rshunt rfp rfn 100 temp=16.85
-* dc return for the floating source, as a balun's, far above the pins' impedance
-rreturnp rfp 0 1meg noisy=0
-rreturnn rfn 0 1meg noisy=0
 
 * lo: 50 ohm each side, 100 ps edges, flo then flo2 from loswitch on
 .param locycles={floor((loswitch-lostart)*flo+0.5)}
