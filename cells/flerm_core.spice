@@ -18,30 +18,36 @@ xcbp AP SUMP cap_cmim w=129u l=129u
 xcbn AN SUMN cap_cmim w=129u l=129u
 
 * feedback
-* 630 ohm from the first cut's gain of 15.4 db, 6.3 pf keeps the 40 mhz pole
+* 686 ohm for 15.6 db of gain at tt, 5.75 pf keeps the 40 mhz pole
 xrfp OUTP SUMP VSS rppd w=6u l=15.6u
 xrfn OUTN SUMN VSS rppd w=6u l=15.6u
 xcfp OUTP SUMP cap_cmim w=61.9u l=61.9u
 xcfn OUTN SUMN cap_cmim w=61.9u l=61.9u
 
 * summing node sinks
-* 0.75 kohm, so the summing nodes sit at 0.54 of the output cm
+* 814 ohm, so the summing nodes sit at 0.54 of the output cm
 xsinkp SUMP VSS VSS rppd w=6u l=18.55u
 xsinkn SUMN VSS VSS rppd w=6u l=18.55u
 
 * input stage
-* 1.2 ma from 120 pb units
-xtail tail PB VDD VDD sg13_lv_pmos w=1200u l=1u ng=150
-* gm/id 16 at l 0.5, 0.75 ua/um, tt
+* local tail bias: one pb unit, ten nb-sized units, into a 0.5 um pmos diode at 100 ua,
+* so pb carries one unit instead of the tail's 150 and the tail gate charges from 100 ua
+xptc ptn PB VDD VDD sg13_lv_pmos w=8u l=1u
+xptn ptn ptn VSS VSS sg13_lv_nmos w=2u l=1u
+xptm pt ptn VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+xptd pt pt VDD VDD sg13_lv_pmos w=44.8u l=0.5u ng=8
+* 1.5 ma, fifteen times the local diode
+xtail tail pt VDD VDD sg13_lv_pmos w=600u l=0.5u ng=120
+* gm/id 16.8 at l 0.5, 0.6 ua/um, tt
 xinp gn SUMP tail VDD sg13_lv_pmos w=1250u l=0.5u ng=125
 xinn gp SUMN tail VDD sg13_lv_pmos w=1250u l=0.5u ng=125
-* long loads, thirteen times the bias diode, 0.54 ma a side, gm/id 5.6 at tt
+* long loads, thirteen times the bias diode, 0.67 ma a side, gm/id 5.6 at tt
 xloadp gp lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
 xloadn gn lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
-* one load finger on 42.5 ua, 4.25 pb units
-xlfeed lb PB VDD VDD sg13_lv_pmos w=41.25u l=1u ng=5
+* one load finger on 52 ua from the local tail bias
+xlfeed lb pt VDD VDD sg13_lv_pmos w=19.9u l=0.5u ng=5
 xlbias lb lb VSS VSS sg13_lv_nmos w=5u l=2u ng=1
-* the rest, about 55 ua a side, in short devices diode-connected for cm, 4.5 ua/um,
+* the rest, 67 ua a side at tt, in short devices diode-connected for cm, 11 ua/um,
 * so the output sink quiescent follows them
 xcmlp gp mid VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 xcmln gn mid VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
@@ -50,7 +56,7 @@ xmidp gp mid VSS rppd w=1u l=154u
 xmidn gn mid VSS rppd w=1u l=154u
 
 * class-ab output stage
-* 0.3 ma quiescent, 0.8 ma with 0.12 v across at ss_cold
+* 0.76 ma quiescent at tt, 0.32 ma at ss_cold, nine times a cm device
 xsinkoutp OAP gp VSS VSS sg13_lv_nmos w=54u l=0.13u ng=9
 xsinkoutn OAN gn VSS VSS sg13_lv_nmos w=54u l=0.13u ng=9
 * the opposite first-stage output drives each pmos side, so the stage pushes and pulls
@@ -66,8 +72,8 @@ xcmoutp OAP fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 
 * miller compensation
-* 4 kohm adds phase near 20 mhz, where cb and cc lower the feedback factor
-* 0.7 pf across it ends that phase boost above 50 mhz, so the loop also holds without the aux quad
+* 510 ohm with 17.5 pf adds phase near 20 mhz, where cb and cc lower the feedback factor
+* 5.8 pf across it ends that phase boost above 50 mhz, so the loop also holds without the aux quad
 xrzp gp zp VSS rppd w=2u l=3.7u
 xrzn gn zn VSS rppd w=2u l=3.7u
 xczp gp zp cap_cmim w=62.3u l=62.3u
@@ -108,7 +114,7 @@ xcmref cmd ref tc VDD sg13_lv_pmos w=10u l=0.25u ng=2
 xcmdiode cmd cmd VSS VSS sg13_lv_nmos w=2u l=1u
 xcmload dc cmd VSS VSS sg13_lv_nmos w=2u l=1u
 * 2 pf, dominant pole of the cm loop
-xccm dc VSS cap_cmim w=36.5u l=36.5u
+xccm dc VSS cap_cmim w=20u l=20u
 
 * cm source control
 * 80 ua nominal into the diode, a fifth of each output source

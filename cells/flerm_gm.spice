@@ -32,14 +32,16 @@ xrsn sn VSS VSS rppd w=2.5u l=6.2u b=0 m=16
 * gm/id 10 at l 0.5, tt table, drains at 0.53 V
 xmlp dp CMG tp tp sg13_lv_pmos w=1200u l=0.5u ng=120
 xmln dn CMG tn tn sg13_lv_pmos w=1200u l=0.5u ng=120
-* 42 ohm source resistors halve the load noise
+* 94 ohm source resistors, 0.3 v at tt and 0.45 v at ff_hot
 xrtp VDD tp VSS rppd w=2.5u l=7u b=0 m=8
 xrtn VDD tn VSS rppd w=2.5u l=7u b=0 m=8
 
 * output cm sense, 20 kohm a side, with 36 kohm to vss so the load gates sit at 0.78 of the drains' cm
 xrcp dp CMS VSS rppd w=1u l=76u b=0
 xrcn dn CMS VSS rppd w=1u l=76u b=0
-xrcg CMS VSS VSS rppd w=1u l=99u b=0
+xrcg CMS rcg VSS rppd w=1u l=99u b=0
+* opens the divider while nb is low, so it draws nothing with en low
+xrcgoff rcg NB VSS VSS sg13_lv_nmos w=40u l=1u ng=4
 
 * cc 59 pF, 56 ohm at 48 MHz, below the 80 ohm quad input
 xccp dp XP cap_cmim w=70u l=70u m=8
