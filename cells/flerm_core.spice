@@ -30,13 +30,13 @@ xsinkp SUMP VSS VSS rppd w=6u l=18.55u
 xsinkn SUMN VSS VSS rppd w=6u l=18.55u
 
 * input stage
-* local tail bias: one pb unit, ten nb-sized units, into a 0.5 um pmos diode at 100 ua,
-* so pb carries one unit instead of the tail's 150 and the tail gate charges from 100 ua
+* local tail bias: one pb unit, mirrored ten times into a 0.5 um pmos diode at 110 ua,
+* so pb carries one unit instead of the tail's 150 and the tail gate charges from 110 ua
 xptc ptn PB VDD VDD sg13_lv_pmos w=8u l=1u
 xptn ptn ptn VSS VSS sg13_lv_nmos w=2u l=1u
 xptm pt ptn VSS VSS sg13_lv_nmos w=20u l=1u ng=10
 xptd pt pt VDD VDD sg13_lv_pmos w=44.8u l=0.5u ng=8
-* 1.5 ma, fifteen times the local diode
+* 1.46 ma, 13.4 times the local diode
 xtail tail pt VDD VDD sg13_lv_pmos w=600u l=0.5u ng=120
 * gm/id 16.8 at l 0.5, 0.6 ua/um, tt
 xinp gn SUMP tail VDD sg13_lv_pmos w=1250u l=0.5u ng=125
@@ -44,7 +44,7 @@ xinn gp SUMN tail VDD sg13_lv_pmos w=1250u l=0.5u ng=125
 * long loads, thirteen times the bias diode, 0.67 ma a side, gm/id 5.6 at tt
 xloadp gp lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
 xloadn gn lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
-* one load finger on 52 ua from the local tail bias
+* one load finger on 49 ua from the local tail bias
 xlfeed lb pt VDD VDD sg13_lv_pmos w=19.9u l=0.5u ng=5
 xlbias lb lb VSS VSS sg13_lv_nmos w=5u l=2u ng=1
 * the rest, 67 ua a side at tt, in short devices diode-connected for cm, 11 ua/um,
@@ -113,7 +113,7 @@ xcmref cmd ref tc VDD sg13_lv_pmos w=10u l=0.25u ng=2
 * nb-sized mirror load
 xcmdiode cmd cmd VSS VSS sg13_lv_nmos w=2u l=1u
 xcmload dc cmd VSS VSS sg13_lv_nmos w=2u l=1u
-* 2 pf, dominant pole of the cm loop
+* 0.6 pf, dominant pole of the cm loop, unity near 14 mhz
 xccm dc VSS cap_cmim w=20u l=20u
 
 * cm source control

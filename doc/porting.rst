@@ -13,14 +13,18 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
      - Reason
    * - Rf
      - 1 kohm
-     - 630 ohm
+     - 686 ohm (first cut 630 ohm)
      - The Gm stage runs at about 13 mS a side so that its noise resistance stays within the
-       noise budget. The first cut with 700 ohm gave 15.4 dB of gain at tt (gain bench, schematic),
-       about 0.9 dB above the 14.5 dB target, so Rf was scaled to 630 ohm. The summing-node sinks
-       (0.75 kohm) and the DAC's reference resistor scale with it.
+       noise budget. The first cut with 700 ohm gave 15.4 dB of gain at tt and was scaled to
+       630 ohm for a 14.5 dB target, which left the extracted core no margin and narrowed the
+       auxiliary quad's IIP3 benefit (design review, findings 12 and 16). With the target at
+       15.6 +/- 0.3 dB and the Gm loads' larger source resistors, 686 ohm gives 15.6 dB at tt
+       (gain bench, schematic). The summing-node sinks (814 ohm, first cut 750 ohm) scale with it,
+       so the summing nodes stay at 0.54 of the output common mode, and so must the DAC's
+       reference resistor, whose range follows Rf.
    * - Cf
      - 4 pF
-     - 6.3 pF
+     - 5.75 pF (first cut 6.3 pF)
      - Keeps the feedback pole near 40 MHz with the smaller Rf.
    * - Cb
      - 10 pF

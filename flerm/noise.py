@@ -97,7 +97,7 @@ GROUPS = (
     ("Gm loads", r"\.xgm\.(xml[pn]|xrt[pn])\."),
     ("bias", r"\.xbias\.|\.xgm\."),
     ("switches", r"\.xcore\.(xmain|xaux)\d"),
-    ("op-amp pair", r"\.xcore\.(xin[pn]|xtail)\."),
+    ("op-amp pair", r"\.xcore\.(xin[pn]|xtail|xpt[cnmd])\."),
     ("op-amp loads", r"\.xcore\.(xload[pn]|xmid[pn]|xcml[pn]|xlbias|xlfeed)\."),
     ("second stage", r"\.xcore\.(xsinkout|xcross|xdiode|xsource|xcmout|xrz|xcz|xcc[pn])\w*\."),
     ("Rf", r"\.xcore\.xrf[pn]\."),

@@ -37,3 +37,25 @@ low well after the calibration ends. The gain bench with the tone starting at 1.
 circuit gave 73.35 mV of IF within 0.4 us, which places the cause in the bias path. A gate-bias
 resistor of about 2 kohm (62 ns, with the input corner at 2.6 MHz) or a precharge switch during
 start-up is the fix to try next; the startup bench must then also watch the gate bias.
+
+Load noise and the CM-sense divider
+-----------------------------------
+
+For the noise budget's Rn of 200 ohm with at most 60 from the loads, the loads' source resistors
+went from 42 to 94 ohm (xrtp, xrtn: 8 units of 2.5/7 um). With the loads diode-connected for the
+common mode through CMS, the drains' common mode equals the load gate voltage, so the extra 0.17 V
+across Rt at tt would have lowered the drains from 0.53 to about 0.4 V and put the ff_hot pair in
+triode. A 26 kohm resistor from CMS to VSS (xrcg) sets the load gates at 0.72 of the drains' common
+mode, which brings the drains back to 0.497, 0.524 and 0.404 V at tt, ss_cold and ff_hot (pair
+0.203 V against a saturation voltage of 0.177 V, loads 0.402 V against 0.263 V, at ff_hot). The
+loads now give 87 ohm of Rn (4.06 units of F at tt, against 7.12 in the first cut); the stage's Rn
+is 239 ohm with Rs 125 and the pair 27 (noise.rst). Rs cannot follow: with the replica at the
+pair's density, Rs is the replica's voltage over the pair's current, fixed by the 6.5 mA budget.
+The Gm CM loop's margin rose from 83 to 106 degrees at tt, and its low-frequency loop gain fell from
+20.2 to 12.6 dB at tt and from 17.9 to 8.7 dB at ff_hot (stab, schematic), so the drains' levels
+above follow the corners more than before.
+
+The divider draws about 33 uA from the drains while the IP is off (the loads pull the drains to
+VDD), which raised the power bench's pd_ua from 1.05 to 35.3 uA. An NMOS on NB in series with it
+(xrcgoff, 40/1 um, the core's divider switch) opens it while NB is low; the current with EN low is
+1.16 uA in an operating point at tt, and the drains move by less than 2 mV.
