@@ -50,10 +50,10 @@ them, with 0.057 V (conv_out_vds_min_v): iip3_gain_db of 8.13 dB against the 3 d
 0.077 V across the output devices and output peaks of 0.970 and 0.958 V (commit 642bc0d), and at
 ff_hot +7.20 dBm with 0.167 V and a 0.922 V peak.
 
-To find what sets each figure, both iip3aux netlists of commit 0ba4c27 were rerun by hand at tt
-with the internal nodes saved (the bench's deck with more ``.save`` nodes, not kept; its output
-figures were the bench's to 0.05 dB). Each line gives
-the tone at the node, its worst IM3 product relative to the tones, and the node's peak: at the RF
+To find what sets each figure, both iip3aux netlists of commit 0ba4c27 (with the fixture of
+commit a59f727) were rerun by hand at tt with the internal nodes saved (the bench's deck with more
+``.save`` nodes, not kept; its output figures were the bench's to 0.05 dB). Each line gives the
+tone at the node, its worst IM3 product relative to the tones, and the node's peak: at the RF
 for the Gm gates, the Gm drains and XP (100, 101 MHz and 99, 102 MHz), at the IF for the summing
 nodes, the first-stage output and the output (2.5, 3.5 MHz and 1.5, 4.5 MHz), all differential.
 
