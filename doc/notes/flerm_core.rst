@@ -45,8 +45,8 @@ current at the three corners, and the crosses (12/0.13 um) with the 4:1 PMOS mir
 side. The remainder is the difference of a PMOS and an NMOS mirror, so it moves with the corners:
 71, 26 and 175 uA a side. The long loads keep 0.524 V against a saturation voltage of 0.476 V at
 ff_hot. The TIA with its sinks draws 4.50 mA at tt, at its budget of 4.5 mA (operating point,
-commit 642bc0d); the power bench gave 12.80 mW at tt on commit 0ba4c27, 0.11 mA before the local
-tail bias.
+commit 642bc0d); the power bench gives 13.17 mW at tt with the 860 MHz LO and 1.23 uA with EN low
+(commit 642bc0d, schematic; first cut 10.02 mW and 1.05 uA).
 
 Compensation after the first-stage change
 -----------------------------------------
