@@ -25,37 +25,50 @@ xcbn_2 AN SUMN cap_cmim w=64.5u l=64.5u
 xcbn_3 AN SUMN cap_cmim w=64.5u l=64.5u
 
 * feedback
-* 630 ohm from the first cut's gain of 15.4 db, 6.3 pf keeps the 40 mhz pole
-xrfp OUTP SUMP VSS rppd w=6u l=14.3u
-xrfn OUTN SUMN VSS rppd w=6u l=14.3u
-xcfp OUTP SUMP cap_cmim w=64.9u l=64.9u
-xcfn OUTN SUMN cap_cmim w=64.9u l=64.9u
+* 686 ohm for 15.6 db of gain at tt, 5.75 pf keeps the 40 mhz pole
+xrfp OUTP SUMP VSS rppd w=6u l=15.6u
+xrfn OUTN SUMN VSS rppd w=6u l=15.6u
+xcfp OUTP SUMP cap_cmim w=61.9u l=61.9u
+xcfn OUTN SUMN cap_cmim w=61.9u l=61.9u
 
 * summing node sinks
-* 0.75 kohm, so the summing nodes sit at 0.54 of the output cm
-xsinkp SUMP VSS VSS rppd w=6u l=17u
-xsinkn SUMN VSS VSS rppd w=6u l=17u
+* 814 ohm, so the summing nodes sit at 0.54 of the output cm
+xsinkp SUMP VSS VSS rppd w=6u l=18.55u
+xsinkn SUMN VSS VSS rppd w=6u l=18.55u
 
 * input stage
-* 200 ua from twenty pb units
-xtail tail PB VDD VDD sg13_lv_pmos w=160u l=1u ng=20
-* gm/id 17 at l 0.5, ss_cold table
-xinp gn SUMP tail VDD sg13_lv_pmos w=100u l=0.5u ng=10
-xinn gp SUMN tail VDD sg13_lv_pmos w=100u l=0.5u ng=10
-* a third of the output sink device
-xloadp gp mid VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
-xloadn gn mid VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
-* 40 kohm sets the first-stage gain and leaves the load diode-connected for cm
+* local tail bias: one pb unit, mirrored ten times into a 0.5 um pmos diode at 110 ua,
+* so pb carries one unit instead of the tail's 150 and the tail gate charges from 110 ua
+xptc ptn PB VDD VDD sg13_lv_pmos w=8u l=1u
+xptn ptn ptn VSS VSS sg13_lv_nmos w=2u l=1u
+xptm pt ptn VSS VSS sg13_lv_nmos w=20u l=1u ng=10
+xptd pt pt VDD VDD sg13_lv_pmos w=44.8u l=0.5u ng=8
+* 1.46 ma, 13.4 times the local diode
+xtail tail pt VDD VDD sg13_lv_pmos w=600u l=0.5u ng=120
+* gm/id 16.8 at l 0.5, 0.6 ua/um, tt; an even finger count so each side splits for abba
+xinp gn SUMP tail VDD sg13_lv_pmos w=1260u l=0.5u ng=126
+xinn gp SUMN tail VDD sg13_lv_pmos w=1260u l=0.5u ng=126
+* long loads, thirteen times the bias diode, 0.67 ma a side, gm/id 5.6 at tt
+xloadp gp lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
+xloadn gn lb VSS VSS sg13_lv_nmos w=65u l=2u ng=13
+* one load finger on 49 ua from the local tail bias
+xlfeed lb pt VDD VDD sg13_lv_pmos w=19.9u l=0.5u ng=5
+xlbias lb lb VSS VSS sg13_lv_nmos w=5u l=2u ng=1
+* the rest, 67 ua a side at tt, in short devices diode-connected for cm, 11 ua/um,
+* so the output sink quiescent follows them
+xcmlp gp mid VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xcmln gn mid VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* 40 kohm sets the first-stage gain and leaves the short devices diode-connected for cm
 xmidp gp mid VSS rppd w=1u l=154u
 xmidn gn mid VSS rppd w=1u l=154u
 
 * class-ab output stage
-* 0.3 ma quiescent, 0.8 ma with 0.12 v across at ss_cold
-xsinkoutp OAP gp VSS VSS sg13_lv_nmos w=72u l=0.13u ng=12
-xsinkoutn OAN gn VSS VSS sg13_lv_nmos w=72u l=0.13u ng=12
+* 0.76 ma quiescent at tt, 0.32 ma at ss_cold, nine times a cm device
+xsinkoutp OAP gp VSS VSS sg13_lv_nmos w=54u l=0.13u ng=9
+xsinkoutn OAN gn VSS VSS sg13_lv_nmos w=54u l=0.13u ng=9
 * the opposite first-stage output drives each pmos side, so the stage pushes and pulls
-xcrossp dp gn VSS VSS sg13_lv_nmos w=18u l=0.13u ng=3
-xcrossn dn gp VSS VSS sg13_lv_nmos w=18u l=0.13u ng=3
+xcrossp dp gn VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xcrossn dn gp VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
 xdiodep dp dp VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 xdioden dn dn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * four times the diode
@@ -66,14 +79,21 @@ xcmoutp OAP fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 
 * miller compensation
-* 4 kohm adds phase near 20 mhz, where cb and cc lower the feedback factor
-* 0.7 pf across it ends that phase boost above 50 mhz, so the loop also holds without the aux quad
-xrzp gp zp VSS rppd w=1u l=16u
-xrzn gn zn VSS rppd w=1u l=16u
-xczp gp zp cap_cmim w=21.6u l=21.6u
-xczn gn zn cap_cmim w=21.6u l=21.6u
-xccp zp OAP cap_cmim w=25.8u l=25.8u
-xccn zn OAN cap_cmim w=25.8u l=25.8u
+* 510 ohm with 17.5 pf adds phase near 20 mhz, where cb and cc lower the feedback factor
+* 5.8 pf across it ends that phase boost above 50 mhz, so the loop also holds without the aux quad
+xrzp gp zp VSS rppd w=2u l=3.7u
+xrzn gn zn VSS rppd w=2u l=3.7u
+xczp gp zp cap_cmim w=62.3u l=62.3u
+xczn gn zn cap_cmim w=62.3u l=62.3u
+* four units a side, under the kit's largest mim
+xccp_0 zp OAP cap_cmim w=54u l=54u
+xccp_1 zp OAP cap_cmim w=54u l=54u
+xccp_2 zp OAP cap_cmim w=54u l=54u
+xccp_3 zp OAP cap_cmim w=54u l=54u
+xccn_0 zn OAN cap_cmim w=54u l=54u
+xccn_1 zn OAN cap_cmim w=54u l=54u
+xccn_2 zn OAN cap_cmim w=54u l=54u
+xccn_3 zn OAN cap_cmim w=54u l=54u
 
 * cm sense at half the output
 * 40 kohm units, 7.5 ua from the outputs
@@ -107,8 +127,8 @@ xcmref cmd ref tc VDD sg13_lv_pmos w=10u l=0.25u ng=2
 * nb-sized mirror load
 xcmdiode cmd cmd VSS VSS sg13_lv_nmos w=2u l=1u
 xcmload dc cmd VSS VSS sg13_lv_nmos w=2u l=1u
-* 2 pf, dominant pole of the cm loop
-xccm dc VSS cap_cmim w=36.5u l=36.5u
+* 0.6 pf, dominant pole of the cm loop, unity near 14 mhz
+xccm dc VSS cap_cmim w=20u l=20u
 
 * cm source control
 * 80 ua nominal into the diode, a fifth of each output source

@@ -6,8 +6,8 @@ xen_inv_n en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_inv_p en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reference from ibias
-* copy of the 5 uA/um ibias diode, tuned to rf of 630 ohm
-xref_mirror ref_drain IBIAS VSS VSS sg13_lv_nmos w=5.560u l=1u ng=2
+* copy of the 5 uA/um ibias diode, tuned to rf of 686 ohm
+xref_mirror ref_drain IBIAS VSS VSS sg13_lv_nmos w=5.106u l=1u ng=2
 xref_switch unit_gate EN ref_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xgate_off unit_gate EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xwire_gate unit_gate VSS cparasitic c=60f
