@@ -84,7 +84,7 @@ kept below with the fix taken, the run that covers it, and its status in the fir
      - moderate
      - Power bench calibrates at 100 MHz and then switches the LO; faults aimed at short benches.
      - CI duration in the README
-     - Met in the first cut: IIP3 +10.5 dBm at ss_cold with 0.84 V output peak and 0.131 V across the output devices (CI run of commit 9c5aeec, schematic).0
+     - Built: the power bench calibrates at 100 MHz and then switches its LO to 860 MHz, and every fault is aimed at one short row (stab, LVS, logic). The whole run's time is in the README.
    * - R1
      - A 1 ms supply ramp with EN high lets RDY rise well below 1.14 V, so the code is found with
        the DAC current low and is kept.

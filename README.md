@@ -87,17 +87,22 @@ A fresh machine needs the tools named below on its PATH and `PDK_ROOT` pointing 
 | `make tables` | writes the gm/ID and inverter delay tables to `build/tables/` |
 | `make logic-bench` | runs the self-checking bench of the search logic in Icarus |
 | `make layout` | draws the core from the kit's PCells into `build/gds/flerm_core.gds` (part of `make all`) |
+| `make extract` | extracts the drawn core with `signoff extract` and merges its transistor fingers into `build/extracted/flerm_core_merged.spice`, the netlist that every bench of the whole mixer simulates (part of `make all`) |
 | `make layout-picture` | renders the core layout into `doc/flerm_core_layout.png` |
-| `signoff run signoff/flerm_core.toml` | DRC, LVS, extraction and the loop's phase margin of the drawn core, in about 10 s |
+| `make slow-ramp` | runs the 1 ms supply ramp bench (bias and DAC, EN tied high) at each corner |
+| `make crossings` | runs each block's shortest benches at the five crossings of `doc/notes/crossings.rst`, outside CI |
+| `signoff run signoff/flerm_core.toml` | DRC, LVS, extraction and the loop's phase margin of the drawn core, in about 20 s |
 
 `signoff` is the project's sign-off tool and is needed to check the design. It runs the benches at
 the typical, slow-cold and fast-hot corners, holds every figure to the specification's limits in
-`signoff/flerm.limits.toml` (an unchanged copy of the locked limits), and ends with one verdict line.
+`signoff/flerm.limits.toml` and `signoff/flerm_core.limits.toml` (unchanged copies of the locked
+limits), and ends with one verdict line.
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every unmet row and every part not built yet, each with its reason.
 
 Other tools used as installed: ngspice 45 (with the IHP kit's OSDI models), Icarus Verilog 13 (also
-inside ngspice through d_cosim), GNU make and Python 3.11. Python packages are pinned in
+inside ngspice through d_cosim), KLayout 0.30 (the kit's PCells and DRC), Magic and Netgen (through
+signoff's extraction and LVS), GNU make and Python 3.11. Python packages are pinned in
 `requirements.txt` and installed into `.venv` by `make setup`.
 
 ## Repository
@@ -108,7 +113,7 @@ inside ngspice through d_cosim), GNU make and Python 3.11. Python packages are p
 | benches | ngspice decks; `fixture.inc` holds the bench sources and loads |
 | rtl, tests/logic | search logic and its self-checking bench |
 | layout | the core layout script, its PCell runner and picture script |
-| flerm | measurement (two-tone FFT, gain, noise), the gm/ID and delay tables, the DAC generator |
-| tests | pytest cases, with `cases/` and `fixtures/` |
+| flerm | measurement (two-tone FFT, gain, noise and its shares), the gm/ID and delay tables, the DAC generator, the finger merge of the extracted core, the crossings runner |
+| tests | pytest cases, with `cases/`, `fixtures/` and the planted faults in `faults/` |
 | signoff | `flerm.toml` and `flerm_core.toml`, the locked `flerm.limits.toml` and `flerm_core.limits.toml`, `pending` |
 | doc | design review, porting note, design notes |
