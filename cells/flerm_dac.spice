@@ -5,42 +5,67 @@
 xen_inv_n en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_inv_p en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
+* cascode gate biases, off with nb and pb
+* a diode like the ibias one plus 0.2 V, so the ibias mirror keeps about 0.2 V of vds
+* a diode alone sat in weak inversion and left the mirror at 80 mV at ss_cold
+* fed by six cascoded units, because a feed from pb rose 25 % from 1.0 to 1.26 V and took casc_n with it
+xcasc_n_unit0 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcasc_n_unit1 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcasc_n_unit2 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcasc_n_unit3 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcasc_n_unit4 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcasc_n_unit5 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcasc_n_cascode casc_n casc_p casc_n_top VDD sg13_lv_pmos w=12u l=1u ng=2
+* 0.1 uA from pb starts the loop, kept small because pb follows the supply
+xcasc_n_start casc_n PB VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1
+xcasc_n_res casc_n casc_n_mid VSS rppd w=1u l=53u b=0
+xcasc_n_diode casc_n_mid casc_n_mid VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xcasc_n_off casc_n en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* unit-density diode plus 0.3 V, so every unit keeps about 0.2 V of vsd at ss_cold
+xcasc_p_feed casc_p NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+xcasc_p_res casc_p_mid casc_p VSS rppd w=1u l=76u b=0
+xcasc_p_diode casc_p_mid casc_p_mid VDD VDD sg13_lv_pmos w=9u l=2u ng=1
+xcasc_p_off casc_p EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
 * reference from ibias
 * copy of the 5 uA/um ibias diode, tuned to rf of 630 ohm
-xref_mirror ref_drain IBIAS VSS VSS sg13_lv_nmos w=5.560u l=1u ng=2
-xref_switch unit_gate EN ref_drain VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xref_mirror ref_drain IBIAS VSS VSS sg13_lv_nmos w=6.120u l=1u ng=2
+* cascoded, because the drain at the pmos diode follows the supply
+xref_cascode unit_gate casc_n ref_drain VSS sg13_lv_nmos w=64u l=2u ng=8
 xgate_off unit_gate EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xwire_gate unit_gate VSS cparasitic c=60f
 
-* reference diode, sixteen units
+* reference diode, sixteen units over their cascode
 * w 1 l 2, gm/id 7 at 1.7 uA, tt table
 * twice the units of a bit 3 group, so the gate settles in about 10 ns
-xref0 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref1 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref2 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref3 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref4 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref5 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref6 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref7 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref8 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref9 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref10 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref11 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref12 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref13 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref14 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xref15 unit_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref0 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref1 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref2 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref3 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref4 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref5 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref6 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref7 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref8 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref9 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref10 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref11 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref12 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref13 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref14 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref15 ref_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xref_top_cascode unit_gate casc_p ref_top VDD sg13_lv_pmos w=32u l=1u ng=4
 
 * sink bias, eight units
-xfeed0 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xfeed1 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xfeed2 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xfeed3 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xfeed4 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xfeed5 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xfeed6 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xfeed7 sink_gate unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed0 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed1 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed2 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed3 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed4 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed5 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed6 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed7 feed_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xfeed_cascode sink_gate casc_p feed_top VDD sg13_lv_pmos w=16u l=1u ng=2
 * 1.5 uA/um, vdsat 0.12 V at ss_cold
 xsink_diode sink_gate sink_gate VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 xsink_off sink_gate en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -61,7 +86,8 @@ xinv0a d0_b D0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv0b d0_b D0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xinv0c d0_buf d0_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv0d d0_buf d0_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xunit0_0 group0 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit0_0 top0 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcascode0 group0 casc_p top0 VDD sg13_lv_pmos w=2u l=1u ng=1
 * 1 um a unit, vsg near 0.5 V at ss_cold
 xswitch0_p SUMP d0_b group0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xswitch0_n SUMN d0_buf group0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -71,8 +97,9 @@ xinv1a d1_b D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv1b d1_b D1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xinv1c d1_buf d1_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv1d d1_buf d1_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xunit1_0 group1 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit1_1 group1 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit1_0 top1 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit1_1 top1 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcascode1 group1 casc_p top1 VDD sg13_lv_pmos w=4u l=1u ng=1
 * 1 um a unit, vsg near 0.5 V at ss_cold
 xswitch1_p SUMP d1_b group1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xswitch1_n SUMN d1_buf group1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -82,10 +109,11 @@ xinv2a d2_b D2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv2b d2_b D2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xinv2c d2_buf d2_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv2d d2_buf d2_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xunit2_0 group2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit2_1 group2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit2_2 group2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit2_3 group2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit2_0 top2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit2_1 top2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit2_2 top2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit2_3 top2 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcascode2 group2 casc_p top2 VDD sg13_lv_pmos w=8u l=1u ng=1
 * 1 um a unit, vsg near 0.5 V at ss_cold
 xswitch2_p SUMP d2_b group2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xswitch2_n SUMN d2_buf group2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
@@ -95,14 +123,15 @@ xinv3a d3_b D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv3b d3_b D3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xinv3c d3_buf d3_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv3d d3_buf d3_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xunit3_0 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit3_1 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit3_2 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit3_3 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit3_4 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit3_5 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit3_6 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit3_7 group3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_0 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_1 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_2 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_3 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_4 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_5 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_6 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit3_7 top3 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcascode3 group3 casc_p top3 VDD sg13_lv_pmos w=16u l=1u ng=2
 * 1 um a unit, vsg near 0.5 V at ss_cold
 xswitch3_p SUMP d3_b group3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
 xswitch3_n SUMN d3_buf group3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
@@ -112,22 +141,23 @@ xinv4a d4_b D4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv4b d4_b D4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xinv4c d4_buf d4_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv4d d4_buf d4_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xunit4_0 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_1 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_2 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_3 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_4 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_5 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_6 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_7 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_8 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_9 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_10 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_11 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_12 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_13 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_14 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit4_15 group4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_0 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_1 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_2 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_3 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_4 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_5 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_6 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_7 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_8 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_9 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_10 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_11 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_12 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_13 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_14 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit4_15 top4 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcascode4 group4 casc_p top4 VDD sg13_lv_pmos w=32u l=1u ng=4
 * 1 um a unit, vsg near 0.5 V at ss_cold
 xswitch4_p SUMP d4_b group4 VDD sg13_lv_pmos w=16u l=0.13u ng=4
 xswitch4_n SUMN d4_buf group4 VDD sg13_lv_pmos w=16u l=0.13u ng=4
@@ -137,38 +167,39 @@ xinv5a d5_b D5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv5b d5_b D5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xinv5c d5_buf d5_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv5d d5_buf d5_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xunit5_0 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_1 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_2 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_3 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_4 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_5 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_6 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_7 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_8 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_9 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_10 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_11 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_12 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_13 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_14 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_15 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_16 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_17 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_18 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_19 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_20 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_21 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_22 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_23 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_24 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_25 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_26 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_27 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_28 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_29 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_30 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xunit5_31 group5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_0 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_1 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_2 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_3 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_4 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_5 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_6 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_7 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_8 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_9 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_10 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_11 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_12 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_13 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_14 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_15 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_16 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_17 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_18 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_19 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_20 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_21 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_22 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_23 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_24 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_25 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_26 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_27 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_28 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_29 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_30 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xunit5_31 top5 unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xcascode5 group5 casc_p top5 VDD sg13_lv_pmos w=64u l=1u ng=8
 * 1 um a unit, vsg near 0.5 V at ss_cold
 xswitch5_p SUMP d5_b group5 VDD sg13_lv_pmos w=32u l=0.13u ng=8
 xswitch5_n SUMN d5_buf group5 VDD sg13_lv_pmos w=32u l=0.13u ng=8
@@ -180,7 +211,8 @@ xhalf_inv_c half_buf half_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xhalf_inv_d half_buf half_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * two units in series give half the current
 xhalf_top half_mid unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xhalf_bot half_group unit_gate half_mid VDD sg13_lv_pmos w=1u l=2u ng=1
+xhalf_bot half_top unit_gate half_mid VDD sg13_lv_pmos w=1u l=2u ng=1
+xhalf_cascode half_group casc_p half_top VDD sg13_lv_pmos w=1.0u l=1u ng=1
 xswitch_half_p SUMP half_buf half_group VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xswitch_half_n SUMN half_b half_group VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
