@@ -37,6 +37,8 @@ xmsb nc ok sa VDD sg13_lv_pmos w=4u l=1u
 
 * ibias reference, five units of 10 uA
 xmib IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=5
+* wire load of the ibias line, without which the slow ramp stopped at the supply detector's snap
+xcpib IBIAS VSS cparasitic c=200f
 
 * level detector, one core unit against 4 uA
 xmdp ok pc VDD VDD sg13_lv_pmos w=8u l=1u

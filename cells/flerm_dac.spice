@@ -6,7 +6,7 @@ xen_inv_n en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_inv_p en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * cascode gate biases, off with nb and pb
-* a diode like the ibias one plus 0.2 V, so the ibias mirror keeps about 0.2 V of vds
+* a diode like the ibias one plus about 0.15 V, so the ibias mirror keeps about 0.25 V of vds
 * a diode alone sat in weak inversion and left the mirror at 80 mV at ss_cold
 * fed by six cascoded units, because a feed from pb rose 25 % from 1.0 to 1.26 V and took casc_n with it
 xcasc_n_unit0 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1

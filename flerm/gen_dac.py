@@ -6,7 +6,7 @@ parser = argparse.ArgumentParser()
 parser.add_argument("--rf", type=float, default=630.0, help="TIA feedback resistance in ohm")
 args = parser.parse_args()
 
-# 28 uA into sixteen reference units at rf of 630 ohm, for a range of 65 mV at ff_hot; the mirror
+# 27 uA into sixteen reference units at rf of 630 ohm, for a range of 65 mV at ff_hot; the mirror
 # narrows as rf grows, so the range stays put.
 MIRROR_W = 6.12 * 630.0 / args.rf
 # cascode width a unit
@@ -22,7 +22,7 @@ add("xen_inv_n en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1")
 add("xen_inv_p en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1")
 add("")
 add("* cascode gate biases, off with nb and pb")
-add("* a diode like the ibias one plus 0.2 V, so the ibias mirror keeps about 0.2 V of vds")
+add("* a diode like the ibias one plus about 0.15 V, so the ibias mirror keeps about 0.25 V of vds")
 add("* a diode alone sat in weak inversion and left the mirror at 80 mV at ss_cold")
 add("* fed by six cascoded units, because a feed from pb rose 25 % from 1.0 to 1.26 V and took casc_n with it")
 for k in range(6):
