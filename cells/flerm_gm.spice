@@ -16,14 +16,136 @@ xcvg vg VSS cap_cmim w=36u l=36u
 * 32 replicas, 1.6 mA from their own gate line, so 2 x 31 pF charge in about 25 ns
 xmqb vq PQ VDD VDD sg13_lv_pmos w=1280u l=1u ng=160
 xmqrep vq vq qrep VSS sg13_lv_nmos w=640u l=0.13u ng=32
-xrq1 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-xrq2 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-xrq3 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-xrq4 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-xrq5 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-xrq6 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-xrq7 qrep VSS VSS rppd w=2.5u l=6.2u b=0
-xrq8 qrep VSS VSS rppd w=2.5u l=6.2u b=0
+* a replica string per finger, so each rs unit carries the replica's own 34 mV
+* eight units in parallel carried 134 mV each and left vq 17 mV below vg at ss_cold
+xrq1a qrep q1a VSS rppd w=2.5u l=6.2u b=0
+xrq1b q1a q1b VSS rppd w=2.5u l=6.2u b=0
+xrq1c q1b q1c VSS rppd w=2.5u l=6.2u b=0
+xrq1d q1c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq2a qrep q2a VSS rppd w=2.5u l=6.2u b=0
+xrq2b q2a q2b VSS rppd w=2.5u l=6.2u b=0
+xrq2c q2b q2c VSS rppd w=2.5u l=6.2u b=0
+xrq2d q2c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq3a qrep q3a VSS rppd w=2.5u l=6.2u b=0
+xrq3b q3a q3b VSS rppd w=2.5u l=6.2u b=0
+xrq3c q3b q3c VSS rppd w=2.5u l=6.2u b=0
+xrq3d q3c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq4a qrep q4a VSS rppd w=2.5u l=6.2u b=0
+xrq4b q4a q4b VSS rppd w=2.5u l=6.2u b=0
+xrq4c q4b q4c VSS rppd w=2.5u l=6.2u b=0
+xrq4d q4c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq5a qrep q5a VSS rppd w=2.5u l=6.2u b=0
+xrq5b q5a q5b VSS rppd w=2.5u l=6.2u b=0
+xrq5c q5b q5c VSS rppd w=2.5u l=6.2u b=0
+xrq5d q5c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq6a qrep q6a VSS rppd w=2.5u l=6.2u b=0
+xrq6b q6a q6b VSS rppd w=2.5u l=6.2u b=0
+xrq6c q6b q6c VSS rppd w=2.5u l=6.2u b=0
+xrq6d q6c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq7a qrep q7a VSS rppd w=2.5u l=6.2u b=0
+xrq7b q7a q7b VSS rppd w=2.5u l=6.2u b=0
+xrq7c q7b q7c VSS rppd w=2.5u l=6.2u b=0
+xrq7d q7c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq8a qrep q8a VSS rppd w=2.5u l=6.2u b=0
+xrq8b q8a q8b VSS rppd w=2.5u l=6.2u b=0
+xrq8c q8b q8c VSS rppd w=2.5u l=6.2u b=0
+xrq8d q8c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq9a qrep q9a VSS rppd w=2.5u l=6.2u b=0
+xrq9b q9a q9b VSS rppd w=2.5u l=6.2u b=0
+xrq9c q9b q9c VSS rppd w=2.5u l=6.2u b=0
+xrq9d q9c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq10a qrep q10a VSS rppd w=2.5u l=6.2u b=0
+xrq10b q10a q10b VSS rppd w=2.5u l=6.2u b=0
+xrq10c q10b q10c VSS rppd w=2.5u l=6.2u b=0
+xrq10d q10c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq11a qrep q11a VSS rppd w=2.5u l=6.2u b=0
+xrq11b q11a q11b VSS rppd w=2.5u l=6.2u b=0
+xrq11c q11b q11c VSS rppd w=2.5u l=6.2u b=0
+xrq11d q11c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq12a qrep q12a VSS rppd w=2.5u l=6.2u b=0
+xrq12b q12a q12b VSS rppd w=2.5u l=6.2u b=0
+xrq12c q12b q12c VSS rppd w=2.5u l=6.2u b=0
+xrq12d q12c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq13a qrep q13a VSS rppd w=2.5u l=6.2u b=0
+xrq13b q13a q13b VSS rppd w=2.5u l=6.2u b=0
+xrq13c q13b q13c VSS rppd w=2.5u l=6.2u b=0
+xrq13d q13c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq14a qrep q14a VSS rppd w=2.5u l=6.2u b=0
+xrq14b q14a q14b VSS rppd w=2.5u l=6.2u b=0
+xrq14c q14b q14c VSS rppd w=2.5u l=6.2u b=0
+xrq14d q14c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq15a qrep q15a VSS rppd w=2.5u l=6.2u b=0
+xrq15b q15a q15b VSS rppd w=2.5u l=6.2u b=0
+xrq15c q15b q15c VSS rppd w=2.5u l=6.2u b=0
+xrq15d q15c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq16a qrep q16a VSS rppd w=2.5u l=6.2u b=0
+xrq16b q16a q16b VSS rppd w=2.5u l=6.2u b=0
+xrq16c q16b q16c VSS rppd w=2.5u l=6.2u b=0
+xrq16d q16c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq17a qrep q17a VSS rppd w=2.5u l=6.2u b=0
+xrq17b q17a q17b VSS rppd w=2.5u l=6.2u b=0
+xrq17c q17b q17c VSS rppd w=2.5u l=6.2u b=0
+xrq17d q17c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq18a qrep q18a VSS rppd w=2.5u l=6.2u b=0
+xrq18b q18a q18b VSS rppd w=2.5u l=6.2u b=0
+xrq18c q18b q18c VSS rppd w=2.5u l=6.2u b=0
+xrq18d q18c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq19a qrep q19a VSS rppd w=2.5u l=6.2u b=0
+xrq19b q19a q19b VSS rppd w=2.5u l=6.2u b=0
+xrq19c q19b q19c VSS rppd w=2.5u l=6.2u b=0
+xrq19d q19c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq20a qrep q20a VSS rppd w=2.5u l=6.2u b=0
+xrq20b q20a q20b VSS rppd w=2.5u l=6.2u b=0
+xrq20c q20b q20c VSS rppd w=2.5u l=6.2u b=0
+xrq20d q20c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq21a qrep q21a VSS rppd w=2.5u l=6.2u b=0
+xrq21b q21a q21b VSS rppd w=2.5u l=6.2u b=0
+xrq21c q21b q21c VSS rppd w=2.5u l=6.2u b=0
+xrq21d q21c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq22a qrep q22a VSS rppd w=2.5u l=6.2u b=0
+xrq22b q22a q22b VSS rppd w=2.5u l=6.2u b=0
+xrq22c q22b q22c VSS rppd w=2.5u l=6.2u b=0
+xrq22d q22c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq23a qrep q23a VSS rppd w=2.5u l=6.2u b=0
+xrq23b q23a q23b VSS rppd w=2.5u l=6.2u b=0
+xrq23c q23b q23c VSS rppd w=2.5u l=6.2u b=0
+xrq23d q23c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq24a qrep q24a VSS rppd w=2.5u l=6.2u b=0
+xrq24b q24a q24b VSS rppd w=2.5u l=6.2u b=0
+xrq24c q24b q24c VSS rppd w=2.5u l=6.2u b=0
+xrq24d q24c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq25a qrep q25a VSS rppd w=2.5u l=6.2u b=0
+xrq25b q25a q25b VSS rppd w=2.5u l=6.2u b=0
+xrq25c q25b q25c VSS rppd w=2.5u l=6.2u b=0
+xrq25d q25c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq26a qrep q26a VSS rppd w=2.5u l=6.2u b=0
+xrq26b q26a q26b VSS rppd w=2.5u l=6.2u b=0
+xrq26c q26b q26c VSS rppd w=2.5u l=6.2u b=0
+xrq26d q26c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq27a qrep q27a VSS rppd w=2.5u l=6.2u b=0
+xrq27b q27a q27b VSS rppd w=2.5u l=6.2u b=0
+xrq27c q27b q27c VSS rppd w=2.5u l=6.2u b=0
+xrq27d q27c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq28a qrep q28a VSS rppd w=2.5u l=6.2u b=0
+xrq28b q28a q28b VSS rppd w=2.5u l=6.2u b=0
+xrq28c q28b q28c VSS rppd w=2.5u l=6.2u b=0
+xrq28d q28c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq29a qrep q29a VSS rppd w=2.5u l=6.2u b=0
+xrq29b q29a q29b VSS rppd w=2.5u l=6.2u b=0
+xrq29c q29b q29c VSS rppd w=2.5u l=6.2u b=0
+xrq29d q29c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq30a qrep q30a VSS rppd w=2.5u l=6.2u b=0
+xrq30b q30a q30b VSS rppd w=2.5u l=6.2u b=0
+xrq30c q30b q30c VSS rppd w=2.5u l=6.2u b=0
+xrq30d q30c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq31a qrep q31a VSS rppd w=2.5u l=6.2u b=0
+xrq31b q31a q31b VSS rppd w=2.5u l=6.2u b=0
+xrq31c q31b q31c VSS rppd w=2.5u l=6.2u b=0
+xrq31d q31c VSS VSS rppd w=2.5u l=6.2u b=0
+xrq32a qrep q32a VSS rppd w=2.5u l=6.2u b=0
+xrq32b q32a q32b VSS rppd w=2.5u l=6.2u b=0
+xrq32c q32b q32c VSS rppd w=2.5u l=6.2u b=0
+xrq32d q32c VSS VSS rppd w=2.5u l=6.2u b=0
 * minimum inverter
 xmqip preb PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmqin preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -44,10 +166,12 @@ xmqdnn cq PRE dn VSS sg13_lv_nmos w=10u l=0.13u
 xmqdnp cq preb dn VDD sg13_lv_pmos w=20u l=0.13u ng=2
 
 * transmission gates onto both gates
-xmqpn vq PRE gp VSS sg13_lv_nmos w=20u l=0.13u ng=2
-xmqpp vq preb gp VDD sg13_lv_pmos w=40u l=0.13u ng=4
-xmqnn vq PRE gn VSS sg13_lv_nmos w=20u l=0.13u ng=2
-xmqnp vq preb gn VDD sg13_lv_pmos w=40u l=0.13u ng=4
+* four times the first size, because at ss_cold both halves have about 0.1 V of overdrive at vq
+* and the first gates trailed vq by 26 mV when rdy rose
+xmqpn vq PRE gp VSS sg13_lv_nmos w=80u l=0.13u ng=8
+xmqpp vq preb gp VDD sg13_lv_pmos w=160u l=0.13u ng=16
+xmqnn vq PRE gn VSS sg13_lv_nmos w=80u l=0.13u ng=8
+xmqnp vq preb gn VDD sg13_lv_pmos w=160u l=0.13u ng=16
 
 * gate bias and input coupling
 * 20 kohm, input corner 0.3 MHz with cin

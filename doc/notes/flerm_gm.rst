@@ -42,12 +42,12 @@ Gate precharge
 --------------
 
 While EN is high and RDY is low, flerm_bias asserts PRE and a precharge block between the replica and
-the gate-bias resistors drives both gates from vq, the drain of 32 pair fingers on eight Rs units in
-parallel (the replica's resistance per finger) fed by 160 pb units. The source's gate is
-PQ, a line of 32 pb units that flerm_bias runs only while PRE is high. A load replica of an eighth of
-a side, biased from vq, holds the drains, the sense midpoint and the load gates at its own drain cq
-over the same interval. By their design currents the block and PQ take about 2.3 mA at tt while PRE
-is high (not measured), and nothing once RDY rises.
+the gate-bias resistors drives both gates from vq, the drain of 32 pair fingers, each on its own string
+of four Rs units as in the replica, fed by 160 pb units. The source's gate is PQ, a line of 32 pb units
+that flerm_bias runs only while PRE is high. A load replica of an eighth of a side, biased from vq,
+holds the drains, the sense midpoint and the load gates at its own drain cq over the same interval. By
+their design currents the block and PQ take about 2.3 mA at tt while PRE is high (not measured), and
+nothing once RDY rises.
 
 The first precharge drove vg as well and had a switch in the source of its 0.8 mA PMOS source. The
 switch's drop cut the source's gate drive, so vq sat 60 mV below vg. With the switch in the drain, the
@@ -100,16 +100,16 @@ run, 2 mV for the differential output):
    * - ss_cold
      - supply ramp
      - 65 ns
-     - 63 ns
-     - 245 ns
-     - 160 ns
-     - 244.8 (ramp)
+     - 54 ns
+     - 60 ns
+     - 154 ns
+     - 190.3 (EN)
    * - ss_cold
      - EN
      - 93 ns
-     - 83 ns
-     - 243 ns
-     - 193 ns
+     - 64 ns
+     - 76 ns
+     - 190 ns
      -
    * - ff_hot
      - supply ramp
@@ -128,11 +128,20 @@ run, 2 mV for the differential output):
 
 The differential output stays within 2 mV in every case. The output common mode is the TIA's; it
 overshoots by about 55 mV at tt and 45 mV at ss_cold before its CMFB settles, and it alone sets
-settle_ns at tt. At ss_cold the gates end the precharge 17 mV (3 %) below vg and then follow vg
-through 20 kohm against 62 pF, a 1.2 us time constant. The replica's four Rs units in series each
-carry 34 mV, while the precharge's units, like the pair's, carry 134 mV, and the difference in the
-rppd units' voltage coefficient at -40 C is the likely cause, not yet confirmed. A precharge built of whole replica
-strings (four units in series per finger) would match vg and is the next step.
+settle_ns at tt and at ss_cold.
+
+With the first precharge the gates at ss_cold ended it 17 mV (3 %) below vg and then followed vg
+through 20 kohm against 62 pF, a 1.2 us time constant, so they took 245 ns after the ramp and
+243 ns after EN and set settle_ns at 244.6 ns. Two changes fixed that. The precharge's Rs units first sat eight in parallel, each carrying 134 mV
+while the replica's four in series carry 34 mV. They are now 32 whole replica strings, four units in
+series per finger, and vq came to within 4 mV above vg when RDY rose at ss_cold. The gates still
+trailed vq by 26 mV at that point, because at ss_cold both halves of each transmission gate have only
+about 0.1 V of overdrive at vq, and the gates were still charging through them. The transmission
+gates are now four times wider (80 um NMOS and 160 um PMOS a side). With both changes the gates are
+inside their 1 % band 60 ns after the supply ramp and 76 ns after EN at ss_cold, before RDY rises,
+and settle_ns at ss_cold fell from 244.6 ns to 190.3 ns (ramp 154.0 ns, EN 190.3 ns, ``signoff sim
+signoff/flerm.toml startup --corner ss_cold``, schematic). Both figures are now set by the output
+common mode, so ss_cold still misses the specification's 150 ns through the TIA's CMFB.
 
 The whole-circuit bench, with the tone's gain taken over 1.7 to 2.5 us after calibration, now reads
 14.42, 14.27 and 14.35 dB at tt, ss_cold and ff_hot, against 14.42, 14.32 and 14.35 dB from the gain
