@@ -6,9 +6,8 @@ xen_inv_n en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_inv_p en_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * cascode gate biases, off with nb and pb
-* a diode like the ibias one plus about 0.15 V, so the ibias mirror keeps about 0.25 V of vds
-* a diode alone sat in weak inversion and left the mirror at 80 mV at ss_cold
-* fed by six cascoded units, because a feed from pb rose 25 % from 1.0 to 1.26 V and took casc_n with it
+* casc_n is fed by six cascoded units, because a feed from pb rose 25 % from 1.0 to 1.26 V
+* and took casc_n with it
 xcasc_n_unit0 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_unit1 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_unit2 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
@@ -16,8 +15,10 @@ xcasc_n_unit3 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_unit4 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_unit5 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_cascode casc_n casc_p casc_n_top VDD sg13_lv_pmos w=12u l=1u ng=2
-* 0.1 uA from pb starts the loop, kept small because pb follows the supply
+* 0.1 uA from pb starts the loop
 xcasc_n_start casc_n PB VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1
+* ibias-like diode plus 0.15 V, so the ibias mirror keeps about 0.25 V of vds
+* a diode alone sat in weak inversion and left the mirror at 80 mV at ss_cold
 xcasc_n_res casc_n casc_n_mid VSS rppd w=1u l=53u b=0
 xcasc_n_diode casc_n_mid casc_n_mid VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xcasc_n_off casc_n en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

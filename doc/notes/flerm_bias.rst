@@ -98,19 +98,19 @@ the end of the ramp.
    * - tt, 27 C, 1.2 V
      - 1.045 V
      - 1
-     - 0.944
+     - 0.996
      - 0.925
      - 0.886
    * - ss, wcs, -40 C, 1.14 V (ss_cold)
      - 1.032 V
      - 1
-     - 0.950
+     - 0.992
      - 0.929
      - 0.889
    * - ff, bcs, 125 C, 1.26 V (ff_hot)
      - 1.056 V
      - 1
-     - 0.945
+     - 0.993
      - 0.926
      - 0.893
    * - ff, 125 C, 1.14 V
@@ -156,10 +156,22 @@ holds it low there. With it the run with ss devices and wcs passives, which had 
 point with a time step too small, also completes. The cases with ff devices at 125 C and 1.14 V and at
 27 C were run before the sink was added, which only acts below about 0.2 V of supply.
 
-Every ratio is below the 0.99 that the plan asks for. The core is a plain constant-gm cell with
-1 um devices and no cascodes, so its current rises about 5 % per 100 mV of supply at tt, and the IBIAS
-mirror of the DAC rises about 4 % per 100 mV. A trip point of 1.00 to 1.10 V cannot meet 1 % at RDY
-without cascoded core and mirrors, which is the next change to this cell.
+The first three rows are from the cascoded DAC, the others from the DAC before its cascodes, whose
+dac_ratio_at_rdy was 0.944, 0.950 and 0.945 at tt, ss_cold and ff_hot. With the cascodes the DAC
+current at RDY is within 0.8 % of its final value at the three corners (flerm_dac notes).
+
+The first slow ramp with the cascoded DAC stopped at ss_cold with a time step too small on IBIAS,
+at 1.032 V of supply, where the supply detector snaps. IBIAS then carried only the gates of its
+mirrors against the ideal bench source. A 200 fF wire load on IBIAS inside flerm_bias, less than the
+line will carry from the pin, lets the run pass the snap.
+
+The NB and PB ratios are still below 0.99 at every case, which misses the 0.99 proposed below. The
+core is a plain constant-gm cell with 1 um devices and no cascodes, and its current rises about 5 %
+per 100 mV of supply at tt, so NB and PB at RDY are 7 to 11 % short at the three corners. A cascoded
+core does not fit at the bottom of the window. The PB and NB diodes in series already take 0.97 V at
+ss_cold (vsg 0.53 V and vgs 0.44 V on the slow ramp at 1.03 V), so a cascode of at least 0.1 V in
+either branch leaves no headroom near 1.0 V. Making NB and PB flat from the RDY threshold needs either a reference that does not rely on
+stacked diodes or a threshold held near the top of its window, and was not done.
 
 Figures proposed for the project's own configuration, from ``benches/slow_ramp.sp``:
 

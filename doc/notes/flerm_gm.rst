@@ -86,16 +86,16 @@ run, 2 mV for the differential output):
    * - tt
      - supply ramp
      - 49 ns
-     - 12 ns
-     - 23 ns
-     - 58 ns
-     - 147.2 (EN)
+     - 6 ns
+     - 11 ns
+     - 53 ns
+     - 149.7 (EN)
    * - tt
      - EN
-     - 81 ns
-     - 52 ns
-     - 61 ns
-     - 147 ns
+     - 82 ns
+     - 45 ns
+     - 51 ns
+     - 150 ns
      -
    * - ss_cold
      - supply ramp
@@ -114,21 +114,21 @@ run, 2 mV for the differential output):
    * - ff_hot
      - supply ramp
      - 35 ns
-     - 1 ns
-     - 3 ns
-     - 13 ns
-     - 117.4 (EN)
+     - 0 ns
+     - 0 ns
+     - 44 ns
+     - 118.4 (EN)
    * - ff_hot
      - EN
      - 72 ns
-     - 44 ns
-     - 49 ns
-     - 117 ns
+     - 40 ns
+     - 41 ns
+     - 118 ns
      -
 
 The differential output stays within 2 mV in every case. The output common mode is the TIA's; it
 overshoots by about 55 mV at tt and 45 mV at ss_cold before its CMFB settles, and it alone sets
-settle_ns at tt and at ss_cold.
+settle_ns at every corner.
 
 With the first precharge the gates at ss_cold ended it 17 mV (3 %) below vg and then followed vg
 through 20 kohm against 62 pF, a 1.2 us time constant, so they took 245 ns after the ramp and
