@@ -15,24 +15,33 @@ xcasc_n_unit3 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_unit4 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_unit5 casc_n_top unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xcasc_n_cascode casc_n casc_p casc_n_top VDD sg13_lv_pmos w=12u l=1u ng=2
-* 0.1 uA from pb starts the loop
+* 0.1 uA from pb holds the loop out of its off state
 xcasc_n_start casc_n PB VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1
+* 20 uA from pb into casc_n until two unit copies outrun 1 uA from nb
+* without it the loop took 0.9 us from en to start at ss_cold
+xkick_source kick_top PB VDD VDD sg13_lv_pmos w=16u l=1u ng=2
+xkick_switch casc_n kick_on kick_top VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xkick_sense0 kick_on unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xkick_sense1 kick_on unit_gate VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xkick_sink kick_on NB VSS VSS sg13_lv_nmos w=0.2u l=1u ng=1
 * ibias-like diode plus 0.15 V, so the ibias mirror keeps about 0.25 V of vds
 * a diode alone sat in weak inversion and left the mirror at 80 mV at ss_cold
 xcasc_n_res casc_n casc_n_mid VSS rppd w=1u l=53u b=0
 xcasc_n_diode casc_n_mid casc_n_mid VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xcasc_n_off casc_n en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * unit-density diode plus 0.3 V, so every unit keeps about 0.2 V of vsd at ss_cold
-xcasc_p_feed casc_p NB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
-xcasc_p_res casc_p_mid casc_p VSS rppd w=1u l=76u b=0
-xcasc_p_diode casc_p_mid casc_p_mid VDD VDD sg13_lv_pmos w=9u l=2u ng=1
+* 60 uA, because casc_p carries 2 pF of cascode gates and 15 uA left the units 20 % high
+* for 60 ns after en
+xcasc_p_feed casc_p NB VSS VSS sg13_lv_nmos w=12u l=1u ng=4
+xcasc_p_res casc_p_mid casc_p VSS rppd w=1u l=19u b=0
+xcasc_p_diode casc_p_mid casc_p_mid VDD VDD sg13_lv_pmos w=36u l=2u ng=4
 xcasc_p_off casc_p EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reference from ibias
 * copy of the 5 uA/um ibias diode, tuned to rf of 630 ohm
 xref_mirror ref_drain IBIAS VSS VSS sg13_lv_nmos w=6.120u l=1u ng=2
 * cascoded, because the drain at the pmos diode follows the supply
-xref_cascode unit_gate casc_n ref_drain VSS sg13_lv_nmos w=64u l=2u ng=8
+xref_cascode unit_gate casc_n ref_drain VSS sg13_lv_nmos w=32u l=1u ng=4
 xgate_off unit_gate EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xwire_gate unit_gate VSS cparasitic c=60f
 
