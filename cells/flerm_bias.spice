@@ -37,7 +37,7 @@ xmsb nc ok sa VDD sg13_lv_pmos w=4u l=1u
 
 * ibias reference, five units of 10 uA
 xmib IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=5
-* wire load of the ibias line, without which the slow ramp stopped at the supply detector's snap
+* wire load of the ibias line
 xcpib IBIAS VSS cparasitic c=200f
 
 * level detector, one core unit against 4 uA
@@ -69,6 +69,8 @@ xmsnc sok NB VSS VSS sg13_lv_nmos w=0.2u l=1u
 xmshy sh IBIAS VSS VSS sg13_lv_nmos w=0.2u l=2u
 xmshs sok sokb sh VSS sg13_lv_nmos w=0.5u l=0.13u
 xmsoff sok enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* wire load on sok, without which the slow ramp stopped at the snap at ss_cold
+xcsok sok VSS cparasitic c=50f
 * minimum inverter
 xms1p sokb sok VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms1n sokb sok VSS VSS sg13_lv_nmos w=0.5u l=0.13u

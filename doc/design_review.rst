@@ -49,7 +49,7 @@ kept below with the fix taken, the run that covers it, and its status in the fir
      - serious
      - DAC unit from V/R in rppd, so the range tracks Rf; target +/-66 mV.
      - dac at every corner
-     - Met: range 70.7, 77.1 and 65.4 mV at tt, ss_cold and ff_hot (dac bench, schematic). The unit is a copy of IBIAS through cascoded mirrors, so it moves 0.4 to 0.7 % between the RDY threshold and the corner's supply (doc/notes/flerm_dac.rst).
+     - Met: range 70.0, 76.0 and 65.1 mV at tt, ss_cold and ff_hot (dac bench, schematic). The unit is a copy of IBIAS through cascoded mirrors, so it moves 0.5 to 0.8 % between the RDY threshold and the corner's supply (doc/notes/flerm_dac.rst).
    * - 6
      - A plain search leaves up to one LSB, and an NMOS preamplifier pair gives 1.38 mV sigma, so
        the offset reaches 7.4 mV of 8 mV.
@@ -91,7 +91,7 @@ kept below with the fix taken, the run that covers it, and its status in the fir
      - serious
      - RDY held low until a supply detector shows headroom; an offset case with a slow ramp.
      - make slow-ramp (benches/slow_ramp.sp, 1 ms ramp, every corner)
-     - Open: RDY now rises once, at 1.045, 1.032 and 1.056 V at tt, ss_cold and ff_hot (make slow-ramp, schematic), between 1.012 and 1.092 V at the crossings, and stays low at low supply, and the DAC current is 0.996, 0.992 and 0.993 of its final value at RDY, but the bias lines are 0.925 (NB) and 0.886 (PB) at tt, because the constant-gm core is not cascoded and has no headroom for it near 1.0 V (doc/notes/flerm_bias.rst). Listed in signoff/pending.
+     - Open: RDY now rises once, at 1.045, 1.033 and 1.056 V at tt, ss_cold and ff_hot (make slow-ramp, schematic), between 1.012 and 1.092 V at the crossings, and stays low at low supply, and the DAC current is 0.996, 0.994 and 0.992 of its final value at RDY, but the bias lines are 0.925 (NB) and 0.886 (PB) at tt, because the constant-gm core is not cascoded and has no headroom for it near 1.0 V (doc/notes/flerm_bias.rst). Listed in signoff/pending.
    * - R2
      - The model drives XP/XN directly, so it cannot see the Gm drain swing behind Cc at 48 MHz.
      - serious

@@ -102,15 +102,15 @@ the end of the ramp.
      - 0.925
      - 0.886
    * - ss, wcs, -40 C, 1.14 V (ss_cold)
-     - 1.032 V
+     - 1.033 V
      - 1
-     - 0.992
-     - 0.929
-     - 0.889
+     - 0.994
+     - 0.930
+     - 0.891
    * - ff, bcs, 125 C, 1.26 V (ff_hot)
      - 1.056 V
      - 1
-     - 0.993
+     - 0.992
      - 0.926
      - 0.893
    * - ff, 125 C, 1.14 V
@@ -158,12 +158,14 @@ point with a time step too small, also completes. The cases with ff devices at 1
 
 The first three rows are from the cascoded DAC, the others from the DAC before its cascodes, whose
 dac_ratio_at_rdy was 0.944, 0.950 and 0.945 at tt, ss_cold and ff_hot. With the cascodes the DAC
-current at RDY is within 0.8 % of its final value at the three corners (flerm_dac notes).
+current at RDY is within 0.8 % of its final value at the three corners (flerm_dac notes). The
+supply detector and the RDY logic are unchanged apart from the wire loads below, so the trip
+points at the crossings are expected to stay where they were.
 
 The first slow ramp with the cascoded DAC stopped at ss_cold with a time step too small on IBIAS,
-at 1.032 V of supply, where the supply detector snaps. IBIAS then carried only the gates of its
-mirrors against the ideal bench source. A 200 fF wire load on IBIAS inside flerm_bias, less than the
-line will carry from the pin, lets the run pass the snap.
+at 1.032 V of supply, where the supply detector snaps. A 200 fF wire load on IBIAS let that run
+pass, but with the DAC's start-up kick the same stop came back at the same point, and a 1 pF load on
+IBIAS did not move it. A 50 fF wire load on sok, the snapping node, lets the run complete.
 
 The NB and PB ratios are still below 0.99 at every case, which misses the 0.99 proposed below. The
 core is a plain constant-gm cell with 1 um devices and no cascodes, and its current rises about 5 %

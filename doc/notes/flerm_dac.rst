@@ -11,12 +11,13 @@ the common sinks. The range is the unit current times Rf, so it follows Rf over 
 the range.
 
 Every PMOS unit, the reference diode's units, the sink feed and the half cell sit under a PMOS
-cascode (2 um at l 1 um a unit) whose gate casc_p is a unit-density diode 0.3 V below VDD, fed from
-NB. The reference diode is closed over its cascode, so the units and the reference see the same
-source-drain voltage whatever the supply. The IBIAS mirror sits under an NMOS cascode (l 2 um) whose
+cascode (2 um at l 1 um a unit). Its gate casc_p sits 0.3 V of rppd below the gate of a
+unit-density diode fed from NB. The reference diode is closed over its cascode, so the units and the reference see the same
+source-drain voltage whatever the supply. The IBIAS mirror sits under an NMOS cascode (l 1 um) whose
 gate casc_n is a diode like the IBIAS one plus about 0.15 V across rppd, which holds the mirror's
-drain near 0.25 V. The switches in the summing nodes are unchanged, so the DAC adds no capacitance
-there.
+drain near 0.27 V. casc_n is fed by six of the DAC's own cascoded units, with 0.1 uA from PB to keep
+that loop out of its off state. The switches at the summing nodes and the common sinks are unchanged, so the DAC
+adds no more capacitance there than before.
 
 The first cut took its unit from VDD/4 across 21.2 kohm of rppd through an OTA and a follower. The
 range then followed the supply (64.6, 60.8 and 68.5 mV at tt, ss_cold and ff_hot, dac bench), a code
@@ -33,19 +34,31 @@ with a 5.56 um mirror. With the cascodes the mirror is 6.12 um:
      - Range at Rf of 630 ohm
      - LSB
    * - tt
-     - 70.7 mV
-     - 2.21 mV
+     - 70.0 mV
+     - 2.19 mV
    * - ss_cold
-     - 77.1 mV
-     - 2.41 mV
+     - 76.0 mV
+     - 2.38 mV
    * - ff_hot
-     - 65.4 mV
+     - 65.1 mV
      - 2.04 mV
 
 The figures are from ``signoff sim signoff/flerm.toml dac --corner CORNER`` (schematic). The spread
-between ss_cold and ff_hot grew from 10 % to 18 %, because the uncascoded units had carried less
+between ss_cold and ff_hot grew from 10 % to 17 %, because the uncascoded units had carried less
 than the reference at ss_cold and more at ff_hot, which had partly cancelled the spread of IBIAS
 times Rf.
+
+Start-up
+--------
+
+The self-fed casc_n loop first started only from its 0.1 uA, which charged casc_n so slowly that
+the DAC current began 0.9 us after EN at ss_cold, long after RDY (scratch deck of flerm_bias and
+flerm_dac with an EN step, schematic). A kick of 20 uA from PB now drives casc_n until two unit
+copies outrun 1 uA from NB, and then turns off. casc_p carries about 2 pF of cascode gates, and
+with 15 uA of feed the units ran 20 % high for 60 ns while it slewed, so its feed is now 60 uA
+across 5 kohm. With both changes the differential DAC current is within 1 % of its final value
+62, 72 and 56 ns after EN at tt, ss_cold and ff_hot, while RDY rises 82, 93 and 73 ns after EN
+(same deck, schematic).
 
 Supply dependence
 -----------------
@@ -58,29 +71,30 @@ summing nodes at 0.32 V gave 108.2, 114.4, 116.9 and 119.2 uA of differential DA
 The first cascode gates came from a diode fed by PB and from a diode alone. A diode alone sat in
 weak inversion and left the IBIAS mirror at 80 mV of drain at ss_cold. Fed from PB, the casc_n bias
 current rose 25 % from 1.0 to 1.26 V with the core, and casc_n with it, so the DAC still rose 2.9 %
-per 100 mV at ss_cold. casc_n is now fed by six of the DAC's own cascoded units, and 0.1 uA from PB
-only starts that loop. The same sweep (scratch deck, schematic) now gives:
+per 100 mV at ss_cold. With casc_n fed by the DAC's own units, the same sweep (scratch deck,
+schematic, at the sweep point nearest the RDY threshold) gives:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - At the RDY threshold
+     - Near the RDY threshold
      - At the corner's supply
      - Change
    * - tt
-     - 105.7 uA at 1.04 V
-     - 106.2 uA at 1.20 V
-     - 0.43 %
+     - 119.20 uA at 1.04 V
+     - 119.75 uA at 1.20 V
+     - 0.46 %
    * - ss_cold
-     - 105.5 uA at 1.04 V
-     - 105.9 uA at 1.14 V
-     - 0.38 %
+     - 118.26 uA at 1.04 V
+     - 118.89 uA at 1.14 V
+     - 0.53 %
    * - ff_hot
-     - 109.2 uA at 1.06 V
-     - 109.9 uA at 1.26 V
-     - 0.66 %
+     - 121.41 uA at 1.06 V
+     - 122.36 uA at 1.26 V
+     - 0.78 %
 
-About two thirds of what is left is the IBIAS mirror itself, whose drain still moves about 10 mV
-over the range through the cascode's drain-induced barrier lowering. At ss_cold near 1.0 V the
-NMOS cascode keeps only 0.1 V of drain-source voltage, so there is no headroom for a longer one.
+Most of what is left is the IBIAS mirror itself, whose drain still moves about 10 mV over the range
+through the cascode's drain-induced barrier lowering. A cascode of l 2 um gave 0.66 % at ff_hot but
+put 1.3 pF on casc_n, and at ss_cold near 1.0 V the NMOS cascode keeps only 0.1 V of drain-source
+voltage, so there is little headroom for more.
