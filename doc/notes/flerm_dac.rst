@@ -94,6 +94,11 @@ schematic, at the sweep point nearest the RDY threshold) gives:
      - 122.36 uA at 1.26 V
      - 0.78 %
 
+On the 1 ms ramp of ``benches/slow_ramp.sp`` the DAC current at RDY is 0.996, 0.994 and 0.992 of its
+final value at tt, ss_cold and ff_hot (``signoff sim build/slow_ramp.toml slow_ramp --corner
+CORNER`` after ``make slow-ramp`` has written the configuration, schematic), against 0.944, 0.950
+and 0.945 without cascodes.
+
 Most of what is left is the IBIAS mirror itself, whose drain still moves about 10 mV over the range
 through the cascode's drain-induced barrier lowering. A cascode of l 2 um gave 0.66 % at ff_hot but
 put 1.3 pF on casc_n, and at ss_cold near 1.0 V the NMOS cascode keeps only 0.1 V of drain-source
