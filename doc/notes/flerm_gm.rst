@@ -99,17 +99,17 @@ run, 2 mV for the differential output):
      -
    * - ss_cold
      - supply ramp
-     - 65 ns
-     - 54 ns
-     - 60 ns
-     - 154 ns
-     - 190.3 (EN)
+     - 80 ns
+     - 57 ns
+     - 67 ns
+     - 156 ns
+     - 188.5 (EN)
    * - ss_cold
      - EN
-     - 93 ns
+     - 95 ns
      - 64 ns
-     - 76 ns
-     - 190 ns
+     - 77 ns
+     - 189 ns
      -
    * - ff_hot
      - supply ramp
@@ -137,10 +137,11 @@ while the replica's four in series carry 34 mV. They are now 32 whole replica st
 series per finger, and vq came to within 4 mV above vg when RDY rose at ss_cold. The gates still
 trailed vq by 26 mV at that point, because at ss_cold both halves of each transmission gate have only
 about 0.1 V of overdrive at vq, and the gates were still charging through them. The transmission
-gates are now four times wider (80 um NMOS and 160 um PMOS a side). With both changes the gates are
-inside their 1 % band 60 ns after the supply ramp and 76 ns after EN at ss_cold, before RDY rises,
-and settle_ns at ss_cold fell from 244.6 ns to 190.3 ns (ramp 154.0 ns, EN 190.3 ns, ``signoff sim
-signoff/flerm.toml startup --corner ss_cold``, schematic). Both figures are now set by the output
+gates are now four times wider (80 um NMOS and 160 um PMOS a side). With both changes the gates are inside their 1 % band 67 ns after the supply ramp and 77 ns after EN
+at ss_cold, before RDY rises, and settle_ns at ss_cold fell from 244.6 ns to 188.5 ns (ramp
+155.6 ns, EN 188.5 ns, ``signoff sim signoff/flerm.toml startup --corner ss_cold``, schematic). The
+tt and ff_hot rows were run before the 50 fF load on sok in flerm_bias, which delays RDY after the
+ramp at ss_cold from 65 to 80 ns. Both figures are now set by the output
 common mode, so ss_cold still misses the specification's 150 ns through the TIA's CMFB.
 
 The whole-circuit bench, with the tone's gain taken over 1.7 to 2.5 us after calibration, now reads
