@@ -136,16 +136,18 @@ through 20 kohm against 62 pF, a 1.2 us time constant, so they took 245 ns after
 while the replica's four in series carry 34 mV. They are now 32 whole replica strings, four units in
 series per finger, and vq came to within 4 mV above vg when RDY rose at ss_cold. The gates still
 trailed vq by 26 mV at that point, because at ss_cold both halves of each transmission gate have only
-about 0.1 V of overdrive at vq, and the gates were still charging through them. The transmission
-gates are now four times wider (80 um NMOS and 160 um PMOS a side). With both changes the gates are inside their 1 % band 67 ns after the supply ramp and 77 ns after EN
-at ss_cold, before RDY rises, and settle_ns at ss_cold fell from 244.6 ns to 188.5 ns (ramp
-155.6 ns, EN 188.5 ns, ``signoff sim signoff/flerm.toml startup --corner ss_cold``, schematic). The
-tt and ff_hot rows were run before the 50 fF load on sok in flerm_bias, which delays RDY after the
-ramp at ss_cold from 65 to 80 ns. Both figures are now set by the output
-common mode, so ss_cold still misses the specification's 150 ns through the TIA's CMFB.
+about 0.1 V of overdrive at vq, and the gates were still charging through them. The transmission gates
+are now four times wider (80 um NMOS and 160 um PMOS a side). With both changes the gates are inside
+their 1 % band 67 ns after the supply ramp and 77 ns after EN at ss_cold, before RDY rises, and
+settle_ns at ss_cold fell from 244.6 ns to 188.5 ns (ramp 155.6 ns, EN 188.5 ns, ``signoff sim
+signoff/flerm.toml startup --corner ss_cold``, schematic). The tt and ff_hot rows were run before the
+50 fF load on sok in flerm_bias, which delays RDY after the ramp at ss_cold from 65 to 80 ns. Both
+figures are now set by the output common mode, so ss_cold still misses the specification's 150 ns
+through the TIA's CMFB.
 
 The whole-circuit bench, with the tone's gain taken over 1.7 to 2.5 us after calibration, now reads
 14.42, 14.27 and 14.35 dB at tt, ss_cold and ff_hot, against 14.42, 14.32 and 14.35 dB from the gain
 bench (``signoff sim signoff/flerm.toml whole --corner CORNER`` and ``... gain --corner CORNER``,
 schematic). The gain runs at tt and ss_cold were made on the previous precharge (sixteen replicas with
-the source's gate on PB), which is off in the gain bench's settled operating point.
+the source's gate on PB), which is off in the gain bench's settled operating point. The whole and gain benches were not rerun after the
+transmission gates were widened, whose added junction capacitance sits on the gates.
