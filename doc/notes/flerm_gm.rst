@@ -149,5 +149,6 @@ The whole-circuit bench, with the tone's gain taken over 1.7 to 2.5 us after cal
 14.42, 14.27 and 14.35 dB at tt, ss_cold and ff_hot, against 14.42, 14.32 and 14.35 dB from the gain
 bench (``signoff sim signoff/flerm.toml whole --corner CORNER`` and ``... gain --corner CORNER``,
 schematic). The gain runs at tt and ss_cold were made on the previous precharge (sixteen replicas with
-the source's gate on PB), which is off in the gain bench's settled operating point. The whole and gain benches were not rerun after the
-transmission gates were widened, whose added junction capacitance sits on the gates.
+the source's gate on PB), which is off in the gain bench's settled operating point. The whole and gain
+benches were not rerun after the transmission gates were widened, whose added junction capacitance sits
+on the gates.
