@@ -194,9 +194,10 @@ Figures proposed for the project's own configuration, from ``benches/slow_ramp.s
 Power-down and calibration
 --------------------------
 
-With EN low the supply current is 0.99 uA, and the IP takes 13.15 mW once calibrated (``signoff sim
-signoff/flerm.toml power --corner tt``, schematic, before the cascoded DAC). The offset bench, whose
+With EN low the supply current is 0.86 uA, and the IP takes 13.25 mW once calibrated (``signoff sim
+signoff/flerm.toml power --corner tt``, schematic), against 0.99 uA and 13.15 mW before the cascoded
+DAC and the new precharge. The offset bench, whose
 supply ramps with EN tied high, ends at 0.55 mV from 4.10 mV before the trim in its nominal run at tt
 with the cascoded DAC and its start-up kick (``signoff sim signoff/flerm.toml offset --corner tt
---samples 0``, schematic), against 0.54 mV from 4.0 mV before. That run was made before the 50 fF
+--samples 0``, schematic), against 0.54 mV from 4.0 mV before. Both runs were made before the 50 fF
 load on sok was added. The mismatch samples of the offset bench were not run.
