@@ -98,19 +98,19 @@ the end of the ramp.
    * - tt, 27 C, 1.2 V
      - 1.045 V
      - 1
-     - 0.944
+     - 0.996
      - 0.925
      - 0.886
    * - ss, wcs, -40 C, 1.14 V (ss_cold)
-     - 1.032 V
+     - 1.033 V
      - 1
-     - 0.950
-     - 0.929
-     - 0.889
+     - 0.994
+     - 0.930
+     - 0.891
    * - ff, bcs, 125 C, 1.26 V (ff_hot)
      - 1.056 V
      - 1
-     - 0.945
+     - 0.992
      - 0.926
      - 0.893
    * - ff, 125 C, 1.14 V
@@ -156,10 +156,24 @@ holds it low there. With it the run with ss devices and wcs passives, which had 
 point with a time step too small, also completes. The cases with ff devices at 125 C and 1.14 V and at
 27 C were run before the sink was added, which only acts below about 0.2 V of supply.
 
-Every ratio is below the 0.99 that the plan asks for. The core is a plain constant-gm cell with
-1 um devices and no cascodes, so its current rises about 5 % per 100 mV of supply at tt, and the IBIAS
-mirror of the DAC rises about 4 % per 100 mV. A trip point of 1.00 to 1.10 V cannot meet 1 % at RDY
-without cascoded core and mirrors, which is the next change to this cell.
+The first three rows are from the cascoded DAC, the others from the DAC before its cascodes, whose
+dac_ratio_at_rdy was 0.944, 0.950 and 0.945 at tt, ss_cold and ff_hot. With the cascodes the DAC
+current at RDY is within 0.8 % of its final value at the three corners (flerm_dac notes). The
+supply detector and the RDY logic are unchanged apart from the wire loads below, so the trip
+points at the crossings are expected to stay where they were.
+
+The first slow ramp with the cascoded DAC stopped at ss_cold with a time step too small on IBIAS,
+at 1.032 V of supply, where the supply detector snaps. A 200 fF wire load on IBIAS let that run
+pass, but with the DAC's start-up kick the same stop came back at the same point, and a 1 pF load on
+IBIAS did not move it. A 50 fF wire load on sok, the snapping node, lets the run complete.
+
+The NB and PB ratios are still below 0.99 at every case, which misses the 0.99 proposed below. The
+core is a plain constant-gm cell with 1 um devices and no cascodes, and its current rises about 5 %
+per 100 mV of supply at tt, so NB and PB at RDY are 7 to 11 % short at the three corners. A cascoded
+core does not fit at the bottom of the window. The PB and NB diodes in series already take 0.97 V at
+ss_cold (vsg 0.53 V and vgs 0.44 V on the slow ramp at 1.03 V), so a cascode of at least 0.1 V in
+either branch leaves no headroom near 1.0 V. Making NB and PB flat from the RDY threshold needs either a reference that does not rely on
+stacked diodes or a threshold held near the top of its window, and was not done.
 
 Figures proposed for the project's own configuration, from ``benches/slow_ramp.sp``:
 
@@ -180,8 +194,10 @@ Figures proposed for the project's own configuration, from ``benches/slow_ramp.s
 Power-down and calibration
 --------------------------
 
-With EN low the supply current is 0.99 uA, and the IP takes 13.15 mW once calibrated (``signoff sim
-signoff/flerm.toml power --corner tt``, schematic). The offset bench, whose supply ramps over 0.5 us
-with EN tied high, ends at 0.54 mV from 4.0 mV before the trim in its nominal run at tt (``signoff
-sim signoff/flerm.toml offset --corner tt --samples 0``, schematic). Both runs were made before the
-0.5 uA hold on RDY was added; the mismatch samples of the offset bench were not run.
+With EN low the supply current is 0.86 uA, and the IP takes 13.25 mW once calibrated (``signoff sim
+signoff/flerm.toml power --corner tt``, schematic), against 0.99 uA and 13.15 mW before the cascoded
+DAC and the new precharge. The offset bench, whose
+supply ramps with EN tied high, ends at 0.55 mV from 4.10 mV before the trim in its nominal run at tt
+with the cascoded DAC and its start-up kick (``signoff sim signoff/flerm.toml offset --corner tt
+--samples 0``, schematic), against 0.54 mV from 4.0 mV before. Both runs were made before the 50 fF
+load on sok was added. The mismatch samples of the offset bench were not run.
