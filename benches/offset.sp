@@ -10,7 +10,7 @@ xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .option reltol=1e-3
 .save v(outp) v(outn) v(done) v(xdut.half)
 .control
-tran 0.1n 1.5u
+tran 0.1n 1.6u
 meas tran tdone when v(done)=0.5 rise=1
 meas tran tstart when v(xdut.half)=0.5 rise=1
 * pre-trim level: code 100000 settled, just before the first decision

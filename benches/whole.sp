@@ -1,7 +1,7 @@
 FLERM whole circuit: enable, calibration by the search logic, then conversion gain at 100 MHz
 .param prf1=-30 prf2=-300 frf1=100e6 frf2=101e6 flo=97.5e6 flo2=97.5e6 loswitch=1 lodc=0 lostart=0 acrf=0
 * rf quiet until the search is done
-.param rfstart=1.05u
+.param rfstart=1.2u
 .csparam vdd_bench={vdd}
 .include benches/fixture.inc
 vsup vdd 0 {vdd}
@@ -13,14 +13,14 @@ xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .option reltol=1e-3
 .save v(outp) v(outn) v(rfp) v(rfn) v(done)
 .control
-tran 50p 1.75u 0 50p
+tran 50p 1.9u 0 50p
 meas tran tdone when v(done)=0.5 rise=1
-meas tran offset_trim avg v(outp) from=1.0u to=1.05u
-meas tran offset_trimn avg v(outn) from=1.0u to=1.05u
+meas tran offset_trim avg v(outp) from=1.1u to=1.2u
+meas tran offset_trimn avg v(outn) from=1.1u to=1.2u
 let offset_mv = abs(offset_trim - offset_trimn) * 1000
 print offset_mv
 * done must stand before the tone starts
-meas tran donelevel find v(done) at=1.05u
+meas tran donelevel find v(done) at=1.2u
 let done = donelevel gt 0.5 * vdd_bench
 print done
 * no waves, and so no gain, unless the search finished
