@@ -69,11 +69,12 @@ xmsnc sok NB VSS VSS sg13_lv_nmos w=0.2u l=1u
 xmshy sh IBIAS VSS VSS sg13_lv_nmos w=0.2u l=2u
 xmshs sok sokb sh VSS sg13_lv_nmos w=0.5u l=0.13u
 xmsoff sok enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* wire load on sok, without which the slow ramp stopped at the snap at ss_cold
-xcsok sok VSS cparasitic c=50f
+* loads on both sides of the snap, so the hysteresis loop has a time constant the simulator can follow
+xcsok sok VSS cparasitic c=150f
 * minimum inverter
 xms1p sokb sok VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms1n sokb sok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcsokb sokb VSS cparasitic c=100f
 
 * ready delay, 10 uA from ibias into 1.2 pF, about 70 ns
 * from ibias, because a core unit gave 47 ns at tt and 77 ns at ss_cold

@@ -29,11 +29,12 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
      - Keeps the feedback pole near 40 MHz with the smaller Rf.
    * - Cb
      - 10 pF
-     - 25 pF per side
+     - 25 pF per side, four 64.5 um MIM units
      - R0 is the switch-path resistance 2(Ron + Zin), about 160 ohm, because both quads share the
        XP/XN node. With 10 pF the pole of R0 and Cb lies near 100 MHz, above the 48 MHz that the
        specification asks for. With 25 pF the core's own bench, with an ideal Gm, gave R0 of 187,
-       179 and 204 ohm and a pole of 34.0, 32.3 and 34.7 MHz at tt, ss_cold and ff_hot.
+       179 and 204 ohm and a pole of 34.0, 32.3 and 34.7 MHz at tt, ss_cold and ff_hot. A single
+       129 um plate breaks the kit's largest MIM area (rule MIM.g), so each side is four units.
    * - Cc
      - (none given)
      - 59 pF per side
@@ -43,3 +44,13 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
      - (none given)
      - 31 pF per side
      - 0.95 of the pin voltage reaches the gates; 10 pF gave 0.87.
+   * - Miller capacitor of the TIA
+     - (none given)
+     - 17.5 pF per side, four 54 um MIM units, with 513 ohm and 5.8 pF in its zero network
+     - The first stage carries 1.5 mA for the noise budget, so its transconductance and the
+       compensation grew with it (doc/notes/flerm_core.rst). Split in four for the same MIM rule.
+   * - TIA input pair
+     - (none given)
+     - 1260 um, l 0.5 um, 126 fingers per side
+     - 1250 um in 125 fingers from the noise redesign, made an even count so each side splits in
+       two for the common-centroid ABBA row of the layout.
