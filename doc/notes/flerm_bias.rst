@@ -175,7 +175,8 @@ ss_cold (vsg 0.53 V and vgs 0.44 V on the slow ramp at 1.03 V), so a cascode of 
 either branch leaves no headroom near 1.0 V. Making NB and PB flat from the RDY threshold needs either a reference that does not rely on
 stacked diodes or a threshold held near the top of its window, and was not done.
 
-Figures proposed for the project's own configuration, from ``benches/slow_ramp.sp``:
+The slow-ramp deck is a bench of ``signoff/flerm.toml``, with the rows below (rdy_supply,
+rdy_supply_mismatch over 8 samples at tt, rdy_edges, rdy_dac, rdy_nb and rdy_pb):
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +188,20 @@ Figures proposed for the project's own configuration, from ``benches/slow_ramp.s
    * - slow_ramp.rdy_edges
      - exactly 1
    * - slow_ramp.dac_ratio_at_rdy
-     - at least 0.99
+     - 0.99 to 1.01
    * - slow_ramp.nb_ratio_at_rdy, slow_ramp.pb_ratio_at_rdy
-     - at least 0.99
+     - 0.99 to 1.01
+
+Simulator stop at the detector's snap
+-------------------------------------
+
+In the whole sign-off run of commit 712f0f7 the slow ramp at ss_cold, and sample 7 of the mismatch
+run at tt, stopped with 'timestep too small' at node ibias near 0.9 ms, where the detector's
+hysteresis loop snaps. The 50 fF load on sok alone had been tried on the corners only. A 150 fF load
+on sok and 100 fF on sokb give the loop a time constant of a few ns, and the deck now runs with a
+reltol of 1e-3. With both, the nominal runs pass at every corner, but sample 4 of the tt mismatch run
+still stops the same way, and in a trial run at ss_cold with 8 samples four of them did. The snap
+itself needs to be made softer, and rdy_supply_mismatch stays open until it is.
 
 Power-down and calibration
 --------------------------

@@ -14,7 +14,7 @@ through ``layout/picture.py``.
 Floorplan
 ---------
 
-The core is 285 x 488 um. The rows are listed from the bottom up, with the P side of every
+The core is 704 x 489 um. The rows are listed from the bottom up, with the P side of every
 differential pair left of the vertical axis and the N side mirrored to its right.
 
 .. list-table::
@@ -70,14 +70,12 @@ does not divide, and when a finger under 0.3 um is no multiple of 10 nm. The res
 straight (b = 0), so the kit's bent-resistor faults do not arise. ``tests/test_layout.py`` covers the
 added and renamed cases.
 
-The script also writes ``build/layout/flerm_core.spice``, the schematic as drawn, which the core's
-configuration compares with the layout. It differs from ``cells/flerm_core.spice`` in two ways:
-
-* The eight estimated wire loads (``xwire*``, kit ``cparasitic``) are left out. LVS reports them as
-  ideal elements that can't be drawn ("the schematic holds ideal elements, which can't be drawn:
-  xwirelo, ..."), so the check stops before any comparison.
-* Every MIM over 5625 um\ :sup:`2` (the kit's MIM.g, 129 x 129 um for Cb) is written as equal square
-  units, four of 64.5 x 64.5 um for each Cb.
+``cells/flerm_core.spice`` is the drawn schematic itself. It holds no estimated wire loads,
+because LVS stops on the kit's ``cparasitic`` as an ideal element that can't be drawn ("the
+schematic holds ideal elements, which can't be drawn: xwirelo, ..."), and every MIM over the kit's
+5625 um\ :sup:`2` (rule MIM.g) is written there as equal square units: four of 64.5 um for each Cb
+and four of 54 um for each Miller capacitor. The script still writes ``build/layout/flerm_core.spice``,
+the schematic as drawn, which is now the same file.
 
 Checks
 ------
@@ -90,8 +88,10 @@ Checks
    python3 layout/wiring.py build/extracted/flerm_core.spice
 
 The run ends SIGNOFF PASS: the kit's KLayout DRC decks (main and maximal rule sets, density and
-antennas not run) find no violation, Magic's extraction matches the drawn schematic in netgen, and
-the extracted netlist meets tia_pm_core at all three corners. The run takes about 10 s.
+antennas not run) find no violation, Magic's extraction matches the schematic in netgen, the
+extracted netlist meets tia_pm_core at all three corners, and the planted layout fault (a quad
+switch's gate on the LOB track) fails LVS. The run takes about 20 s. Figures are from the whole run
+of commit b2ed5b1 on a fresh clone (``make check``), extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -101,16 +101,13 @@ the extracted netlist meets tia_pm_core at all three corners. The run takes abou
      - ss_cold
      - ff_hot
    * - stab.tia_pm_deg, extracted (limit at least 60 deg)
-     - 72.5
-     - 77.2
-     - 70.1
-   * - stab.tia_pm_deg, drawn schematic
-     - 72.9
-     -
-     -
+     - 81.2
+     - 85.7
+     - 75.0
 
-The extracted area is 139,000 um\ :sup:`2` and the extracted wiring capacitance 1985 fF in all.
-The extraction is capacitance only. Wiring capacitance of the main nets, coupling included, is:
+The extracted area is 344,500 um\ :sup:`2` and the extracted wiring capacitance 3579 fF in all.
+The extraction is capacitance only. Wiring capacitance of the main nets, coupling included, from
+``python3 layout/wiring.py build/extracted/flerm_core.spice``:
 
 .. list-table::
    :header-rows: 1
@@ -118,34 +115,25 @@ The extraction is capacitance only. Wiring capacitance of the main nets, couplin
    * - Net
      - Total (fF)
      - To VSS (fF)
-     - Estimated wire load (fF)
    * - SUMP, SUMN
-     - 300, 304
-     - 217, 220
-     - 100
+     - 469, 459
+     - 231, 233
    * - XP, XN
      - 51, 50
      - 5, 3
-     - 50
    * - OUTP, OUTN
-     - 64, 60
-     - 41, 37
-     - 80
+     - 103, 93
+     - 67, 51
    * - OAP, OAN
-     - 61, 62
-     - 24, 25
-     -
+     - 212, 203
+     - 124, 129
    * - LO, LOB
      - 30, 29
      - 13, 12
-     - 60
 
-About 147 fF of each summing node is the Metal5 bottom plates of Cb and Cf, which the schematic puts
-on SUMP and SUMN. With the plates swapped (top plate on the summing node, bottom plate on AP/AN and
-OUTP/OUTN) the summing nodes fall to 154 and 155 fF, AP/AN rise from 97 to 215 fF and OUTP/OUTN to
-94 and 89 fF, while the phase margin moves by less than 0.02 degree (72.55, 77.18 and 70.09
-degrees).
-
+The first drawing, of the first cut's core, gave 300 and 304 fF on the summing nodes, about 147 fF
+of it the Metal5 bottom plates of Cb and Cf, which the schematic puts on SUMP and SUMN. The wider
+input pair of the current core adds the rest.
 Stability bench
 ---------------
 
@@ -184,48 +172,13 @@ not in the bench.
 In the mixer
 ------------
 
-``signoff/flerm.toml`` does not yet name the core's layout. A copy of it with a ``[[cell]]`` entry for
-flerm_core (layout ``build/gds/flerm_core.gds``, schematic ``build/layout/flerm_core.spice``) ran the
-gain and stability benches at tt with ``signoff sim COPY BENCH --corner tt``, against the schematic
-core with its wire loads from ``signoff sim signoff/flerm.toml BENCH --corner tt``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at tt
-     - Schematic core
-     - Extracted core
-   * - gain.gain_db
-     - 14.439
-     - 14.423
-   * - stab.tia_pm_deg
-     - 72.84
-     - 72.49
-   * - stab.tia_cm_pm_deg
-     - 66.09
-     - 62.52
-   * - stab.gm_cm_pm_deg
-     - 82.71
-     - 82.72
-
-Failures found while drawing
-----------------------------
-
-* A one-finger dummy had no room for four stubs. A gate or tap on the same net as the bar beside it
-  is now joined to that bar on Metal2.
-* Narrow devices (xcmsense) and dense rows had no free stub column. Bars of narrow devices are
-  widened to 3.2 um and the stub pitch is 0.6 um.
-* The first LVS run found fb, cms, dp and VSS shorted. Crossings of two rows met in the channel
-  between them, which nothing checked. Each crossing column now offers three places, and a crossing
-  that meets another net's stub or crossing stops the script.
-* DRC found 0.195 um vias (V1.a, V3.a). Via centres off the 5 nm grid were snapped edge by edge.
-  Centres are snapped first.
-* DRC found an M2.b notch where a widened bar was thinner than the bar it extended, and 48 M2.c1
-  errors at the outermost source and drain vias, whose bars ended at the strip edge. Widened bars keep
-  the bar's height and bars reach 0.07 um past the outer strips.
-* DRC found MIM.g on Cb, 16,641 um\ :sup:`2` against 5625 um\ :sup:`2` per device. Cb is drawn as
-  four units a side, and the drawn schematic splits it the same way.
-* With the capacitor plates swapped, OUTP lost its crossing because tabs were sent to a channel by
-  plate. Passive terminals now choose their channel by net.
-* The resized schematic ran out of stub columns in the channel under the passives row, which led to
-  ordering the tracks by the side their nets come from.
+``signoff/flerm.toml`` names the core's layout, so every bench of the whole mixer simulates the
+extracted core. Magic writes one transistor for every gate finger, five times the schematic's count
+(326 against 34 for the first cut's core), and the gain bench at tt took 4.2 minutes against
+2.3 on the schematic core. ``make extract`` therefore runs ``signoff extract`` and then
+``flerm/merge_fingers.py``, which writes parallel fingers of one transistor (same gate, bulk,
+length and model, drain and source on the same two nets) as one device with their widths, junction
+areas and perimeters added and ng set to their count. The whole mixer's configuration simulates
+that netlist through ``extracted``, which signoff checks against the schematic. On the first cut's
+core the gain bench at tt gave 14.424 dB from Magic's netlist and 14.425 dB from the merged one, in
+2.0 minutes (``signoff sim signoff/flerm.toml gain --corner tt``).
