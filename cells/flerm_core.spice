@@ -38,7 +38,7 @@ xsinkn SUMN VSS VSS rppd w=6u l=18.55u
 
 * input stage
 * local tail bias: one pb unit, mirrored ten times into a 0.5 um pmos diode at 110 ua,
-* so pb carries one unit instead of the tail's 150 and the tail gate charges from 110 ua
+* so pb carries one unit instead of the tail's 146 and the tail gate charges from 110 ua
 xptc ptn PB VDD VDD sg13_lv_pmos w=8u l=1u
 xptn ptn ptn VSS VSS sg13_lv_nmos w=2u l=1u
 xptm pt ptn VSS VSS sg13_lv_nmos w=20u l=1u ng=10

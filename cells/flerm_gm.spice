@@ -197,7 +197,7 @@ xmln dn CMG tn tn sg13_lv_pmos w=1200u l=0.5u ng=120
 xrtp VDD tp VSS rppd w=2.5u l=7u b=0 m=8
 xrtn VDD tn VSS rppd w=2.5u l=7u b=0 m=8
 
-* output cm sense, 20 kohm a side, with 36 kohm to vss so the load gates sit at 0.78 of the drains' cm
+* output cm sense, 20 kohm a side, with 26 kohm to vss so the load gates sit at 0.72 of the drains' cm
 xrcp dp CMS VSS rppd w=1u l=76u b=0
 xrcn dn CMS VSS rppd w=1u l=76u b=0
 xrcg CMS rcg VSS rppd w=1u l=99u b=0
