@@ -134,7 +134,8 @@ xccm dc VSS cap_cmim w=20u l=20u
 * 80 ua nominal into the diode, a fifth of each output source
 xcmgain fb dc cl VSS sg13_lv_nmos w=16u l=0.5u ng=4
 xcmdiodeout fb fb VDD VDD sg13_lv_pmos w=15u l=0.25u ng=3
-* caps the control current at twice nominal, and at zero while nb is low
-xcmlimit cl NB VSS VSS sg13_lv_nmos w=32u l=1u ng=4
+* caps the control current at four times nominal, and at zero while nb is low
+* at twice nominal the output cm slewed for 100 ns after enable at ss_cold, charging cc and cb through rf
+xcmlimit cl NB VSS VSS sg13_lv_nmos w=64u l=1u ng=8
 
 .ends flerm_core

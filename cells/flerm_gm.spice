@@ -149,17 +149,25 @@ xrq32d q32c VSS VSS rppd w=2.5u l=6.2u b=0
 * minimum inverter
 xmqip preb PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmqin preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* load replica, an eighth of a side at vq, so cq sits where the drains and the load gates settle
-* the drains, the sense midpoint and the load gates are all held there, because the gm common mode
-* otherwise settles over 150 ns after release and drags the gates through cgs and cgd
-xmqlp cq cq tq tq sg13_lv_pmos w=150u l=0.5u ng=15
-xrql1 VDD tq VSS rppd w=2.5u l=6.2u b=0
-xrql2 VDD tq VSS rppd w=2.5u l=6.2u b=0
+* load replica, an eighth of a side at vq, so cq sits where the drains settle and cqg where the
+* load gates and the sense midpoint settle
+* the drains and the load gates are held there, because the gm common mode otherwise settles over
+* 150 ns after release and drags the gates through cgs and cgd
+xmqlp cq cqg tq tq sg13_lv_pmos w=150u l=0.5u ng=15
+* one unit of the load's eight source resistors
+xrql1 VDD tq VSS rppd w=2.5u l=7u b=0
+* the gate at 0.72 of the drain, as the loads' own sense divider puts it
+* a diode-connected replica held the drains 90 mV low at ss_cold, and their step at release
+* kicked xp through cc
+xrqg1 cq cqg VSS rppd w=1u l=76u b=0
+xrqg2 cq cqg VSS rppd w=1u l=76u b=0
+xrqg3 cqg rqg VSS rppd w=1u l=99u b=0
+xmqdiv rqg PRE VSS VSS sg13_lv_nmos w=10u l=1u
 xmqln cq vq qls VSS sg13_lv_nmos w=160u l=0.13u ng=8
 xrqs1 qls VSS VSS rppd w=2.5u l=6.2u b=0
 xrqs2 qls VSS VSS rppd w=2.5u l=6.2u b=0
-xmqcn cq PRE CMG VSS sg13_lv_nmos w=10u l=0.13u
-xmqcp cq preb CMG VDD sg13_lv_pmos w=20u l=0.13u ng=2
+xmqcn cqg PRE CMG VSS sg13_lv_nmos w=10u l=0.13u
+xmqcp cqg preb CMG VDD sg13_lv_pmos w=20u l=0.13u ng=2
 xmqdpn cq PRE dp VSS sg13_lv_nmos w=10u l=0.13u
 xmqdpp cq preb dp VDD sg13_lv_pmos w=20u l=0.13u ng=2
 xmqdnn cq PRE dn VSS sg13_lv_nmos w=10u l=0.13u
