@@ -14,10 +14,11 @@ vhalf half 0 0
 xdut vdd 0 en ibias rfp rfn lop lon clk outp outn outp outn cms cms
 + d0 d1 d2 d3 d4 d5 half cmp rdy flerm_analog
 .include cells/flerm_analog.spice
+* steps of up to 1 ns moved the range by under 0.01 mV against a fixed 50 ps step
 .option reltol=1e-3
 .save v(outp) v(outn)
 .control
-tran 50p 900n 0 50p
+tran 1n 900n
 meas tran lowp avg v(outp) from=200n to=300n
 meas tran lown avg v(outn) from=200n to=300n
 meas tran highp avg v(outp) from=400n to=500n

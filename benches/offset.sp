@@ -1,16 +1,30 @@
 FLERM output offset before and after trim, supply ramp with EN tied high, LO at 100 MHz
 .param prf1=-300 prf2=-300 frf1=100e6 frf2=101e6 flo=100e6 flo2=100e6 loswitch=1 lodc=0 lostart=0 rfstart=0 acrf=0
 .include benches/fixture.inc
-vsup vdd 0 pwl(0 0 0.2u {vdd})
+vsup vdd 0 pwl(0 0 0.1u {vdd})
 ven en vdd 0
 xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .include cells/flerm.spice
 .include cells/flerm_analog.spice
 * reltol of 1e-3 moved the offsets by under 0.01 mV against 1e-4 and runs 2.7 times faster
 .option reltol=1e-3
-.save v(outp) v(outn) v(done) v(xdut.half)
+.csparam vdd_bench={vdd}
+.save v(outp) v(outn) v(done) v(xdut.half) v(xdut.rdy)
+.save v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 .control
-tran 0.1n 1.6u
+* steps of up to 0.5 ns moved the pre-trim offset by at most 0.09 mV and the trimmed offset by
+* under 0.01 mV against 0.1 ns, with the same codes
+* the run stops once the post-trim window is over, 300 ns after done, or at 2 us
+stop when v(done) > 0.6
+tran 0.5n 2u
+delete all
+let tdone_seen = time[length(time) - 1]
+let tend = tdone_seen + 305n
+stop when time > $&tend
+resume
+
+* rdy must rise after the ramp
+meas tran trdy when v(xdut.rdy)=0.5 rise=1
 meas tran tdone when v(done)=0.5 rise=1
 meas tran tstart when v(xdut.half)=0.5 rise=1
 * pre-trim level: code 100000 settled, just before the first decision
@@ -25,5 +39,16 @@ meas tran postn avg v(outn) from=$&tpost1 to=$&tpost2
 let offset_pre_mv = abs(prep - pren) * 1000
 let offset_mv = abs(postp - postn) * 1000
 print offset_pre_mv offset_mv
+
+* trim code at the dac inputs
+let half = 0.5 * vdd_bench
+meas tran code5 find v(xdut.d5) at=$&tpost2
+meas tran code4 find v(xdut.d4) at=$&tpost2
+meas tran code3 find v(xdut.d3) at=$&tpost2
+meas tran code2 find v(xdut.d2) at=$&tpost2
+meas tran code1 find v(xdut.d1) at=$&tpost2
+meas tran code0 find v(xdut.d0) at=$&tpost2
+let trim_code = 32*(code5 gt half) + 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
+print trdy trim_code
 .endc
 .end

@@ -15,13 +15,15 @@ vhalf half 0 0
 xdut vdd 0 en ibias rfp rfn lop lon clk outp outn outp outn cms cms
 + d0 d1 d2 d3 d4 d5 half cmp rdy flerm_analog
 .include cells/flerm_analog.spice
+* reltol of 1e-3 and steps of up to 1 ns moved the settling times by 0.1 ns against 1e-4 and a fixed 50 ps step
+.option reltol=1e-3
 .save v(outp) v(outn) v(rdy) v(xdut.xgm.vg) v(xdut.xgm.gp) v(xdut.xgm.gn)
 .control
-tran 50p 700n 0 50p
+tran 1n 700n
 wrdata ramp.txt v(outp) v(outn) v(rdy) v(xdut.xgm.vg) v(xdut.xgm.gp) v(xdut.xgm.gn)
 alterparam enstep=1
 reset
-tran 50p 700n 0 50p
+tran 1n 700n
 wrdata enable.txt v(outp) v(outn) v(rdy) v(xdut.xgm.vg) v(xdut.xgm.gp) v(xdut.xgm.gn)
 .endc
 .end

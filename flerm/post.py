@@ -38,7 +38,7 @@ def whole(folder):
     if not (folder / "waves.txt").is_file():
         raise measure.MeasureError("no waves.txt: the deck writes it only once DONE stands before the tone")
     time, (out, pins) = measure.read_waves(folder / "waves.txt", 2)
-    value = measure.conversion_gain(time, out, pins, 100e6, 97.5e6, start=1.5e-6, length=0.4e-6)
+    value = measure.conversion_gain(time, out, pins, 100e6, 97.5e6, start=1.35e-6, length=0.4e-6)
     print(f"gain_db = {value:.4f}")
 
 

@@ -20,3 +20,66 @@ search was done 300 ns after it started instead of 600 ns, and the first trial c
 thresholds, so each clock edge passed through the unknown state, and Verilog counts both 0 to x and
 x to 1 as rising edges. Every CLK edge stepped the search twice, and each second step decided on a
 stale comparator output. The bridges now have one threshold at VDD/2.
+
+Run time of the transient benches
+---------------------------------
+
+Every bench of the whole mixer simulates the extracted core, and the transient decks take most of
+the check's CPU time. Most of their time steps fall on the LO edges, where every 100 ps edge is a
+breakpoint after which ngspice cuts the step, so a fixed 50 ps step (or the 0.1 ns that
+``tran 0.1n`` implies) mostly adds points between the edges. The decks now leave the step free up
+to a largest step that each figure was checked against:
+
+========  ============  ======================================================================
+Bench     Largest step  Other changes
+========  ============  ======================================================================
+offset    0.5 ns        supply ramp of 100 ns in place of 200 ns, run stopped 305 ns after DONE
+whole     0.1 ns        gain window from 1.35 us, run ends at 1.75 us
+startup   1 ns          reltol of 1e-3 in place of the global 1e-4
+power     0.5 ns        LO switched to 860 MHz at 1.2 us, power averaged over 1.3 to 1.4 us
+dac       1 ns          none
+========  ============  ======================================================================
+
+RDY still rises after the shorter ramp (at 197 and 203 ns in the two typical samples, 226 ns at
+ss_cold), and the calibration starts one clock period earlier. The whole deck's gain is settled
+100 ns after the tone starts: in the reference waves it reads 15.6705 dB from 1.3 us and 15.6700 dB
+from 1.5 us. The whole deck keeps 0.1 ns because the gain falls with a larger step, by 0.033 dB
+at 0.2 ns. The parallel capacitors of the extracted core are already one between each pair of
+nets (422 capacitors on 422 pairs), so the finger merge has nothing more to join.
+
+Each check below compares the new deck with the deck before the change at the same corner and
+sample, both on the extracted core, run with
+``signoff sim signoff/flerm.toml BENCH --corner CORNER -j 1`` (``--samples 2`` or ``--samples 0``
+for offset). CPU time is the user time of the command (``/usr/bin/time -f "%U %S"``), divided by
+the number of runs. The machine was shared, with three to six single-threaded runs at once.
+
+========================  ====================  ====================  ==========  ==========
+Figure                    Before                After                 CPU before  CPU after
+========================  ====================  ====================  ==========  ==========
+offset tt sample 1        3.841, 0.707 mV, 31   3.870, 0.707 mV, 31   4.3 min     2.4 min
+offset tt sample 2        5.699, 1.557 mV, 30   5.753, 1.556 mV, 30
+offset ss_cold nominal    2.436, 0.578 mV, 31   2.524, 0.578 mV, 31   4.2 min     2.9 min
+whole tt                  15.670 dB, 31, 1      15.664 dB, 31, 1      5.6 min     3.8 min
+startup tt                117.9, 136.6 ns       118.0, 136.6 ns       4.3 min     1.3 min
+power tt                  15.768 mW, 1.025 uA   15.774 mW, 1.030 uA   7.5 min     5.4 min
+dac tt                    72.896 mV             72.895 mV             2.1 min     1.2 min
+========================  ====================  ====================  ==========  ==========
+
+The offset rows give the offset before trim, the offset after trim and the final code, the whole
+row the gain, the code and DONE, the startup row the settling after the ramp and after EN, and the
+power row the supply power and the power-down current. The offset before trim moves most, by up
+to 0.09 mV at ss_cold, because its 18 ns window holds less than two LO periods. The offset after
+trim moves by under 0.001 mV. The CPU time of the offset rows at tt is that of both samples. The
+reference runs at tt were timed beside two other runs, and the new ones later on an idle machine,
+which flatters the new deck by about 10 % (a copy of the new deck beside the reference took 2.6
+minutes a run). The power and DAC pairs ran side by side. The whole deck's reference ran beside
+copies with a free step of 0.1 and 0.2 ns over the old span (4.6 and 4.0 minutes), and the new deck
+in a later batch of similar load. For the comparison the reference offset and whole decks also
+saved the code nodes, which the new decks print as trim_code.
+
+The power and DAC decks stay above their aims of 5 and 1 minutes. In the power deck the 200 ns at
+860 MHz, which the 100 ns settle and 100 ns average need, take about half of the points, because
+every LO edge there cuts the step. The DAC deck's four codes each need their 100 ns of settling and
+100 ns of average with the LO running, and it already takes a third of its points from the LO
+edges. The offset deck meets 2.5 minutes a run at tt and not at ss_cold, where the devices are
+slower to solve, so the 24 runs take about 65 minutes in place of 60.
