@@ -61,6 +61,7 @@ offset tt sample 2        5.699, 1.557 mV, 30   5.753, 1.556 mV, 30
 offset ss_cold nominal    2.436, 0.578 mV, 31   2.524, 0.578 mV, 31   4.2 min     2.9 min
 whole tt                  15.670 dB, 31, 1      15.664 dB, 31, 1      5.6 min     3.8 min
 startup tt                117.9, 136.6 ns       118.0, 136.6 ns       4.3 min     1.3 min
+startup ss_cold           154.5, 216.9 ns       154.5, 216.9 ns       4.2 min     1.3 min
 power tt                  15.768 mW, 1.025 uA   15.774 mW, 1.030 uA   7.5 min     5.4 min
 dac tt                    72.896 mV             72.895 mV             2.1 min     1.2 min
 ========================  ====================  ====================  ==========  ==========
@@ -72,7 +73,7 @@ to 0.09 mV at ss_cold, because its 18 ns window holds less than two LO periods. 
 trim moves by under 0.001 mV. The CPU time of the offset rows at tt is that of both samples. The
 reference runs at tt were timed beside two other runs, and the new ones later on an idle machine,
 which flatters the new deck by about 10 % (a copy of the new deck beside the reference took 2.6
-minutes a run). The power and DAC pairs ran side by side. The whole deck's reference ran beside
+minutes a run). The power, DAC and ss_cold startup pairs ran side by side. The whole deck's reference ran beside
 copies with a free step of 0.1 and 0.2 ns over the old span (4.6 and 4.0 minutes), and the new deck
 in a later batch of similar load. For the comparison the reference offset and whole decks also
 saved the code nodes, which the new decks print as trim_code.
