@@ -47,15 +47,14 @@ let zl = ac1.v(outp) / (-ac1.i(vtp))
 let zo = ac2.v(outp) / ac1.v(outp)
 let tdm = (1 / ac1.v(outp) - 1 - zo / zl) * zl / (zl + zo)
 let tdm_mag = mag(tdm)
-let tdm_ph = cph(tdm) * 180 / pi
+let tdm_ph = ph(tdm) * 180 / pi
 meas ac tia_ugf when tdm_mag=1 fall=1
 meas ac tia_ph find tdm_ph at=tia_ugf
 let tia_dc_db = db(tdm_mag[0])
 
-* absolute phase at unity gain, folded into (-360, 0], so a loop of the wrong sign shows no margin
-let tia_ph_abs = tia_ph - 360 * ceil(tia_ph / 360)
-let tia_pm_deg = 180 + tia_ph_abs
-print tia_dc_db tia_ugf tia_ph_abs
+* absolute phase at unity, taken as a lag in (-360, 0], so a loop of the wrong sign reads far below zero
+let tia_pm_deg = 180 + tia_ph - 360 * (tia_ph gt 0)
+print tia_dc_db tia_ugf tia_ph
 print tia_pm_deg
 .endc
 .end

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 STAB = ROOT / "benches" / "stab.sp"
+STAB_CORE = ROOT / "benches" / "stab_core.sp"
 LOAD = 10e3
 SOURCE = 100.0
 
@@ -40,8 +41,8 @@ def stage(name, node_in, node_out, pole):
             f"c{name} {node_out} 0 {1 / (2 * math.pi * pole):.6e}")
 
 
-def known_deck(sign):
-    bench = STAB.read_text().split("\n")
+def known_deck(sign, path=STAB):
+    bench = path.read_text().split("\n")
     params = next(line for line in bench if line.startswith(".param av="))
     start = next(k for k, line in enumerate(bench) if line.startswith("* probes"))
     control = next(k for k, line in enumerate(bench) if line.strip() == ".control")
@@ -65,7 +66,7 @@ def expected_margin(gain, pole1, pole2):
     return 180 + math.degrees(np.angle(loop(unity)))
 
 
-def run(deck, folder):
+def run(deck, folder, names=tuple(LOOPS)):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     (folder / "run.sp").write_text(deck)
@@ -74,10 +75,10 @@ def run(deck, folder):
     if done.returncode != 0:
         pytest.fail(f"ngspice failed:\n{done.stdout}\n{done.stderr}")
     figures = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
-    missing = [name for name in LOOPS if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         pytest.fail(f"no {', '.join(missing)} in the output:\n{done.stdout}")
-    return {name: float(figures[name]) for name in LOOPS}
+    return {name: float(figures[name]) for name in names}
 
 
 def test_margins_of_known_loops(tmp_path):
@@ -96,3 +97,14 @@ def test_feedback_of_the_wrong_sign_fails(tmp_path):
     for name, poles in LOOPS.items():
         assert printed[name] < 0, name
         assert expected_margin(*poles) > 60
+
+
+# the core's own bench probes the differential loop alone
+def test_core_bench_margin_of_a_known_loop(tmp_path):
+    printed = run(known_deck(1, STAB_CORE), tmp_path, ["tia_pm_deg"])
+    assert printed["tia_pm_deg"] == pytest.approx(expected_margin(*LOOPS["tia_pm_deg"]), abs=1.0)
+
+
+def test_core_bench_feedback_of_the_wrong_sign_fails(tmp_path):
+    printed = run(known_deck(-1, STAB_CORE), tmp_path, ["tia_pm_deg"])
+    assert printed["tia_pm_deg"] < 0
