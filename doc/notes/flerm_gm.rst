@@ -154,6 +154,114 @@ benches were not rerun after the transmission gates were widened, whose added ju
 on the gates.
 
 
+Output common mode at start-up
+------------------------------
+
+With the gates settled, settle_ns at ss_cold was 216.9 ns on the extracted core, set by the TIA's
+output common mode (``signoff sim signoff/flerm.toml startup --corner ss_cold``, commit 858cf57). A
+run of the same deck with the internal nodes saved showed two causes. XP and XN take their DC level
+only from the summing nodes, and Cc (59 pF a side) ties them to the Gm drains. When the pair turned on
+about 35 ns after EN, the drains fell by 0.36 V and pulled XP to -0.15 V. The TIA then recharged XP,
+Cb and the summing nodes with its common-mode control source at its limit (twice nominal, set by
+xcmlimit), so the output common mode ramped at about 2 mV/ns for 100 ns. The second cause was the load
+replica, which was diode-connected and so held the drains at 0.43 V against their final 0.52 V. At
+release their 90 mV step kicked XP again through Cc, and the output common mode overshot by 55 mV just
+after RDY.
+
+Two changes were made. The load replica's gate now sits at 0.72 of its drain through a copy of the
+sense divider, opened while PRE is low, and its source resistor is one unit of the loads' eight, so
+cq is the drains' final level and cqg the load gates'. The drains now step by about 16 mV at
+release. xcmlimit in flerm_core is twice as wide, so the common-mode control current is capped at
+four times nominal. xcmlimit sits in triode at the operating point, so the gain did not move, but
+the CM loop's margin fell by about 5 degrees (see the table below).
+
+Start-up after both changes (``signoff sim signoff/flerm.toml startup --corner CORNER``, extracted
+core, commit b0c282f), as the time after the event at which each trace is last outside its band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Event
+     - RDY
+     - vg
+     - gp, gn
+     - Output common mode
+     - settle_ns
+   * - tt
+     - supply ramp
+     - 85 ns
+     - 6 ns
+     - 12 ns
+     - 32 ns
+     - 103.4 (EN)
+   * - tt
+     - EN
+     - 103 ns
+     - 45 ns
+     - 52 ns
+     - 103 ns
+     -
+   * - ss_cold
+     - supply ramp
+     - 118 ns
+     - 59 ns
+     - 76 ns
+     - 71 ns
+     - 137.0 (EN)
+   * - ss_cold
+     - EN
+     - 137 ns
+     - 66 ns
+     - 84 ns
+     - 122 ns
+     -
+   * - ff_hot
+     - supply ramp
+     - 65 ns
+     - 0 ns
+     - 0 ns
+     - 1 ns
+     - 82.4 (EN)
+   * - ff_hot
+     - EN
+     - 82 ns
+     - 40 ns
+     - 41 ns
+     - 77 ns
+     -
+
+RDY now sets settle_ns at every corner. The loops after the change, from ``signoff sim
+signoff/flerm.toml stab --corner CORNER`` (extracted core, commit 59e4706), and the gain benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Before (commit b2ed5b1)
+   * - tia_pm_deg
+     - 83.8
+     - 72.8
+     - 86.8
+     - 81.2 / 74.3 / 84.2
+   * - tia_cm_pm_deg
+     - 52.9
+     - 51.1
+     - 56.1
+     - 57.8 / 58.4 / 59.7
+   * - gm_cm_pm_deg
+     - 104.1
+     - 100.9
+     - 111.0
+     - 104.4 / 101.5 / 111.1
+
+The gain bench gave 15.67 dB at tt and the whole bench 15.63 dB at ss_cold after the change, as before
+it (``signoff sim signoff/flerm.toml gain --corner tt`` and ``... whole --corner ss_cold``).
+
+
 Load noise and the CM-sense divider
 -----------------------------------
 
