@@ -167,13 +167,12 @@ at 1.032 V of supply, where the supply detector snaps. A 200 fF wire load on IBI
 pass, but with the DAC's start-up kick the same stop came back at the same point, and a 1 pF load on
 IBIAS did not move it. A 50 fF wire load on sok, the snapping node, lets the run complete.
 
-The NB and PB ratios are still below 0.99 at every case, which misses the 0.99 proposed below. The
-core is a plain constant-gm cell with 1 um devices and no cascodes, and its current rises about 5 %
-per 100 mV of supply at tt, so NB and PB at RDY are 7 to 11 % short at the three corners. A cascoded
-core does not fit at the bottom of the window. The PB and NB diodes in series already take 0.97 V at
-ss_cold (vsg 0.53 V and vgs 0.44 V on the slow ramp at 1.03 V), so a cascode of at least 0.1 V in
-either branch leaves no headroom near 1.0 V. Making NB and PB flat from the RDY threshold needs either a reference that does not rely on
-stacked diodes or a threshold held near the top of its window, and was not done.
+The NB and PB ratios are still below 0.99 at every case. The core is a plain constant-gm cell with
+1 um devices and no cascodes, and its current rises about 5 % per 100 mV of supply at tt, so NB and PB
+at RDY are 7 to 11 % short at the three corners. A stacked cascode on the diodes does not fit at the
+bottom of the window, because the PB and NB diodes in series already take 0.97 V at ss_cold (vsg
+0.53 V and vgs 0.44 V on the slow ramp at 1.03 V). A low-voltage cascode core was tried and set aside
+(next section).
 
 The slow-ramp deck is a bench of ``signoff/flerm.toml``, with the rows below (rdy_supply,
 rdy_supply_mismatch over 8 samples at tt, rdy_edges, rdy_dac, rdy_nb and rdy_pb):
@@ -213,3 +212,186 @@ supply ramps with EN tied high, ends at 0.55 mV from 4.10 mV before the trim in 
 with the cascoded DAC and its start-up kick (``signoff sim signoff/flerm.toml offset --corner tt
 --samples 0``, schematic), against 0.54 mV from 4.0 mV before. Both runs were made before the 50 fF
 load on sok was added. The mismatch samples of the offset bench were not run.
+
+Cascoded core, tried and set aside
+----------------------------------
+
+The cell in ``cells/flerm_bias.spice`` keeps the uncascoded core. The attempt below made NB and PB
+flat at tt and ss_cold but delayed start-up, left ff_hot short and did not cure the detector's stop,
+so it was not adopted. Its figures are recorded here as the attempts behind the rdy_nb, rdy_pb and
+rdy_supply_mismatch rows.
+
+Both mirrors of the core were made low-voltage cascode mirrors (xc1 to xc4). The gate of
+xm1 and xm2 is taken from the drain of the NMOS cascode and the gate of xm3 and xm4 from the drain of
+the PMOS cascode, so xm1 and xm2 sit about 0.2 V above VSS and xm3 and xm4 about 0.25 V below VDD at
+any supply. A stacked cascode on the diodes does not fit at 1.0 V, but this arrangement does: at
+ss_cold and 1.0 V the NMOS cascode of the degenerated branch keeps 0.23 V and the PMOS cascode of the
+diode branch 0.33 V. The NB output PMOS and the PB output NMOS had cascodes on the same gates, so each
+saw the drain voltage of the core device it copies, and the PB output NMOS no longer needed its 8 %
+narrowing. The cascode gates came from IBIAS (vbn a diode plus 25 kohm fed by a PMOS copy of pr, vbp
+a diode plus 25 kohm below VDD sunk by an IBIAS copy), so that they were present before the core started.
+
+With the cascodes the core current at tt fell 15 %, so rcore was shortened from 19.4 to 17.4 um. The
+final line currents at tt on the slow ramp were then 42.44 uA (NB load, four units) and 40.37 uA (PB
+load, four units), against 42.76 and 40.43 uA before, which is within 1 %.
+
+Attempts, each on the slow ramp (a copy of ``benches/slow_ramp.sp`` without the DAC, run by hand,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Why
+   * - cascoded core, vbn from a 1 um PMOS copy of pr
+     - nb, pb ratio 0.993, 0.989 at tt, 0.996, 0.993 at ss_cold, 0.931, 0.918 at ff_hot
+     - vbn rose 30 mV over the supply at ff_hot, where xm2 has only 80 mV across it
+   * - vbn fed by a cascoded copy of the core current
+     - 0.954, 0.941 at ff_hot; at ff_hot the core current rose to 78 uA
+     - the copy's cascode left saturation at ff_hot and vbn followed the supply
+   * - vbn from a 4 um PMOS copy of pr (the variant of the tables below)
+     - 0.994, 0.991 at tt, 0.997, 0.995 at ss_cold, 0.931, 0.917 at ff_hot
+     - the ff_hot miss is not mended; there the core current still rises 7 % from 1.03 to 1.26 V
+
+The remaining slope at ff_hot comes from xm2, which at 125 C with bcs passives has about 80 mV
+across it, in moderate inversion, while vbn still moves with the supply. A vbn that is both flat and
+high enough for ff_hot has not been found: at ss_cold and 1.0 V the degenerated branch leaves room for
+only about 0.35 V at n2.
+
+Simulator stop, further attempts
+--------------------------------
+
+Each variant below, with the cascoded core, was run at the seven cases of the table that follows (hand-run deck, schematic).
+The stop always comes as the ready delay's inverter switches while sok is still within its linear
+range, and it moves between cases with any small change, so none of these counts as a cure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Runs that stopped
+   * - hysteresis switched by dlyb instead of sokb
+     - ff_hot_low of seven
+   * - as above, xmshy and xmrhold 0.5/5 in place of 0.2/2
+     - tt and ss_bcs
+   * - hysteresis from dlyb through 52 kohm and 200 fF
+     - ss_cold, then 4 of 8 mismatch samples at tt (``signoff sim signoff/flerm.toml slow_ramp --corner tt``)
+   * - as above, 1 pF on IBIAS
+     - ss_bcs and ff_wcs
+   * - hysteresis from dlyb through 208 kohm and a 2 pF MOS capacitor
+     - ss_cold and ss_bcs
+   * - weak pull-down on qn
+     - ss_bcs and ff_wcs
+   * - hysteresis switched by sokb, xmshy and xmrhold 0.5/5 (the variant of the tables below)
+     - 2 of 8 mismatch samples at tt; ss_bcs and ff_wcs at the crossings
+   * - hysteresis switched by sokb, xmshy and xmrhold 0.2/2, as in the cell
+     - the nominal tt run and 4 of 8 samples
+
+The detector's snap is still to be made soft enough for the simulator, for example by a detector
+whose hysteresis comes from a continuous current rather than from a switch.
+
+Results with the cascoded core
+------------------------------
+
+``signoff sim signoff/flerm.toml slow_ramp --corner CORNER`` (8 samples at tt, ``--samples 0`` at
+ss_cold and ff_hot) and ``python -m flerm.crossings --jobs 1 --bench slow_ramp``, schematic of
+flerm_bias and flerm_dac.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - vdd_at_rdy
+     - rdy_edges
+     - dac_ratio_at_rdy
+     - nb_ratio_at_rdy
+     - pb_ratio_at_rdy
+   * - tt
+     - 1.055 V
+     - 1
+     - 0.996
+     - 0.993
+     - 0.990
+   * - ss_cold
+     - 1.059 V
+     - 1
+     - 0.997
+     - 0.997
+     - 0.995
+   * - ff_hot
+     - 1.033 V
+     - 1
+     - 0.992
+     - 0.929
+     - 0.916
+   * - ff_hot_low
+     - 1.033 V
+     - 1
+     - 0.996
+     - 0.962
+     - 0.955
+   * - ss_hot_low
+     - 1.137 V
+     - 1
+     - 1.001
+     - 0.998
+     - 0.998
+   * - ss_bcs
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+   * - ff_wcs
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+
+The mismatch run at tt gave, for samples 2, 3, 5, 6, 7 and 8, vdd_at_rdy of 1.050, 1.089, 1.059,
+1.061, 1.057 and 1.030 V, one RDY edge each, DAC ratios of 0.996 to 0.998, NB ratios of 0.992 to
+0.995 and PB ratios of 0.988 to 0.993. Samples 1 and 4 stopped at the snap. The PB ratio of samples 2
+and 8 (0.990 and 0.988) is at or below the 0.99 limit. At the crossings, the mismatch runs stopped in 4
+of 8 samples at ss_cold and ss_bcs and in 5 of 8 at ff_wcs. At ff_hot_low all 8 samples ran (1.013 to
+1.060 V, NB 0.955 to 0.972). At ss_hot_low 5 of 8 samples found no RDY edge, and the other three rose
+at 1.117 to 1.138 V.
+
+The trip point rose by about 10 mV at tt because NB, whose copy sets part of the detector's sink, was
+then at its final value at the trip. At ss 125 C 1.14 V it is 1.137 V, above the window, as it was
+before (1.124 V). The spread of the trip point over the cases, about 100 mV, is as wide as the window,
+so it must be narrowed (a smaller share of the resistor's corner in the reference) before it can be
+centred.
+
+Start-up with the cascoded core
+-------------------------------
+
+``signoff sim signoff/flerm.toml startup --corner tt`` and ``--corner ss_cold`` (extracted core,
+schematic of every other block):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - RDY after the supply ramp
+     - RDY after EN
+   * - tt
+     - 296.5 (ramp 119.8, enable 296.5)
+     - 287.8 ns
+     - 121.2 ns
+   * - ss_cold
+     - 215.8 (ramp 165.0, enable 215.8)
+     - 331.9 ns
+     - 138.2 ns
+
+The enable run at tt settled in 296 ns, against 136.6 ns with the uncascoded core on the same
+netlists (whole run of commit b2ed5b1). The cause was not traced. The cascode gates charge through
+25 kohm from the 10 uA copies of IBIAS after EN, and the core, the PB line and the precharge line
+cannot start before they do. The precharge and the ready delay were not retimed, and the Gm gate
+settling was not looked at separately.
+
+The power bench was not run with the cascoded core. With EN high the bias alone draws about 336 uA at
+the end of the slow ramp at tt (hand-run deck without the DAC, with the trip resistor 5 % shorter),
+against 314 uA for the cell. With EN low, every new branch was cut by EN, but pd_ua was not simulated.

@@ -10,7 +10,8 @@ sources. Its loop gain was only about 3, so the output common mode sat 45 mV abo
 high-impedance node with a mirror load and a 2 pF capacitor to VSS. That node sets the current of the
 diode that feeds the output sources. The loop gain is 23 to 30 dB, and the output common mode stays
 within 8 mV of VDD/2 at every corner. An NMOS on NB in series with the control device limits the
-current to twice nominal and turns it off when NB is pulled low.
+current to four times nominal and turns it off when NB is pulled low. At twice nominal the output
+common mode slewed for 100 ns after EN at ss_cold (doc/notes/flerm_gm.rst).
 
 Differential loop compensation
 ------------------------------
