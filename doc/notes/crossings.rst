@@ -143,5 +143,62 @@ wherever the slow ramp ran through. Misses, listed in signoff/pending under cros
   and two of eight mismatch samples found no RDY edge before the end of the ramp.
 * At ss with bcs passives and ff with wcs passives, the slow ramp stops with 'timestep too small'
   at node ibias where the detector snaps, as one sample at tt does.
-* The start-up misses 150 ns at ss 125 C (274 ns) and by 0.13 ns at ff with wcs passives, set by
-  the TIA's output common mode as at ss_cold.
+* The start-up missed 150 ns at ss 125 C (274 ns) and by 0.13 ns at ff with wcs passives, set by
+  the TIA's output common mode as at ss_cold. After the Gm drain precharge and the TIA's
+  common-mode current limit were changed, ss 125 C still misses, now through RDY (next section).
+
+Start-up and loops after the common-mode change
+-----------------------------------------------
+
+``python -m flerm.crossings --out build/cross_st --jobs 4 --bench startup stab --corner ff_hot_low
+ss_hot_low ss_bcs ff_wcs`` on commit 451d41f, after the Gm drain precharge was set to the loads'
+final level and the TIA's common-mode control current limit was doubled (doc/notes/flerm_gm.rst).
+The ss_cold column is ``signoff sim signoff/flerm.toml startup --corner ss_cold`` and ``... stab
+--corner ss_cold`` on commit 59e4706 with the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - settle_ns
+     - RDY after EN
+     - tia_pm_deg
+     - tia_cm_pm_deg
+     - gm_cm_pm_deg
+   * - ss_cold
+     - 137.0
+     - 137 ns
+     - 72.8
+     - 51.1
+     - 100.9
+   * - ff_hot_low
+     - 89.0
+     - 89 ns
+     - 86.9
+     - 56.6
+     - 116.0
+   * - ss_hot_low
+     - 231.1
+     - 230 ns
+     - 83.4
+     - 57.7
+     - 111.5
+   * - ss_bcs
+     - 100.5
+     - 92 ns
+     - 82.2
+     - 51.3
+     - 102.7
+   * - ff_wcs
+     - 121.1
+     - 121 ns
+     - 86.0
+     - 54.4
+     - 104.7
+
+The loops hold their rows at every crossing; the output common-mode loop lost 2 to 5 degrees against
+the first crossing run. Start-up is met at every crossing but ss 125 C 1.14 V, where the outputs
+and the Gm gates settle within 125 ns but RDY rises 230 ns after EN and 231 ns after the supply
+ramp, because the supply detector trips at 1.124 V there and has only 16 mV of overdrive at the
+1.14 V supply. The detector's trip point is the mend.
+
