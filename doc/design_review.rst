@@ -135,7 +135,7 @@ with the fix taken, the run that covers it, and its status in the current design
      - Precharge of the Gm gates from a low-impedance copy of the replica while EN is high and RDY
        low.
      - main at every corner against gain; startup
-     - Met: main 15.67, 15.63 and 15.35 dB against gain 15.67, 15.63 and 15.35 dB (whole run of commit b2ed5b1, extracted core). The Gm gates settle within 1 % 61 to 77 ns after EN; the startup row is still open through the TIA's output common mode (see 18).
+     - Met: main 15.66, 15.62 and 15.34 dB against gain 15.67, 15.62 and 15.35 dB (whole run of commit 451d41f, extracted core). The Gm gates settle within 1 % 40 to 84 ns after EN, and startup is met (see 18).
    * - 14
      - whole and power printed a figure without a finished search, stab hid a sign slip, nf reused a
        tt switch resistance and fixed sidebands.
@@ -150,9 +150,10 @@ with the fix taken, the run that covers it, and its status in the current design
      - serious
      - Offset deck with a 0.2 us ramp, no fixed 50 ps step and reltol of 1e-3 (the offsets moved by
        under 0.01 mV); whole deck shortened; transistor fingers of the extracted core merged for
-       simulation.
+       simulation; then steps left free up to what each figure was checked against, a 0.1 us ramp
+       and an offset run that stops 305 ns after DONE (doc/notes/benches.rst).
      - the README's per-bench times from the CI run
-     - The whole check took 33.9 minutes on 8 cores. The offset runs took 3.6 to 7.1 (3.5 to 4.2 in the run before it, with less else on the machine) minutes each, over the 2.5-minute aim, and the whole runs 6.6 to 7.8 minutes against 4 (README).
+     - Partly met: the whole check took 21.1 minutes on 8 cores and 146.8 CPU minutes (whole run of commit 451d41f). The offset runs took 2.4 to 3.1 minutes each, over the 2.5-minute aim at tt and ss_cold, and the whole runs 3.7 to 4.1 against 4 (README). Listed in signoff/pending as bench_cpu.
    * - 16
      - At 15.2 dB of gain the two tones leave 0.113 V across the output devices at ss_cold.
      - serious
@@ -172,9 +173,11 @@ with the fix taken, the run that covers it, and its status in the current design
        several hundred ns.
      - serious
      - Precharge from 32 whole replica strings for the time RDY is low, with the Gm drains and
-       load gates held at a load replica's level; the startup bench watches vg, gp and gn to 1 %.
-     - startup at every corner
-     - Open: settle_ns 136.6, 216.9 and 111.7 ns at tt, ss_cold and ff_hot (whole run of commit b2ed5b1, extracted core). The gates now settle in 61 to 77 ns; the TIA's output common mode overshoots by about 50 mV and comes within 1 % near 190 to 200 ns at ss_cold. Listed in signoff/pending.
+       load gates held at a load replica's final levels (its gate at 0.72 of its drain, as the
+       sense divider sets the loads); the TIA's common-mode control current capped at four times
+       nominal; the startup bench watches vg, gp and gn to 1 %.
+     - startup at every corner; crossings
+     - Met: settle_ns 103.4, 137.0 and 82.4 ns at tt, ss_cold and ff_hot, set by RDY (whole run of commit 451d41f, extracted core), against 136.6, 216.9 and 111.7 ns before. At the crossings 89 to 121 ns, except 231 ns at ss 125 C 1.14 V, where RDY is late because the supply detector trips at 1.124 V (doc/notes/crossings.rst, listed in signoff/pending under crossings).
    * - 19
      - RDY near 1.08 V with the DAC current within 1 % cannot both hold while the DAC reference is
        VDD/4, and a code found at 1.08 V is 17 % large at 1.26 V.
@@ -183,10 +186,10 @@ with the fix taken, the run that covers it, and its status in the current design
        hysteresis; slow-ramp bench with rows for the supply at RDY, its mismatch, RDY's edges and
        the currents at RDY.
      - slow_ramp at every corner and in 8 mismatch samples; crossings
-     - Partly met: RDY rises once at 1.046, 1.034 and 1.055 V at tt, ss_cold and ff_hot and the DAC current is 0.996, 0.996 and 0.992 of final there (whole run of commit b2ed5b1, schematic); the DAC unit moves 0.5 to 0.8 % from the threshold to full supply. Open: NB and PB at 0.885 to 0.930 of final, and one of 8 mismatch samples stops at the detector's snap (the other seven 1.016 to 1.075 V). Listed in signoff/pending.
+     - Partly met: RDY rises once at 1.046, 1.034 and 1.055 V at tt, ss_cold and ff_hot and the DAC current is 0.996, 0.996 and 0.992 of final there (whole run of commit b2ed5b1, schematic); the DAC unit moves 0.5 to 0.8 % from the threshold to full supply. Open: NB and PB at 0.885 to 0.930 of final (whole run of commit 451d41f), and one of 8 mismatch samples stops at the detector's snap (the other seven 1.016 to 1.075 V). A low-voltage cascode core reached 0.99 at tt and ss_cold but 0.93 at ff_hot and delayed start-up, and eight hysteresis variants moved the simulator's stop without curing it; both are recorded in doc/notes/flerm_bias.rst and were set aside. Listed in signoff/pending.
    * - 20
      - The revised CPU table summed to about 280 minutes with every part counted.
      - serious
      - A 210 CPU-minute budget by part.
      - the README's per-bench times
-     - The whole check, with the extracted core, the core's configuration and three faults, took 33.9 minutes on 8 cores, 198 CPU minutes by the run folders' times (README).
+     - The whole check, with the extracted core, the core's configuration and three faults, took 21.1 minutes on 8 cores and 146.8 CPU minutes by the shell's user time (whole run of commit 451d41f, README), leaving 63 minutes of the budget for the model, the flow and the fourth fault.

@@ -84,3 +84,9 @@ every LO edge there cuts the step. The DAC deck's four codes each need their 100
 100 ns of average with the LO running, and it already takes a third of its points from the LO
 edges. The offset deck meets 2.5 minutes a run at tt and not at ss_cold, where the devices are
 slower to solve, so the 24 runs take about 65 minutes in place of 60.
+
+In the whole sign-off run of commit 451d41f the offset runs took 2.4 to 3.1 minutes each and the
+whole runs 3.7 to 4.1 (README). That run's worst trimmed offset, 5.4465 mV at ss_cold sample 5, came
+out at 5.4462 mV with the largest step at 0.1 ns (the same five ss_cold samples, ``signoff sim
+signoff/flerm.toml offset --corner ss_cold --samples 5`` with the deck's step changed in a scratch
+copy), so that figure does not come from the step.

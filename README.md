@@ -20,7 +20,7 @@ enable.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit b2ed5b1 on a fresh clone (`make check`,
+The figures below come from the whole sign-off run of commit 451d41f on a fresh clone (`make check`,
 which `.ci/run` calls), which ended SIGNOFF PASS for `signoff/flerm_core.toml` and SIGNOFF OPEN for
 `signoff/flerm.toml`. flerm_core is simulated from its extracted layout in every bench of the whole
 mixer, and the other blocks from their schematics, so every row below is on the extracted core except
@@ -29,59 +29,67 @@ open are listed with their reasons in `signoff/pending`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| gain | gain.gain_db | at least 14 dB | 15.67 | 15.63 | 15.35 | met |
-| iip3 | iip3.iip3_dbm | at least +4 dBm | +9.84 | +6.86 | +7.85 | met |
-| iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.84 | | | met |
-| iip3_aux | iip3aux.iip3_gain_db | at least 3 dB | 8.38 | | | met |
+| gain | gain.gain_db | at least 14 dB | 15.67 | 15.62 | 15.35 | met |
+| iip3 | iip3.iip3_dbm | at least +4 dBm | +9.80 | +6.89 | +7.85 | met |
+| iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.80 | | | met |
+| iip3_aux | iip3aux.iip3_gain_db | at least 3 dB | 8.37 | | | met |
 | iip3_48 to iip3_860, flatness | model.* | | | | | open, model not built |
-| nf | nf.nf_db (estimate) | at most 15 dB | 13.02 | 12.64 | 14.17 | met |
-| offset | offset.offset_mv, worst of 8 samples | at most 8 mV | 3.00 | 3.30 | 2.77 | met |
-| power | power.power_mw | at most 18 mW | 15.77 | | | met |
-| dac_range | dac.range_mv | at least 60 mV | 72.9 | 77.9 | 68.4 | met |
-| main_tt, main | whole.gain_db | at least 14 dB | 15.67 | 15.63 | 15.35 | met, within 0.01 dB of gain |
-| tia_pm | stab.tia_pm_deg | at least 60 deg | 81.2 | 74.3 | 84.2 | met |
-| tia_cm_pm | stab.tia_cm_pm_deg | at least 45 deg | 57.8 | 58.4 | 59.7 | met |
-| gm_cm_pm | stab.gm_cm_pm_deg | at least 45 deg | 104.4 | 101.5 | 111.1 | met |
-| startup | startup.settle_ns | at most 150 ns | 136.6 | 216.9 | 111.7 | open at ss_cold: the TIA's output common mode settles last |
+| nf | nf.nf_db (estimate) | at most 15 dB | 13.02 | 12.65 | 14.17 | met |
+| offset | offset.offset_mv, worst of 8 samples | at most 8 mV | 3.94 | 5.45 | 1.56 | met |
+| power | power.power_mw | at most 18 mW | 15.76 | | | met |
+| dac_range | dac.range_mv | at least 60 mV | 72.9 | 77.9 | 68.5 | met |
+| main_tt, main | whole.gain_db | at least 14 dB | 15.66 | 15.62 | 15.34 | met, within 0.01 dB of gain |
+| tia_pm | stab.tia_pm_deg | at least 60 deg | 83.8 | 72.8 | 86.8 | met |
+| tia_cm_pm | stab.tia_cm_pm_deg | at least 45 deg | 52.9 | 51.1 | 56.1 | met |
+| gm_cm_pm | stab.gm_cm_pm_deg | at least 45 deg | 104.1 | 100.9 | 111.0 | met |
+| startup | startup.settle_ns | at most 150 ns | 103.4 | 137.0 | 82.4 | met, set by RDY at every corner |
 | rdy_supply | slow_ramp.vdd_at_rdy | 1.00 to 1.10 V | 1.046 | 1.034 | 1.055 | met |
 | rdy_supply_mismatch | slow_ramp.vdd_at_rdy, 8 samples | 1.00 to 1.10 V | 1.016 to 1.075 (7 of 8) | | | open: one sample stops at the detector's snap |
 | rdy_edges | slow_ramp.rdy_edges | exactly 1 | 1 | 1 | 1 | met |
 | rdy_dac | slow_ramp.dac_ratio_at_rdy | 0.99 to 1.01 | 0.996 | 0.996 | 0.992 | met |
-| rdy_nb, rdy_pb | slow_ramp.nb_ratio_at_rdy, pb_ratio_at_rdy | 0.99 to 1.01 | 0.925, 0.885 | 0.930, 0.890 | 0.925, 0.892 | open: the constant-gm core is not cascoded |
+| rdy_nb, rdy_pb | slow_ramp.nb_ratio_at_rdy, pb_ratio_at_rdy | 0.99 to 1.01 | 0.925, 0.885 | 0.930, 0.890 | 0.925, 0.892 | open: the constant-gm core is not cascoded, three attempts recorded |
 | logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | 0, 0 | | | met (Icarus) |
 | model_gain, cb_pole | model.* | | | | | open, model not built |
 | flow_* | flow.* | | | | | open, flow not built |
-| tia_pm_core (flerm_core.toml) | stab.tia_pm_deg | at least 60 deg | 81.2 | 85.7 | 75.0 | met, with DRC at zero and an LVS match |
+| tia_pm_core (flerm_core.toml) | stab.tia_pm_deg | at least 60 deg | 83.1 | 83.0 | 77.4 | met, with DRC at zero and an LVS match |
 
 The NF is an estimate from `.noise` with the LO held in each phase, as the deck's equation states,
-because ngspice has no periodic noise analysis. IIP3 at ss_cold leaves 0.079 V across the TIA output
-devices. The offset before trim, printed by the same bench, is at most 7.2 mV over the 24 samples.
+because ngspice has no periodic noise analysis. IIP3 at ss_cold leaves 0.085 V across the TIA output
+devices. The offset before trim, printed by the same bench, is at most 7.6 mV over the 24 samples.
+The worst trimmed offset, 5.45 mV at ss_cold sample 5, is a search that moved away from zero: the
+offset was 3.19 mV before trim and the code ended at 31, one step below mid-scale, so the first
+decision went the wrong way in that sample while the five after it all pointed back up. The same sample gave 5.4462 mV with the deck's largest
+step at 0.1 ns instead of 0.5 ns, so the step size is not the cause. The mismatch samples are not the
+same draws as in earlier runs, whose worst was 3.30 mV, and no separate mismatch run of the
+comparator has been made.
+
 The three planted faults (a Miller capacitor on the other side's output, a quad switch's gate on the
 wrong LO track, and an inverted keep decision in the search logic) are caught by stab, LVS and the
 logic bench.
 
-The whole run took 33.9 (198 CPU minutes by the shell's user time) minutes on 8 cores. The time of each bench's runs, taken from the run
-folders' file times (each run is one single-threaded ngspice process), was:
+The whole run took 21.1 minutes on 8 cores, 146.8 CPU minutes by the shell's user time, against a
+budget of 210. The time of each bench's runs, taken from the run folders' file times (each run is one
+single-threaded ngspice process, eight at a time), was:
 
-| Bench | Runs | Minutes each | Minutes in all |
-|---|---|---|---|
-| offset | 24 | 3.6 to 7.1 | 129.0 |
-| iip3 | 3 | 8.0 to 9.0 | 25.3 |
-| iip3aux | 1 | 22.7 | 22.7 |
-| whole | 3 | 6.6 to 7.8 | 21.4 |
-| startup | 3 | 4.8 to 5.6 | 15.6 |
-| power | 1 | 10.1 | 10.1 |
-| dac | 3 | 2.9 to 3.8 | 9.7 |
-| gain | 3 | 2.7 | 8.1 |
-| nf | 3 | 1.5 to 2.1 | 5.1 |
-| slow_ramp | 11 | 0.05 to 0.15 | 1.3 |
-| stab | 3 | 0.1 to 0.3 | 0.6 |
-| logic | 1 | under 0.1 | 0.0 |
+| Bench | Runs | Minutes each | Minutes in all | Aim a run |
+|---|---|---|---|---|
+| offset | 24 | 2.4 to 3.1 (ff_hot 2.4 to 2.6, tt 2.7 to 3.1, ss_cold 2.9 to 3.0) | 66.6 | 2.5 |
+| iip3 | 3 | 8.6 to 10.2 | 28.0 | 10 |
+| iip3aux | 1 | 18.0 | 18.0 | 20 |
+| whole | 3 | 3.7 to 4.1 | 11.7 | 4 |
+| gain | 3 | 2.9 to 3.1 | 9.1 | 4 |
+| power | 1 | 5.1 | 5.1 | 5 |
+| nf | 3 | 1.5 to 1.7 | 4.9 | 1 |
+| startup | 3 | 1.3 | 3.9 | 2 |
+| dac | 3 | 0.9 to 1.0 | 2.8 | 1 |
+| slow_ramp | 11 | 0.04 to 0.07 | 0.6 | 1 |
+| stab | 3 | 0.2 | 0.5 | 1 |
+| logic | 1 | under 0.1 | 0.0 | 1 |
 
-Four crossing runs (doc/notes/crossings.rst) shared the machine for most of this run, so these wall
-times are longer than each run's CPU time; in the run before it (commit 712f0f7, two crossing runs
-sharing the machine) the offset runs took 3.5 to 4.2 minutes each and the whole run 26.6 minutes.
-The offset deck is still over its 2.5-minute aim and the whole deck over its 4.
+No other runs shared the machine. The decks' steps, spans and tolerances, and what each was checked
+against, are in doc/notes/benches.rst. The offset deck is still over its aim at tt and ss_cold, where
+the calibration ends later, and the whole deck is at its aim; both are listed in signoff/pending as
+bench_cpu.
 
 ## Pins
 
