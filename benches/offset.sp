@@ -23,7 +23,7 @@ let tend = tdone_seen + 305n
 stop when time > $&tend
 resume
 
-* rdy must rise after the ramp
+* rdy's rise, printed to show that the search starts after the ramp
 meas tran trdy when v(xdut.rdy)=0.5 rise=1
 meas tran tdone when v(done)=0.5 rise=1
 meas tran tstart when v(xdut.half)=0.5 rise=1

@@ -57,7 +57,7 @@ with the fix taken, the run that covers it, and its status in the current design
      - serious
      - Half-LSB cell steered while the search runs, PMOS preamplifier pair with sigma at most 0.8 mV.
      - offset with 8 samples a corner; logic bench rounds both ways
-     - Met: worst of 8 samples 3.00, 3.30 and 2.77 mV at tt, ss_cold and ff_hot (whole run of commit b2ed5b1, extracted core); the logic bench checks rounding both ways.
+     - Met: worst of 8 samples 3.94, 5.45 and 1.56 mV at tt, ss_cold and ff_hot (whole run of commit 451d41f, extracted core; 3.00, 3.30 and 2.77 mV with other draws in the run of commit b2ed5b1); the logic bench checks rounding both ways.
    * - 7
      - With EN tied high during a supply ramp the search decides before the chain has settled,
        and DONE holds the wrong code.
@@ -65,7 +65,7 @@ with the fix taken, the run that covers it, and its status in the current design
      - flerm_bias drives RDY; the search is held in reset until EN and RDY are both high, through a
        two-flop synchroniser.
      - offset bench starts from a supply ramp; logic bench case with RDY late
-     - Met for a 0.2 us ramp (offset bench, every sample at every corner). See R1 for slow ramps.
+     - Met for a 0.1 us ramp (offset bench, every sample at every corner, whole run of commit 451d41f); RDY rises after the ramp, and the deck prints its time as trdy. See R1 for slow ramps.
    * - 8
      - Once the core is drawn the stability bench cannot reach loops closed inside it.
      - serious
