@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python3
 BUILD := build
 
-.PHONY: all setup tables rtl layout extract layout-picture logic-bench slow-ramp crossings test signoff check run clean
+.PHONY: all setup tables rtl model layout extract layout-picture logic-bench slow-ramp crossings test signoff check run clean
 
-all: setup tables rtl layout extract
+all: setup tables rtl model layout extract
 
 setup: .venv/.installed
 
@@ -20,6 +20,12 @@ rtl: $(BUILD)/rtl/flerm_sar
 $(BUILD)/rtl/flerm_sar: rtl/flerm_sar.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+model: $(BUILD)/model/flerm.osdi
+
+$(BUILD)/model/flerm.osdi: model/flerm.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 layout: $(BUILD)/gds/flerm_core.gds $(BUILD)/layout/flerm_core.spice
 
@@ -49,7 +55,7 @@ slow-ramp: all
 crossings: all
 	$(PYTHON) -m flerm.crossings --out $(BUILD)/crossings
 
-test: setup rtl
+test: setup rtl model
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
