@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python3
 BUILD := build
 
-.PHONY: all setup tables rtl layout extract layout-picture logic-bench slow-ramp crossings test signoff check run clean
+.PHONY: all setup tables rtl layout extract layout-picture logic-bench slow-ramp crossings datasheet test signoff check run clean
 
 all: setup tables rtl layout extract
 
@@ -48,6 +48,11 @@ slow-ramp: all
 
 crossings: all
 	$(PYTHON) -m flerm.crossings --out $(BUILD)/crossings
+
+# from the last sign-off run, named for the plots and the table, e.g. RUN="signoff run of commit abc1234"
+datasheet: setup
+	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="signoff run of commit ..."'; exit 1; }
+	$(PYTHON) -m flerm.datasheet --run $(BUILD)/signoff/flerm --core-run $(BUILD)/signoff/flerm_core --label "$(RUN)" --out doc
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
