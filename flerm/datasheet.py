@@ -251,8 +251,8 @@ def footer(figure, label, data):
     figure.text(0.01, 0.01, f"{label}\n{data}", fontsize=7, color="0.3", ha="left", va="bottom")
 
 
-def save(figure, path):
-    figure.savefig(path, dpi=DPI)
+def save(figure, path, label):
+    figure.savefig(path, dpi=DPI, metadata={"Software": "flerm/datasheet.py", "Source": label})
     plt.close(figure)
 
 
@@ -278,7 +278,7 @@ def plot_band(path, band, by_name, label, core):
         axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     footer(figure, label, f"Curves from the model, points from the transistors with the {core}.")
-    save(figure, path)
+    save(figure, path, label)
 
 
 def nf_corners(row):
@@ -306,7 +306,7 @@ def plot_nf(path, row, noshunt, label, core):
     axes.legend(fontsize=7, loc="upper left", ncol=3)
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     footer(figure, label, f"Transistors, {core} with the other blocks as schematics.")
-    save(figure, path)
+    save(figure, path, label)
 
 
 def plot_offset(path, row, found, label, core):
@@ -328,7 +328,7 @@ def plot_offset(path, row, found, label, core):
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     counts = sorted({len(samples) for samples in found.values()})
     footer(figure, label, f"Transistors, {core}, {' or '.join(map(str, counts))} mismatch samples a corner.")
-    save(figure, path)
+    save(figure, path, label)
 
 
 def cell(text):
