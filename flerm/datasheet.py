@@ -21,6 +21,7 @@ BAND_HEADER = ["frequency_mhz", "gain_db", "iip3_dbm"]
 WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([1-9][0-9]*))?$")
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 WIDTH_INCHES, DPI = 6.4, 100
+MODEL_FIGURES = ["gain_model_db", "gain_transistor_db", "xfer_err_db", "xfer_noaux_err_db"]
 
 
 class DatasheetError(Exception):
@@ -122,9 +123,9 @@ def read_values(path):
         lines = list(csv.reader(handle))
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}:1: header is not {','.join(VALUES_HEADER)}")
-    for number_, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}:{number_}: expected {len(VALUES_HEADER)} fields, found {len(fields)}")
+            raise DatasheetError(f"{path}:{line_number}: expected {len(VALUES_HEADER)} fields, found {len(fields)}")
         name, where, text, unit, _ = fields
         match = WHERE.match(where)
         try:
@@ -132,7 +133,7 @@ def read_values(path):
         except ValueError:
             value = math.nan
         if not match or not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number_}: cannot parse {','.join(fields)!r}")
+            raise DatasheetError(f"{path}:{line_number}: cannot parse {','.join(fields)!r}")
         sample = int(match[2]) if match[2] else None
         values.append((name, match[1], sample, value, unit))
     return values
@@ -177,7 +178,7 @@ def source(row, core):
     return core
 
 
-def read_printed(path, names):
+def read_printed(path, names, partial=False):
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     found = {}
@@ -194,8 +195,27 @@ def read_printed(path, names):
         if not math.isfinite(found[match[1]]):
             raise DatasheetError(f"{path}: cannot parse {line.strip()!r}")
     missing = [name for name in names if name not in found]
-    if missing:
+    if missing and not partial:
         raise DatasheetError(f"{path}: no {' or '.join(missing)} printed")
+    return found
+
+
+def read_bench(folder, names):
+    """Figures a bench printed in one run folder, from its command, run and post logs."""
+    logs = [folder / name for name in ("command.log", "run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder} holds no command.log, run.log or post.log")
+    found, errors = {}, []
+    for log in logs:
+        try:
+            found.update(read_printed(log, names, partial=True))
+        except DatasheetError as error:
+            errors.append(str(error))
+    if errors:
+        raise DatasheetError(errors[0])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{folder}: no {' or '.join(missing)} printed")
     return found
 
 
@@ -207,7 +227,7 @@ def read_band(path):
     if not lines or lines[0] != BAND_HEADER:
         raise DatasheetError(f"{path}:1: header is not {','.join(BAND_HEADER)}")
     gain, iip3 = [], []
-    for number_, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         try:
             if len(fields) != 3:
                 raise ValueError
@@ -216,7 +236,7 @@ def read_band(path):
             if not all(math.isfinite(value) for value in (frequency, gain_db, iip3_dbm or 0.0)) or frequency <= 0:
                 raise ValueError
         except ValueError:
-            raise DatasheetError(f"{path}:{number_}: cannot parse {','.join(fields)!r}") from None
+            raise DatasheetError(f"{path}:{line_number}: cannot parse {','.join(fields)!r}") from None
         gain.append((frequency, gain_db))
         if iip3_dbm is not None:
             iip3.append((frequency, iip3_dbm))
@@ -362,7 +382,10 @@ def extra_table(extras):
     entries = [heading]
     for name, about, unit, values, origin in extras:
         spread = [value for _, _, value in values]
-        typical = max(value for corner, _, value in values if corner == "tt")
+        typical = [value for corner, _, value in values if corner == "tt"]
+        if not typical:
+            raise DatasheetError(f"no tt value of {name}")
+        typical = max(typical)
         low, high = (number(min(spread)), number(max(spread))) if len(spread) > 1 else ("", "")
         entries.append([name, about, unit, low, number(typical), high, origin])
     for texts in entries:
@@ -405,12 +428,22 @@ def build(run, label, out, core_run=None):
                for corner in nf_corners(by_name["nf"])}
     found = offsets(run, by_name["offset"])
     power = read_printed(run / "spec" / "power" / "tt" / "run.log", ["pd_ua"])["pd_ua"]
+    model = {corner: read_bench(run / "spec" / "model" / corner, MODEL_FIGURES if corner == "tt" else MODEL_FIGURES[:2])
+             for corner in by_name["model_gain"].corners}
     extras = [
         ("nf_noshunt_db", "NF as the nf row, without the shunt's noise", "dB",
          [(corner, None, value) for corner, value in noshunt.items()], core),
         ("offset_pre_mv", "Output offset at code 100000 before the search, worst tt sample as typical",
          "mV", [(corner, sample, pre) for corner, samples in found.items() for sample, pre, _ in samples], core),
         ("pd_ua", "Supply current with EN low, tt", "uA", [("tt", None, power)], core),
+        ("gain_model_db", "Conversion gain at 100 MHz from the model", "dB",
+         [(corner, None, figures["gain_model_db"]) for corner, figures in model.items()], "model"),
+        ("gain_transistor_db", "Conversion gain at 100 MHz on transistors, as the model bench compares it", "dB",
+         [(corner, None, figures["gain_transistor_db"]) for corner, figures in model.items()], core),
+        ("xfer_err_db", "Held-phase transfer from XP to SUM at 197.5 MHz, model against transistors", "dB",
+         [("tt", None, model["tt"]["xfer_err_db"])], "model and " + core),
+        ("xfer_noaux_err_db", "The same transfer without the auxiliary quad, model against transistors", "dB",
+         [("tt", None, model["tt"]["xfer_noaux_err_db"])], "model and " + core),
     ]
 
     out.mkdir(parents=True, exist_ok=True)

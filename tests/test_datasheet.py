@@ -9,7 +9,7 @@ RUN = Path(__file__).parent / "cases" / "datasheet_run"
 COLUMNS = ["Row", "Description", "Limit", "Unit", "Min", "Typ", "Max", "Source", "Status"]
 
 
-def table_rows(text):
+def table_rows(text, columns=COLUMNS):
     cells = []
     for line in text.splitlines():
         stripped = line.strip()
@@ -19,7 +19,7 @@ def table_rows(text):
             cells[-1].append(stripped[2:])
         elif stripped == "-" and cells:
             cells[-1].append("")
-    return {entry[0]: dict(zip(COLUMNS, entry)) for entry in cells if len(entry) == len(COLUMNS)}
+    return {entry[0]: dict(zip(columns, entry)) for entry in cells if len(entry) == len(columns)}
 
 
 @pytest.fixture(scope="module")
@@ -113,3 +113,20 @@ def test_unparsed_offset_line_fails(tmp_path, capsys):
         (run / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("offset_pre_mv = 1.1\noffset_mv = nan\n")
     error = failure(tmp_path, capsys, garble)
     assert "cannot parse 'offset_mv = nan'" in error
+
+
+def test_missing_model_figure_fails(tmp_path, capsys):
+    error = failure(tmp_path, capsys, lambda run: (run / "spec" / "model" / "ff_hot" / "command.log").write_text(
+        "gain_model_db = 15.0\n"))
+    assert "no gain_transistor_db printed" in error
+
+
+def test_printed_figures_beside_the_rows(rows):
+    out, _ = rows
+    text = (out / "datasheet_rows.rst").read_text()
+    extras = table_rows(text[text.index("Figures printed beside the rows"):],
+                        ["Figure", "Description", "Unit", "Min", "Typ", "Max", "Source"])
+    offset = extras["offset_pre_mv"]
+    assert (offset["Min"], offset["Typ"], offset["Max"], offset["Source"]) == ("1.1", "4.2", "4.2", "extracted core")
+    gain = extras["gain_model_db"]
+    assert (gain["Min"], gain["Typ"], gain["Max"], gain["Source"]) == ("15", "15.3", "15.8", "model")
