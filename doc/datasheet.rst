@@ -132,13 +132,18 @@ figure comes from:
 - model: the Verilog-A model, with its parameters from block simulations at the same corner
 - extracted core: transistors, with flerm_core simulated from its extracted layout and the other
   blocks as schematics
-- schematic: transistors, every block as a schematic
+- schematic: transistors, every block that the bench holds as a schematic
 - logic simulation and routed flow: the search logic in Icarus, and its routed netlist timed at
   the slow and fast corners of the flow with a 5 % derate
 
-The supply-detector rows hold flerm_bias and flerm_dac alone, as schematics. A row shown as not run
-has no figure in that run. Rows that are missed or not run are listed in ``signoff/pending`` with
-their reasons. Stretch rows are printed and gate nothing.
+The first table holds the rows of the specification. The second holds the rows that the project's
+own configuration adds for the supply detector, with the project's limits, and their bench
+(slow_ramp) holds flerm_bias and flerm_dac alone, as schematics. A row shown as not run has no
+figure in that run, and one shown as not complete gave figures in only some of its runs. Every
+binding row that is missed, not complete or not run is listed in ``signoff/pending`` with its
+reason. Stretch rows are printed and gate nothing. The last table holds figures that the benches
+print beside the rows and that gate nothing: the NF without the shunt's noise, the offset before
+trim, the supply current with EN low, and the model bench's comparison with the transistors.
 
 The NF is an estimate. ngspice has no periodic noise analysis, so the noise bench runs ``.noise``
 with the LO held in each phase, folds the RF-side noise from the odd LO harmonics and averages the

@@ -132,6 +132,7 @@ A fresh machine needs the tools named below on its PATH and `PDK_ROOT` pointing 
 | `make extract` | extracts the drawn core with `signoff extract` and merges its transistor fingers into `build/extracted/flerm_core_merged.spice`, the netlist that every bench of the whole mixer simulates (part of `make all`) |
 | `make layout-picture` | renders the core layout into `doc/flerm_core_layout.png` |
 | `make slow-ramp` | runs the 1 ms supply ramp bench (bias and DAC, EN tied high) at each corner |
+| `make datasheet RUN="signoff run of commit ..."` | writes the datasheet's table `doc/datasheet_rows.rst` and its plots from `build/signoff/flerm` and `build/signoff/flerm_core`, labelled with the run, outside CI |
 | `make crossings` | runs each block's shortest benches at the five crossings of `doc/notes/crossings.rst`, outside CI |
 | `signoff run signoff/flerm_core.toml` | DRC, LVS, extraction and the loop's phase margin of the drawn core, in about 20 s |
 
@@ -158,4 +159,4 @@ signoff's extraction and LVS), GNU make and Python 3.11. Python packages are pin
 | flerm | measurement (two-tone FFT, gain, noise and its shares), the gm/ID and delay tables, the DAC generator, the finger merge of the extracted core, the crossings runner |
 | tests | pytest cases, with `cases/`, `fixtures/` and the planted faults in `faults/` |
 | signoff | `flerm.toml` and `flerm_core.toml`, the locked `flerm.limits.toml` and `flerm_core.limits.toml`, `pending` |
-| doc | design review, porting note, design notes |
+| doc | datasheet, design review, porting note, design notes |
