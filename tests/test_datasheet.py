@@ -130,3 +130,14 @@ def test_printed_figures_beside_the_rows(rows):
     assert (offset["Min"], offset["Typ"], offset["Max"], offset["Source"]) == ("1.1", "4.2", "4.2", "extracted core")
     gain = extras["gain_model_db"]
     assert (gain["Min"], gain["Typ"], gain["Max"], gain["Source"]) == ("15", "15.3", "15.8", "model")
+
+
+def test_missing_offset_run_folder_fails(tmp_path, capsys):
+    error = failure(tmp_path, capsys, lambda run: shutil.rmtree(run / "spec" / "offset" / "tt_sample_2"))
+    assert "tt_sample_2/run.log is missing" in error
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    code = datasheet.main(["--run", str(tmp_path / "absent"), "--label", "test run", "--out", str(tmp_path)])
+    assert code != 0
+    assert "is missing" in capsys.readouterr().err

@@ -156,7 +156,7 @@ signoff's extraction and LVS), GNU make and Python 3.11. Python packages are pin
 | benches | ngspice decks; `fixture.inc` holds the bench sources and loads |
 | rtl, tests/logic | search logic and its self-checking bench |
 | layout | the core layout script, its PCell runner and picture script |
-| flerm | measurement (two-tone FFT, gain, noise and its shares), the gm/ID and delay tables, the DAC generator, the finger merge of the extracted core, the crossings runner |
+| flerm | measurement (two-tone FFT, gain, noise and its shares), the gm/ID and delay tables, the DAC generator, the finger merge of the extracted core, the crossings runner, the datasheet generator |
 | tests | pytest cases, with `cases/`, `fixtures/` and the planted faults in `faults/` |
 | signoff | `flerm.toml` and `flerm_core.toml`, the locked `flerm.limits.toml` and `flerm_core.limits.toml`, `pending` |
 | doc | datasheet, design review, porting note, design notes |
