@@ -21,7 +21,8 @@ BAND_HEADER = ["frequency_mhz", "gain_db", "iip3_dbm"]
 WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([1-9][0-9]*))?$")
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 WIDTH_INCHES, DPI = 6.4, 100
-MODEL_FIGURES = ["gain_model_db", "gain_transistor_db", "xfer_err_db", "xfer_noaux_err_db"]
+MODEL_FIGURES = ["gain_model_db", "gain_transistor_db", "iip3_100_dbm", "xfer_err_db", "xfer_noaux_err_db"]
+BAND_MHZ = (48, 860)
 
 
 class DatasheetError(Exception):
@@ -242,6 +243,9 @@ def read_band(path):
             iip3.append((frequency, iip3_dbm))
     if len(gain) < 2 or len(iip3) < 2:
         raise DatasheetError(f"{path}: fewer than two gain or IIP3 points")
+    for name, points in (("gain", gain), ("IIP3", iip3)):
+        if min(points)[0] > BAND_MHZ[0] or max(points)[0] < BAND_MHZ[1]:
+            raise DatasheetError(f"{path}: the {name} points do not span {BAND_MHZ[0]} to {BAND_MHZ[1]} MHz")
     return sorted(gain), sorted(iip3)
 
 
@@ -440,6 +444,8 @@ def build(run, label, out, core_run=None):
          [(corner, None, figures["gain_model_db"]) for corner, figures in model.items()], "model"),
         ("gain_transistor_db", "Conversion gain at 100 MHz on transistors, as the model bench compares it", "dB",
          [(corner, None, figures["gain_transistor_db"]) for corner, figures in model.items()], core),
+        ("iip3_100_dbm", "IIP3 at 100 MHz from the model, tt", "dBm",
+         [("tt", None, model["tt"]["iip3_100_dbm"])], "model"),
         ("xfer_err_db", "Held-phase transfer from XP to SUM at 197.5 MHz, model against transistors", "dB",
          [("tt", None, model["tt"]["xfer_err_db"])], "model and " + core),
         ("xfer_noaux_err_db", "The same transfer without the auxiliary quad, model against transistors", "dB",

@@ -141,3 +141,11 @@ def test_missing_run_folder_fails(tmp_path, capsys):
     code = datasheet.main(["--run", str(tmp_path / "absent"), "--label", "test run", "--out", str(tmp_path)])
     assert code != 0
     assert "is missing" in capsys.readouterr().err
+
+
+def test_band_short_of_860_fails(tmp_path, capsys):
+    def shorten(run):
+        band = run / "spec" / "model" / "tt" / "band.csv"
+        band.write_text("\n".join(band.read_text().splitlines()[:-1]) + "\n")
+    error = failure(tmp_path, capsys, shorten)
+    assert "do not span 48 to 860 MHz" in error
