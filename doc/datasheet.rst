@@ -81,7 +81,8 @@ Every figure of this datasheet is taken under the conditions below.
    * - RF source
      - 100 ohm differential, with a 100 ohm shunt across RFP and RFN, both at 290 K
    * - LO
-     - 0-to-VDD square on LOP and LON in opposite phase at fRF - 2.5 MHz, 100 ps edges, through 50 ohm on each pin
+     - 0-to-VDD square on LOP and LON in opposite phase at fRF - 2.5 MHz, 100 ps edges, through
+       50 ohm on each pin
    * - CLK
      - 0-to-VDD square at 10 MHz, 1 ns edges, through 50 ohm
    * - Load
@@ -199,24 +200,24 @@ RDY high as edge 0, the search runs as follows.
    * - rising 8
      - The code is final. HALF falls and DONE is asserted.
 
-HALF is high while the search runs and steers the DAC's half-LSB cell, so the search rounds the
-offset instead of truncating it. The comparator draws current only during the search. DONE stays
-asserted and the code is held until EN or RDY falls.
+HALF, the search's busy signal inside the IP, is high while the search runs and steers the DAC's
+half-LSB cell, so the search rounds the offset instead of truncating it. The comparator draws
+current only during the search. DONE stays asserted and the code is held until EN or RDY falls.
 
-The RF input must be quiet from edge 0 until DONE, 800 ns at 10 MHz. Because edge 0 can come up to
-one clock period after EN and RDY are both high, a system that times the quiet interval from EN
-must allow 900 ns. The output is not trimmed before DONE, and while the search is held in reset the
+The RF input must be quiet from edge 0 until DONE, 800 ns at 10 MHz. A system that times the quiet
+interval from EN rising must add the time that RDY takes to rise after EN and up to one clock period
+before edge 0. The output is not trimmed before DONE, and while the search is held in reset the
 code is 000000, an end of the DAC's range.
 
 Power-up and enable
 -------------------
 
-EN high turns the biases on, and flerm_bias asserts RDY once the supply is above the detector's
-threshold and the bias currents, the DAC's included, are close to their final values. The rows
-rdy_supply, rdy_edges, rdy_dac, rdy_nb and rdy_pb give the window for each and the figures found
-on a 1 ms supply ramp. The search starts on the first CLK edge that sees EN and RDY high. EN may be tied high
-during a supply ramp, since RDY gates the search. The DAC's reference comes from the bias and not
-from VDD, so a code found early on the ramp still holds at full supply.
+EN high turns the biases on, and flerm_bias asserts RDY, an internal signal, once the supply is
+above the detector's threshold and the bias currents, the DAC's included, are close to their final
+values. The rows rdy_supply, rdy_edges, rdy_dac, rdy_nb and rdy_pb give the window for each and the
+figures found on a 1 ms supply ramp. The search starts on the first CLK edge that sees EN and RDY
+high. EN may be tied high during a supply ramp, since RDY gates the search. The DAC's reference
+comes from the bias and not from VDD, so a code found early on the ramp still holds at full supply.
 
 The LO must be running before EN rises and must keep running until DONE. The search trims the
 offset of the running mixer, and a trim taken with the LO stopped is wrong because both phases high
@@ -232,8 +233,8 @@ Layout
 
 flerm_core is drawn by ``layout/flerm_core.py`` from the kit's PCells. The eight switches of both
 quads are interleaved in common centroid about the differential axis, the Cb and Cf arrays are
-mirrored, the op-amp input pair is placed ABBA with dummies and Rf is interdigitated. The picture is rendered from the drawn GDS by ``make layout-picture``, and the one
-below is that of commit 0b79863.
+mirrored, the op-amp input pair is placed ABBA with dummies and Rf is interdigitated. The picture
+below was rendered by ``make layout-picture`` from the layout of commit 0b79863.
 
 .. figure:: flerm_core_layout.png
    :width: 640
