@@ -280,3 +280,18 @@ def test_offset_and_output_sign(tmp_path, osdi):
     assert values["v(op1)-v(on1)"] == pytest.approx(5e-3 * a0 / (1 + a0), rel=1e-3)
     assert values["v(op2)-v(on2)"] == pytest.approx(-1e-6 * TYPICAL["rf"], rel=0.01)
     assert values["v(op2)"] < 0
+
+
+def test_drain_cubic_shows_the_aux_benefit_above_the_cb_corner(tmp_path, osdi):
+    # The auxiliary quad lowers the drain swing only where Cb conducts, so a cubic in the drain
+    # voltage alone must gain from it at 200 and 860 MHz
+    figures = {}
+    for frf in (48e6, 200e6, 860e6):
+        for aux in (1.0, 0.0):
+            params = dict(TYPICAL, g3=0.0, go3=0.05, aux=aux)
+            figures[frf, aux] = two_tone_run(tmp_path, osdi, params, frf)["iip3_dbm"]
+    print("\ndrain cubic go3 = 0.05, IIP3 with aux / without: " + ", ".join(
+        f"{frf / 1e6:.0f} MHz {figures[frf, 1.0]:+.2f} / {figures[frf, 0.0]:+.2f} dBm"
+        for frf in (48e6, 200e6, 860e6)))
+    for frf in (200e6, 860e6):
+        assert figures[frf, 1.0] > figures[frf, 0.0] + 2
