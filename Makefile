@@ -1,9 +1,10 @@
 PYTHON := .venv/bin/python3
 BUILD := build
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables rtl layout extract layout-picture logic-bench slow-ramp crossings test signoff check run clean
+.PHONY: all setup tables rtl layout extract flow layout-picture logic-bench slow-ramp crossings test signoff check run clean
 
-all: setup tables rtl layout extract
+all: setup tables rtl layout extract flow
 
 setup: .venv/.installed
 
@@ -21,6 +22,20 @@ $(BUILD)/rtl/flerm_sar: rtl/flerm_sar.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# the stock flow for the search logic, always from a clean folder
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/flerm_sar/base
+FLOW_REPORTS := $(BUILD)/flow/reports/ihp-sg13g2/flerm_sar/base
+FLOW_OUTPUTS := $(addprefix $(FLOW_RESULTS)/,6_final.odb 6_final.gds 6_final.v 6_final.spef) \
+	$(FLOW_REPORTS)/corner_slow.rpt $(FLOW_REPORTS)/corner_fast.rpt
+
+flow: $(FLOW_OUTPUTS)
+
+$(FLOW_OUTPUTS) &: rtl/flerm_sar.sv $(wildcard flow/*)
+	NUM_CORES=2 flow/run.sh
+
+# the final netlist leaves out fill cells, which have no logic
+CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+
 layout: $(BUILD)/gds/flerm_core.gds $(BUILD)/layout/flerm_core.spice
 
 $(BUILD)/gds/flerm_core.gds $(BUILD)/layout/flerm_core.spice &: .venv/.installed layout/flerm_core.py layout/pcells.py cells/flerm_core.spice
@@ -36,10 +51,15 @@ $(BUILD)/extracted/flerm_core_merged.spice: $(BUILD)/gds/flerm_core.gds cells/fl
 layout-picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/gds/flerm_core.gds -rd png=doc/flerm_core_layout.png -rd width=640
 
-logic-bench: rtl
+logic-bench: rtl $(FLOW_RESULTS)/6_final.v
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -Wall -o $(BUILD)/logic/flerm_sar_tb rtl/flerm_sar.sv tests/logic/flerm_sar_tb.sv
-	vvp -n $(BUILD)/logic/flerm_sar_tb
+	vvp -n $(BUILD)/logic/flerm_sar_tb > $(BUILD)/logic/rtl.log
+	iverilog -g2012 -o $(BUILD)/logic/flerm_sar_gate_tb $(CELL_MODELS) $(FLOW_RESULTS)/6_final.v \
+		tests/logic/flerm_sar_tb.sv 2> $(BUILD)/logic/gate_compile.log \
+		|| { cat $(BUILD)/logic/gate_compile.log >&2; exit 1; }
+	vvp -n $(BUILD)/logic/flerm_sar_gate_tb > $(BUILD)/logic/gate.log
+	$(PYTHON) -m flerm.logic rtl=$(BUILD)/logic/rtl.log gate=$(BUILD)/logic/gate.log
 
 slow-ramp: all
 	for corner in tt ss_cold ff_hot; do \
