@@ -75,6 +75,11 @@ slow-ramp: all
 crossings: all
 	$(PYTHON) -m flerm.crossings --out $(BUILD)/crossings
 
+# gain and IIP3 of the model against the transistors at 48 and 860 MHz, typical corner, outside CI
+model-compare: all
+	signoff sim signoff/flerm.toml model --corner tt --out $(BUILD)/model_compare
+	$(PYTHON) -m flerm.compare --run $(BUILD)/model_compare/spec/model/tt
+
 # from the last sign-off run, named for the plots and the table, e.g. RUN="signoff run of commit abc1234"
 datasheet: setup
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="signoff run of commit ..."'; exit 1; }

@@ -8,6 +8,7 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
 
     parameter real cin = 30e-12 from (0:inf);
     parameter real rg = 20e3 from (0:inf);
+    parameter real cg = 0 from [0:inf);
     parameter real g1 = 8e-3;
     parameter real g3 = -0.05;
     parameter real go1 = 1e-3;
@@ -36,8 +37,8 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
         // input coupling and gate bias
         I(rfp, gp) <+ cin * ddt(V(rfp, gp));
         I(rfn, gn) <+ cin * ddt(V(rfn, gn));
-        I(gp) <+ V(gp) / rg;
-        I(gn) <+ V(gn) / rg;
+        I(gp) <+ V(gp) / rg + cg * ddt(V(gp));
+        I(gn) <+ V(gn) / rg + cg * ddt(V(gn));
 
         // gm stage
         vg = V(gp, gn);
