@@ -78,14 +78,14 @@ with the fix taken, the run that covers it, and its status in the current design
      - serious
      - Cb near 25 pF per side, model built on the shared XP/XN node, cb_pole from block runs.
      - cb_pole and xfer_err_db in the model bench
-     - Cb of 25 pF per side, four MIM units, in the drawn core; pole 32 to 35 MHz in the first cut's own core runs with an ideal Gm. The model bench and its cb_pole row are not built yet.
+     - Met: cb_pole 32.6, 22.4 and 43.3 MHz at tt, ss_cold and ff_hot from block runs on the extracted core, Cb of 25 pF per side; the held-phase transfer at 197.5 MHz agrees within 0.23 dB at tt and ff_hot and 0.9 dB at ss_cold with the auxiliary quad, 1.2 dB without (signoff sim of the model bench on the sources of commit 16e5b83, doc/notes/model.rst).
    * - 10
      - Calibrating at 860 MHz makes the power bench take 30 minutes and the faults push CI to 34
        minutes.
      - moderate
      - Power bench calibrates at 100 MHz and then switches the LO; faults aimed at short benches.
      - CI duration in the README
-     - Built: the power bench calibrates at 100 MHz and then switches its LO to 860 MHz, and every fault is aimed at one short row (stab, LVS, logic). The whole run's time is in the README.
+     - Built: the power bench calibrates at 100 MHz and then switches its LO to 860 MHz, and every fault is aimed at one short row (stab, LVS, logic, and the model's iip3_48 at tt). The whole run's time is in the README.
    * - R1
      - A 1 ms supply ramp with EN high lets RDY rise well below 1.14 V, so the code is found with
        the DAC current low and is kept.
@@ -98,8 +98,8 @@ with the fix taken, the run that covers it, and its status in the current design
      - serious
      - Cin, Cc and the drain and X strays in the model, with the output terms at the drains;
        gain and IIP3 compared with transistors at 48 and 860 MHz.
-     - model bench (not built yet)
-     - not built yet; listed in signoff/pending
+     - model bench; make model-compare
+     - Built: the model carries Cin, a gate stray, Cc, the drain and X strays and go1, go3 at the drains. Its gain is 0.06 and 0.15 dB from the transistors' at 48 and 860 MHz (tt), but its IIP3 is 5.2 dB high at both edges, because its TIA output stage is linear and the transistors' IIP3 (+9.45 and +9.67 dBm) is set there (doc/notes/model.rst).
    * - R3
      - EN raised before the LO runs trims against a static quad, and DONE holds that code.
      - moderate

@@ -13,7 +13,9 @@ Equations
 ---------
 
 Input coupling. Each pin drives its gate through ``cin``, and each gate goes to ground through
-``rg``, so the gates see the pins through the high-pass jw cin rg / (1 + jw cin rg).
+``rg`` and ``cg``, so the gates see the pins through the high-pass jw cin rg / (1 + jw (cin + cg) rg).
+``cg`` stands for the pair's gate capacitance behind the degeneration, which takes about 3 % of the
+pin voltage at tt.
 
 Gm stage. With vg = V(gp, gn) and vd = V(dp, dn), one branch from ``dp`` to ``dn`` carries
 
@@ -53,6 +55,7 @@ Name       Default     Meaning
 =========  ==========  ================================================================
 cin        30e-12      input coupling capacitor per side, pin to gate (F)
 rg         20e3        gate bias resistor per side, gate to ground (ohm)
+cg         0           stray capacitance of each gate to ground (F)
 g1         8e-3        linear Gm, differential branch current per gate voltage (S)
 g3         -0.05       cubic Gm term (A/V^3)
 go1        1e-3        linear output term at the drains (S)
@@ -177,6 +180,130 @@ least 2 dB of benefit at 200 and 860 MHz.
 Offset and sign. An ``.op`` run with vos = 5 mV gives 4.9836 mV at the output, the follower's
 a0 / (1 + a0), because Cc and Cb leave the summing nodes nothing but Rf at DC. 1 uA into SUMP gives
 -0.6977 mV across the outputs, with OUTP at -0.3483 mV.
+
+The model bench
+---------------
+
+The bench ``model`` (``flerm/model.py``, a command bench of ``signoff/flerm.toml``) sets the model's
+parameters at each corner from block runs on the same header and netlist that signoff gives the
+transistor benches, so the core in them is the extracted one. The fits are in ``flerm/fit.py``.
+
+=========================  ==================================================================
+Parameter                  Block run
+=========================  ==================================================================
+g1, g3                     flerm_gm biased by flerm_bias, precharge off, gates and drains forced
+                           about their operating point; ``.dc`` of the gate difference over
+                           +/-0.3 V with the drains held, branch current (I(dn) - I(dp)) / 2,
+                           Taylor terms of a fifth-order fit over +/-0.2 V
+go1, go3                   the same with the gates held and the drain difference swept
+cd                         ``.ac`` at 100 MHz of the forced drains with XP/XN left open
+cg                         the pin-to-gate ratio at 100 MHz with XP/XN held, cg = cin (1/ratio - 1)
+ron                        whole analog chain with the LO held high, a DC current pushed into XP
+                           and out of XN, half the slope of V(XP,XN) - V(SUMP,SUMN)
+vos                        the same run's ``.op``, V(OUTP,OUTN)
+a0, fp                     the same run's ``.ac`` of -V(OUTP,OUTN) / V(SUMP,SUMN) with a
+                           differential current into the summing nodes, fitted as a one-pole
+                           low-pass between 100 kHz and 300 MHz with relative weights
+cx                         the core, bias, LO drivers and DAC with both quads off and XP/XN driven,
+                           ``.ac`` at 100 MHz, plus the Gm stage's own wire load on XP
+cin, rg, cc, cb, rf, cf    each group of devices between its two nets in the netlist, copied
+                           into a deck of its own and measured by ``.ac`` at 1 MHz at the corner
+=========================  ==================================================================
+
+vlo is 0.15 V and gcm 1 mS at every corner. The op-amp of the TIA is not a one-pole amplifier: its
+gain magnitude times frequency rises from 81 MHz at 1 MHz to 310 MHz at 100 MHz (tt), because of the
+compensation zero. The fit over that range gave the gain within 0.1 dB of the transistors at every
+corner. A fit to the DC gain and the -3 dB point alone (185 and 0.57 MHz at tt) would put |A| at 1.05
+at 100 MHz against the simulated 3.1, and the summing node's impedance at RF about twice too high.
+
+cb_pole_mhz is the frequency where |R0| = 1 / (2 pi f Cb), with R0 = 2 (ron + Zin) and
+Zin = Zf / (1 + A) from the simulated op-amp gain A, found by iteration. The model then runs two
+-15 dBm tones at 48, 100, 200, 500 and 860 MHz and single -30 dBm tones at 70, 100, 150, 300 and
+700 MHz through ``benches/fixture.inc``, each with the LO 2.5 MHz below and a 2 us window after
+0.5 us, and writes ``band.csv`` (frequency, gain, IIP3) and ``parameters.csv`` in its run folder.
+flat_db spans the gains of all nine frequencies. gain_transistor_db is the gain deck's own run on
+the transistors at the same corner. xfer_err_db and xfer_noaux_err_db compare the held-phase
+transfer V(SUMP,SUMN) / V(XP,XN) at 197.5 MHz with the LO high, with a differential current into
+XP/XN, on the whole analog chain and on the model, with and without the auxiliary quad (the
+transistor netlist without it drops every element on AP and AN from flerm_core, as iip3aux does).
+
+Figures of ``signoff sim signoff/flerm.toml model`` at each corner on the sources of commit
+16e5b83 (extracted core, other blocks schematic):
+
+==================  ==========  ==========  ==========
+Figure              tt          ss_cold     ff_hot
+==================  ==========  ==========  ==========
+g1 (mS)             7.67        6.94        8.33
+g3 (mA/V^3)         -1.78       -3.63       -1.48
+go1 (mS)            0.68        0.45        1.10
+go3 (mA/V^3)        0.087       0.048       1.23
+ron (ohm)           14.8        20.8        13.6
+a0, fp (MHz)        177, 1.55   147, 1.66   136, 2.47
+Zin at the pole     83.4        110.2       68.4
+cb_pole_mhz         32.6        22.4        43.3
+iip3_48_dbm         +14.68      +11.22      +13.57
+iip3_200_dbm        +14.76      +11.25      +15.94
+iip3_500_dbm        +14.77      +11.25      +15.93
+iip3_860_dbm        +14.89      +11.34      +16.01
+flat_db             0.70        0.96        0.68
+gain_model_db       15.71       15.63       15.44
+gain_transistor_db  15.67       15.63       15.35
+gain_err_db         0.04        0.00        0.08
+xfer_err_db         0.23        0.92        0.17
+xfer_noaux_err_db   0.20        1.20        0.23
+==================  ==========  ==========  ==========
+
+Every model row is met. The model's IIP3 is the Gm stage's, because nothing after the Gm is
+nonlinear in the model, so it lies 5 dB above the transistors' +9.80 dBm at 100 MHz (tt), which the
+TIA output stage sets. At ff_hot the drains carry a larger cubic term (go3), and the auxiliary
+quad, which does not conduct below its corner, leaves the 48 MHz figure 2 dB under the others, as
+finding 9 of the design review expects. The held-phase transfer at ss_cold is 0.9 to 1.2 dB off,
+where the one-pole op-amp fits worst. One bench run takes about 3.4 CPU minutes, 3 of them in the
+transistor gain run.
+
+Against the transistors at the band edges
+-----------------------------------------
+
+``make model-compare`` runs the model bench at tt and then ``flerm/compare.py``, which runs two
+-15 dBm tones at 48 and 860 MHz on the transistors (the iip3 deck with the tones moved, extracted
+core) and on the model with the fitted parameters. It is outside CI, because the 860 MHz run alone
+takes longer than the whole model bench.
+
+=========  ================  ======================  =================  ========================
+RF (MHz)   gain, model (dB)  gain, transistors (dB)  IIP3, model (dBm)  IIP3, transistors (dBm)
+=========  ================  ======================  =================  ========================
+48         15.71             15.65                   +14.68             +9.45
+860        15.03             14.88                   +14.89             +9.67
+=========  ================  ======================  =================  ========================
+
+The transistor points came from ``transistor_two_tone`` of ``flerm/compare.py``, run by hand on the
+tt header and netlist of the whole sign-off run of commit 05e1f97, whose extracted core is the one
+drawn now (6.4 CPU minutes at 48 MHz and 46 at 860 MHz). The model points are the two-tone rows of
+the model bench's ``band.csv`` at tt above, which run the same deck that ``compare.py`` runs on the
+model. ``make model-compare`` does both in one command but was not run as such.
+
+The gain agrees within 0.15 dB at both edges. The IIP3 does not: the model reads 5.2 dB high at
+both edges, as at 100 MHz, because its TIA output stage is linear. The model's band IIP3 is
+therefore the Gm stage's figure, not the mixer's. The transistors themselves give +9.45 and
++9.67 dBm at 48 and 860 MHz at tt, above the rows' +2 dBm, so the rows hold on transistors at
+the two edges as well. An output stage with the measured headroom (out_vds_min_v of the iip3
+bench) would have to enter the model as a limiting nonlinearity to close the gap.
+
+Planted fault in the Gm stage
+-----------------------------
+
+``tests/faults/gm_load_resistor.patch`` takes the m=8 off the loads' source resistors, so each PMOS
+load has one 750 ohm unit. The drains fall to 45 mV at tt and the pair runs in triode. In a patched
+copy, ``signoff sim signoff/flerm.toml model --corner tt`` gave g1 of 0.52 mS, iip3_48_dbm of
+-0.21 dBm against the row's +2, and a transistor gain of -9.1 dB, so the fault fails iip3_48.
+
+Two slips of the kind a designer makes more often were tried first on the model with the block
+runs of the patched Gm stage (hand runs at tt with the other parameters of the tt run above). Half
+the degeneration (32 source units) gave iip3_48 of +4.7 dBm and a quarter (64 units) +3.2 dBm,
+and Cc a tenth of its size +5.3 dBm at 48 MHz, so none fails a model row. The model's band IIP3
+has about 12 dB of margin over its row, because the Gm stage alone is linear to about +14.8 dBm.
+Pair sources tied to VSS drop the gain to 2 dB and leave IIP3 at +9.2 dBm. The planted fault is
+the load resistor slip, which the model rows catch at tt.
 
 Not modelled
 ------------

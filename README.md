@@ -33,7 +33,8 @@ open are listed with their reasons in `signoff/pending`.
 | iip3 | iip3.iip3_dbm | at least +4 dBm | +9.80 | +6.89 | +7.85 | met |
 | iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.80 | | | met |
 | iip3_aux | iip3aux.iip3_gain_db | at least 3 dB | 8.37 | | | met |
-| iip3_48 to iip3_860, flatness | model.* | | | | | open, model not built |
+| iip3_48, iip3_200, iip3_500, iip3_860 | model.iip3_*_dbm | at least +2 dBm | +14.68, +14.76, +14.77, +14.89 | | | met (model; the transistors give +9.45 and +9.67 dBm at 48 and 860 MHz) |
+| flatness | model.flat_db | 1.5 dB, stretch | 0.70 | | | met (model) |
 | nf | nf.nf_db (estimate) | at most 15 dB | 13.02 | 12.65 | 14.17 | met |
 | offset | offset.offset_mv, worst of 8 samples | at most 8 mV | 3.94 | 5.45 | 1.56 | met |
 | power | power.power_mw | at most 18 mW | 15.76 | | | met |
@@ -49,8 +50,9 @@ open are listed with their reasons in `signoff/pending`.
 | rdy_dac | slow_ramp.dac_ratio_at_rdy | 0.99 to 1.01 | 0.996 | 0.996 | 0.992 | met |
 | rdy_nb, rdy_pb | slow_ramp.nb_ratio_at_rdy, pb_ratio_at_rdy | 0.99 to 1.01 | 0.925, 0.885 | 0.930, 0.890 | 0.925, 0.892 | open: the constant-gm core is not cascoded, three attempts recorded |
 | logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | 0, 0 | | | met (Icarus) |
-| model_gain, cb_pole | model.* | | | | | open, model not built |
-| flow_* | flow.* | | | | | open, flow not built |
+| model_gain | model.gain_err_db | at most 0.5 dB | 0.04 | 0.00 | 0.08 | met (model against the extracted core) |
+| cb_pole | model.cb_pole_mhz | at most 48 MHz | 32.6 | 22.4 | 43.3 | met (block runs, extracted core) |
+| flow_violations, flow_slack_slow, flow_slack_fast | flow.* | 0, at least 0 ns | 0, +0.428 ns, +0.150 ns | | | met (routed search logic) |
 | tia_pm_core (flerm_core.toml) | stab.tia_pm_deg | at least 60 deg | 83.1 | 83.0 | 77.4 | met, with DRC at zero and an LVS match |
 
 The NF is an estimate from `.noise` with the LO held in each phase, as the deck's equation states,
@@ -107,7 +109,7 @@ bench_cpu.
 The LO must be running before EN rises and must keep running until DONE. The search trims the offset
 of the running mixer, so a trim taken with the LO stopped (both phases high joins the summing nodes
 through the switches) is wrong, and DONE holds it. If the LO starts after EN, EN must be cycled.
-The RF input must be quiet during the 900 ns of calibration.
+The RF input must be quiet from EN rising until DONE: 800 ns from the first clock edge that sees EN and RDY high, plus the time RDY takes to rise and up to one clock period.
 
 ## Calibration
 
@@ -127,7 +129,10 @@ A fresh machine needs the tools named below on its PATH and `PDK_ROOT` pointing 
 | `make run` | sets up Python, builds the search logic, and runs the whole circuit (enable, calibration, conversion at 100 MHz) at the typical corner, printing its figures |
 | `make check` | sets up, builds, runs the pytest cases, then `signoff run signoff/flerm_core.toml` and `signoff run signoff/flerm.toml` over every corner; this is what `.ci/run` calls |
 | `make tables` | writes the gm/ID and inverter delay tables to `build/tables/` |
-| `make logic-bench` | runs the self-checking bench of the search logic in Icarus |
+| `make logic-bench` | runs the self-checking bench of the search logic in Icarus, on the RTL and on the flow's final netlist with the kit's cell models |
+| `make model` | compiles the Verilog-A model `model/flerm.va` with OpenVAF into `build/model/flerm.osdi` (part of `make all`) |
+| `make flow` | runs the kit's stock OpenROAD flow on the search logic into `build/flow` (part of `make all`) |
+| `make model-compare` | runs the model bench at tt and compares the model's gain and IIP3 with the transistors' at 48 and 860 MHz, outside CI |
 | `make layout` | draws the core from the kit's PCells into `build/gds/flerm_core.gds` (part of `make all`) |
 | `make extract` | extracts the drawn core with `signoff extract` and merges its transistor fingers into `build/extracted/flerm_core_merged.spice`, the netlist that every bench of the whole mixer simulates (part of `make all`) |
 | `make layout-picture` | renders the core layout into `doc/flerm_core_layout.png` |
@@ -143,7 +148,7 @@ limits), and ends with one verdict line.
 Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every unmet row and every part not built yet, each with its reason.
 
-Other tools used as installed: ngspice 45 (with the IHP kit's OSDI models), Icarus Verilog 13 (also
+Other tools used as installed: ngspice 45 (with the IHP kit's OSDI models), OpenVAF (the model), OpenROAD-flow-scripts with Yosys and OpenROAD (the search logic's flow), Icarus Verilog 13 (also
 inside ngspice through d_cosim), KLayout 0.30 (the kit's PCells and DRC), Magic and Netgen (through
 signoff's extraction and LVS), GNU make and Python 3.11. Python packages are pinned in
 `requirements.txt` and installed into `.venv` by `make setup`.
@@ -156,7 +161,9 @@ signoff's extraction and LVS), GNU make and Python 3.11. Python packages are pin
 | benches | ngspice decks; `fixture.inc` holds the bench sources and loads |
 | rtl, tests/logic | search logic and its self-checking bench |
 | layout | the core layout script, its PCell runner and picture script |
-| flerm | measurement (two-tone FFT, gain, noise and its shares), the gm/ID and delay tables, the DAC generator, the finger merge of the extracted core, the crossings runner, the datasheet generator |
+| model | the Verilog-A model of the whole mixer |
+| flow | the stock OpenROAD flow's script, configuration and constraints for the search logic |
+| flerm | measurement (two-tone FFT, gain, noise and its shares), the gm/ID and delay tables, the DAC generator, the finger merge of the extracted core, the crossings runner, the model bench with its parameter fits and band-edge comparison, the flow's report reader and the logic bench's summary, the datasheet generator |
 | tests | pytest cases, with `cases/`, `fixtures/` and the planted faults in `faults/` |
 | signoff | `flerm.toml` and `flerm_core.toml`, the locked `flerm.limits.toml` and `flerm_core.limits.toml`, `pending` |
 | doc | datasheet, design review, porting note, design notes |
