@@ -234,9 +234,9 @@ Layout
 flerm_core is drawn by ``layout/flerm_core.py`` from the kit's PCells. The eight switches of both
 quads are interleaved in common centroid about the differential axis, the Cb and Cf arrays are
 mirrored, the op-amp input pair is placed ABBA with dummies and Rf is interdigitated. The picture
-below was rendered by ``make layout-picture`` from the layout of commit 0b79863.
+below was rendered by ``make layout-picture`` from the layout of commit d6deae8.
 
 .. figure:: flerm_core_layout.png
    :width: 640
 
-   Layout of flerm_core (drawn layout, commit 0b79863).
+   Layout of flerm_core (drawn layout, commit d6deae8).

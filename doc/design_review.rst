@@ -57,7 +57,7 @@ with the fix taken, the run that covers it, and its status in the current design
      - serious
      - Half-LSB cell steered while the search runs, PMOS preamplifier pair with sigma at most 0.8 mV.
      - offset with 8 samples a corner; logic bench rounds both ways
-     - Met: worst of 8 samples 3.94, 5.45 and 1.56 mV at tt, ss_cold and ff_hot (whole run of commit 451d41f, extracted core; 3.00, 3.30 and 2.77 mV with other draws in the run of commit b2ed5b1); the logic bench checks rounding both ways.
+     - Met: worst of 8 samples 3.94, 5.45 and 1.56 mV at tt, ss_cold and ff_hot (whole runs of commits 451d41f and d6deae8, extracted core; tt sample 6 and ss_cold sample 5 end further from zero than they started; 3.00, 3.30 and 2.77 mV with other draws in the run of commit b2ed5b1); the logic bench checks rounding both ways.
    * - 7
      - With EN tied high during a supply ramp the search decides before the chain has settled,
        and DONE holds the wrong code.
@@ -153,7 +153,7 @@ with the fix taken, the run that covers it, and its status in the current design
        simulation; then steps left free up to what each figure was checked against, a 0.1 us ramp
        and an offset run that stops 305 ns after DONE (doc/notes/benches.rst).
      - the README's per-bench times from the CI run
-     - Partly met: the whole check took 21.1 minutes on 8 cores and 146.8 CPU minutes (whole run of commit 451d41f). The offset runs took 2.4 to 3.1 minutes each, over the 2.5-minute aim at tt and ss_cold, and the whole runs 3.7 to 4.1 against 4 (README). Listed in signoff/pending as bench_cpu.
+     - Partly met: the whole check took 26.2 minutes on 8 cores and 163.7 CPU minutes with the model, the flow and four faults (whole run of commit d6deae8). The offset runs took 2.4 to 3.2 minutes each, over the 2.5-minute aim at tt and ss_cold, and the whole runs 3.7 to 4.2 against 4 (README). Listed in signoff/pending as bench_cpu.
    * - 16
      - At 15.2 dB of gain the two tones leave 0.113 V across the output devices at ss_cold.
      - serious
@@ -192,4 +192,4 @@ with the fix taken, the run that covers it, and its status in the current design
      - serious
      - A 210 CPU-minute budget by part.
      - the README's per-bench times
-     - The whole check, with the extracted core, the core's configuration and three faults, took 21.1 minutes on 8 cores and 146.8 CPU minutes by the shell's user time (whole run of commit 451d41f, README), leaving 63 minutes of the budget for the model, the flow and the fourth fault.
+     - Met: the whole check, with the extracted core, the core's configuration, the model, the flow and four faults, took 26.2 minutes on 8 cores and 163.7 CPU minutes by the shell's user time against 210 (whole run of commit d6deae8, README). The offset deck's aim of 2.5 minutes a run is still missed at tt and ss_cold (listed in signoff/pending as bench_cpu).

@@ -9,8 +9,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from flerm import fit, iip3aux, measure
 
 ROOT = Path(__file__).resolve().parent.parent

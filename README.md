@@ -20,12 +20,25 @@ enable.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 451d41f on a fresh clone (`make check`,
-which `.ci/run` calls), which ended SIGNOFF PASS for `signoff/flerm_core.toml` and SIGNOFF OPEN for
-`signoff/flerm.toml`. flerm_core is simulated from its extracted layout in every bench of the whole
-mixer, and the other blocks from their schematics, so every row below is on the extracted core except
-the slow-ramp rows, whose bench holds flerm_bias and flerm_dac alone, and the logic rows. Rows marked
+The figures below come from the whole sign-off run of commit d6deae8 on a fresh clone with an empty
+HOME (`.ci/run`, which calls `make check`), which ended SIGNOFF PASS for `signoff/flerm_core.toml`
+and SIGNOFF OPEN for `signoff/flerm.toml`. The transistor figures are the same to the last printed
+digit as in the run of commit 451d41f, because no circuit changed between the two. flerm_core is simulated from its extracted layout in every bench of the whole
+mixer, and the other blocks from their schematics, so every transistor row below is on the extracted
+core except the slow-ramp rows, whose bench holds flerm_bias and flerm_dac alone. The model rows come
+from the Verilog-A model with its parameters from block runs at the same corner on the same netlists,
+and the logic and flow rows from the search logic in Icarus and the stock OpenROAD flow. Rows marked
 open are listed with their reasons in `signoff/pending`.
+The release runs, `signoff run signoff/flerm_core.toml --release` and `signoff run
+signoff/flerm.toml --release`, were run once on the same clone of commit d6deae8 after that check
+(the commit after it changes only documents, the datasheet's plots, `signoff/pending` and an unused import in `flerm/model.py`). The core's
+ended SIGNOFF PASS. The whole mixer's ended SIGNOFF FAIL, because a release admits no open row and
+three rows are open: rdy_nb and rdy_pb, missed at every corner with three attempts recorded in
+doc/notes/flerm_bias.rst, and rdy_supply_mismatch, which one of its eight samples does not measure.
+Every other row was met, and the four faults were caught again. No FLERM release is cut.
+
+The datasheet, `doc/datasheet.rst`, gives the same run's least, typical and greatest figure of every
+row and its main curves, made by `make datasheet` from that run.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -33,7 +46,7 @@ open are listed with their reasons in `signoff/pending`.
 | iip3 | iip3.iip3_dbm | at least +4 dBm | +9.80 | +6.89 | +7.85 | met |
 | iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.80 | | | met |
 | iip3_aux | iip3aux.iip3_gain_db | at least 3 dB | 8.37 | | | met |
-| iip3_48, iip3_200, iip3_500, iip3_860 | model.iip3_*_dbm | at least +2 dBm | +14.68, +14.76, +14.77, +14.89 | | | met (model; the transistors give +9.45 and +9.67 dBm at 48 and 860 MHz) |
+| iip3_48, iip3_200, iip3_500, iip3_860 | model.iip3_*_dbm | at least +2 dBm | +14.68, +14.76, +14.77, +14.89 | | | met (model); the transistors give +9.45 and +9.67 dBm at 48 and 860 MHz (doc/notes/model.rst) |
 | flatness | model.flat_db | 1.5 dB, stretch | 0.70 | | | met (model) |
 | nf | nf.nf_db (estimate) | at most 15 dB | 13.02 | 12.65 | 14.17 | met |
 | offset | offset.offset_mv, worst of 8 samples | at most 8 mV | 3.94 | 5.45 | 1.56 | met |
@@ -49,7 +62,7 @@ open are listed with their reasons in `signoff/pending`.
 | rdy_edges | slow_ramp.rdy_edges | exactly 1 | 1 | 1 | 1 | met |
 | rdy_dac | slow_ramp.dac_ratio_at_rdy | 0.99 to 1.01 | 0.996 | 0.996 | 0.992 | met |
 | rdy_nb, rdy_pb | slow_ramp.nb_ratio_at_rdy, pb_ratio_at_rdy | 0.99 to 1.01 | 0.925, 0.885 | 0.930, 0.890 | 0.925, 0.892 | open: the constant-gm core is not cascoded, three attempts recorded |
-| logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | 0, 0 | | | met (Icarus) |
+| logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | 0, 0 | | | met (Icarus, RTL and the flow's final netlist) |
 | model_gain | model.gain_err_db | at most 0.5 dB | 0.04 | 0.00 | 0.08 | met (model against the extracted core) |
 | cb_pole | model.cb_pole_mhz | at most 48 MHz | 32.6 | 22.4 | 43.3 | met (block runs, extracted core) |
 | flow_violations, flow_slack_slow, flow_slack_fast | flow.* | 0, at least 0 ns | 0, +0.428 ns, +0.150 ns | | | met (routed search logic) |
@@ -58,35 +71,46 @@ open are listed with their reasons in `signoff/pending`.
 The NF is an estimate from `.noise` with the LO held in each phase, as the deck's equation states,
 because ngspice has no periodic noise analysis. IIP3 at ss_cold leaves 0.085 V across the TIA output
 devices. The offset before trim, printed by the same bench, is at most 7.6 mV over the 24 samples.
-The worst trimmed offset, 5.45 mV at ss_cold sample 5, is a search that moved away from zero: the
+Two samples end further from zero than they started (tt sample 6, 1.0 mV before trim and 3.94 mV after, and ss_cold sample 5). The worst trimmed offset, 5.45 mV at ss_cold sample 5, is a search that moved away from zero: the
 offset was 3.19 mV before trim and the code ended at 31, one step below mid-scale, so the first
 decision went the wrong way in that sample while the five after it all pointed back up. The same sample gave 5.4462 mV with the deck's largest
 step at 0.1 ns instead of 0.5 ns, so the step size is not the cause. The mismatch samples are not the
 same draws as in earlier runs, whose worst was 3.30 mV, and no separate mismatch run of the
 comparator has been made.
 
-The three planted faults (a Miller capacitor on the other side's output, a quad switch's gate on the
-wrong LO track, and an inverted keep decision in the search logic) are caught by stab, LVS and the
-logic bench.
+The model's IIP3 is the Gm stage's alone, because its TIA output stage is linear, so it reads about
+5 dB above the transistors across the band; its gain agrees with the transistors within 0.15 dB at 48,
+100 and 860 MHz at tt, and its held-phase transfer at 197.5 MHz within 0.23 dB at tt and ff_hot and
+0.92 dB at ss_cold (1.20 dB without the auxiliary quad). The comparison at 48 and 860 MHz is in
+doc/notes/model.rst.
 
-The whole run took 21.1 minutes on 8 cores, 146.8 CPU minutes by the shell's user time, against a
-budget of 210. The time of each bench's runs, taken from the run folders' file times (each run is one
-single-threaded ngspice process, eight at a time), was:
+The four planted faults (a Miller capacitor on the other side's output, a quad switch's gate on the
+wrong LO track, an inverted keep decision in the search logic, and the Gm loads' source resistors
+left at one unit) are caught by stab, LVS, the logic bench and the model's iip3_48 (-0.21 dBm with
+the fault).
+
+The whole check took 26.2 minutes on 8 cores, 163.7 CPU minutes by the shell's user time, against a
+budget of 210. It includes the flow (about 2 CPU minutes in `make all`) and the faults (165 s for the
+three of `signoff/flerm.toml`). The time of each bench's runs, taken from the run folders' file times
+(each run is one single-threaded ngspice process, eight at a time, and the model bench runs two at a
+time), was:
 
 | Bench | Runs | Minutes each | Minutes in all | Aim a run |
 |---|---|---|---|---|
-| offset | 24 | 2.4 to 3.1 (ff_hot 2.4 to 2.6, tt 2.7 to 3.1, ss_cold 2.9 to 3.0) | 66.6 | 2.5 |
-| iip3 | 3 | 8.6 to 10.2 | 28.0 | 10 |
-| iip3aux | 1 | 18.0 | 18.0 | 20 |
-| whole | 3 | 3.7 to 4.1 | 11.7 | 4 |
-| gain | 3 | 2.9 to 3.1 | 9.1 | 4 |
-| power | 1 | 5.1 | 5.1 | 5 |
-| nf | 3 | 1.5 to 1.7 | 4.9 | 1 |
-| startup | 3 | 1.3 | 3.9 | 2 |
-| dac | 3 | 0.9 to 1.0 | 2.8 | 1 |
+| offset | 24 | 2.4 to 3.2 | 65.4 | 2.5 |
+| iip3 | 3 | 8.5 to 9.6 | 27.1 | 10 |
+| iip3aux | 1 | 17.9 | 17.9 | 20 |
+| whole | 3 | 3.7 to 4.2 | 11.8 | 4 |
+| gain | 3 | 2.8 to 2.9 | 8.6 | 4 |
+| model | 3 | 2.7 to 3.1 (about 3.4 CPU minutes) | 8.6 | 6 |
+| power | 1 | 5.0 | 5.0 | 5 |
+| nf | 3 | 1.4 to 1.6 | 4.6 | 1 |
+| startup | 3 | 1.2 to 1.3 | 3.8 | 2 |
+| dac | 3 | 0.8 to 0.9 | 2.7 | 1 |
 | slow_ramp | 11 | 0.04 to 0.07 | 0.6 | 1 |
 | stab | 3 | 0.2 | 0.5 | 1 |
 | logic | 1 | under 0.1 | 0.0 | 1 |
+| flow | 1 | under 0.1 (the flow itself, about 2 CPU minutes, runs in `make all`) | 0.0 | 8 |
 
 No other runs shared the machine. The decks' steps, spans and tolerances, and what each was checked
 against, are in doc/notes/benches.rst. The offset deck is still over its aim at tt and ss_cold, where
