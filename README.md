@@ -31,7 +31,7 @@ and the logic and flow rows from the search logic in Icarus and the stock OpenRO
 open are listed with their reasons in `signoff/pending`.
 The release runs, `signoff run signoff/flerm_core.toml --release` and `signoff run
 signoff/flerm.toml --release`, were run once on the same clone of commit d6deae8 after that check
-(the commit after it changes only documents, the datasheet's plots, `signoff/pending` and an unused import in `flerm/model.py`). The core's
+(the commits after it change only documents, the datasheet's plots, `signoff/pending` and an unused import in `flerm/model.py`). The core's
 ended SIGNOFF PASS. The whole mixer's ended SIGNOFF FAIL, because a release admits no open row and
 three rows are open: rdy_nb and rdy_pb, missed at every corner with three attempts recorded in
 doc/notes/flerm_bias.rst, and rdy_supply_mismatch, which one of its eight samples does not measure.
