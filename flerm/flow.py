@@ -10,22 +10,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from flerm.reports import ReportError, read
+
 WORK = Path("build/flow")
 RESULTS = WORK / "results/ihp-sg13g2/flerm_sar/base"
 REPORTS = WORK / "reports/ihp-sg13g2/flerm_sar/base"
 LOGS = WORK / "logs/ihp-sg13g2/flerm_sar/base"
 CORNERS = ("slow", "fast")
-
-
-class FlowReportError(ValueError):
-    pass
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FlowReportError(f"{path}: missing")
-    return path.read_text()
 
 
 def route_violations(drc_report, route_log):
@@ -38,9 +29,9 @@ def route_violations(drc_report, route_log):
                  if re.match(r"\s*violation type:", line))
     logged = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", read(route_log))
     if not logged:
-        raise FlowReportError(f"{route_log}: no final violation count of the detailed route")
+        raise ReportError(f"{route_log}: no final violation count of the detailed route")
     if int(logged[-1]) != listed:
-        raise FlowReportError(f"{drc_report}: lists {listed} violations, the route log says {logged[-1]}")
+        raise ReportError(f"{drc_report}: lists {listed} violations, the route log says {logged[-1]}")
     return listed
 
 
@@ -49,10 +40,10 @@ def antenna_violations(antenna_report, route_log):
     report = read(antenna_report)
     logged = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", read(route_log))
     if not logged:
-        raise FlowReportError(f"{route_log}: no antenna check after the route")
+        raise ReportError(f"{route_log}: no antenna check after the route")
     count = int(logged[-1])
     if (count > 0) != bool(report.strip()):
-        raise FlowReportError(f"{antenna_report}: does not match the {count} antenna violations of the route log")
+        raise ReportError(f"{antenna_report}: does not match the {count} antenna violations of the route log")
     return count
 
 
@@ -63,14 +54,14 @@ def worst_slack(corner_report):
     for side in ("max", "min"):
         found = re.findall(rf"^worst slack {side} (\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
-            raise FlowReportError(f"{corner_report}: expected one worst {side} slack, found {len(found)}")
+            raise ReportError(f"{corner_report}: expected one worst {side} slack, found {len(found)}")
         try:
             value = float(found[0])
         except ValueError:
-            raise FlowReportError(f"{corner_report}: worst {side} slack is not a number: {found[0]}") from None
+            raise ReportError(f"{corner_report}: worst {side} slack is not a number: {found[0]}") from None
         # OpenSTA gives a huge slack where no path is constrained
         if not math.isfinite(value) or abs(value) >= 1e6:
-            raise FlowReportError(f"{corner_report}: no constrained {side} path")
+            raise ReportError(f"{corner_report}: no constrained {side} path")
         slack[side] = value
     return min(slack.values())
 
@@ -105,7 +96,7 @@ def main():
             return 1
     try:
         violations, slack = figures()
-    except FlowReportError as error:
+    except ReportError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
     print(f"violations = {violations}")

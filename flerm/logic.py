@@ -1,34 +1,28 @@
 """Adds up the checks of the search logic's bench over its RTL and gate-level runs."""
 import re
 import sys
-from pathlib import Path
+
+from flerm.reports import ReportError, read
 
 FIGURES = ("failures", "unknown_after_reset")
 
 
-class LogicLogError(ValueError):
-    pass
-
-
 def read_run(path):
     """The bench's figures and its failure messages, from one simulation log."""
-    path = Path(path)
-    if not path.is_file():
-        raise LogicLogError(f"{path}: no simulation log")
     found, messages = {}, []
-    for line in path.read_text().splitlines():
+    for line in read(path, "no simulation log").splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
         if match and match[1] in FIGURES:
             if match[1] in found:
-                raise LogicLogError(f"{path}: {match[1]} printed twice")
+                raise ReportError(f"{path}: {match[1]} printed twice")
             if not re.fullmatch(r"\d+", match[2]):
-                raise LogicLogError(f"{path}: {match[1]} is not a count: {match[2]}")
+                raise ReportError(f"{path}: {match[1]} is not a count: {match[2]}")
             found[match[1]] = int(match[2])
         elif line.startswith(("FAIL", "UNKNOWN")):
             messages.append(line)
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        raise LogicLogError(f"{path}: the bench did not finish, no {', '.join(missing)}")
+        raise ReportError(f"{path}: the bench did not finish, no {', '.join(missing)}")
     return found, messages
 
 
@@ -45,7 +39,7 @@ def main(argv):
                 print(f"{label or path}: {message}")
             for name in FIGURES:
                 totals[name] += found[name]
-    except LogicLogError as error:
+    except ReportError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:

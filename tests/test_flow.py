@@ -3,8 +3,7 @@ from pathlib import Path
 import pytest
 
 from flerm import flow, logic
-from flerm.flow import FlowReportError
-from flerm.logic import LogicLogError
+from flerm.reports import ReportError
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -16,7 +15,7 @@ def test_route_violations_counted_from_the_final_route():
 def test_report_that_disagrees_with_the_route_log_fails(tmp_path):
     log = tmp_path / "route.log"
     log.write_text("[INFO DRT-0199]   Number of violations = 0.\n")
-    with pytest.raises(FlowReportError):
+    with pytest.raises(ReportError):
         flow.route_violations(CASES / "route_drc.rpt", log)
 
 
@@ -25,7 +24,7 @@ def test_route_log_without_a_final_count_fails(tmp_path):
     log.write_text("    Completing 100% with 0 violations.\n")
     empty = tmp_path / "drc.rpt"
     empty.write_text("")
-    with pytest.raises(FlowReportError):
+    with pytest.raises(ReportError):
         flow.route_violations(empty, log)
 
 
@@ -38,11 +37,11 @@ def test_worst_slack_is_the_lower_of_setup_and_hold():
 
 
 def test_unconstrained_or_missing_corner_fails(tmp_path):
-    with pytest.raises(FlowReportError):
+    with pytest.raises(ReportError):
         flow.worst_slack(CASES / "corner_garbled.rpt")
-    with pytest.raises(FlowReportError):
+    with pytest.raises(ReportError):
         flow.worst_slack(tmp_path / "corner_fast.rpt")
-    with pytest.raises(FlowReportError):
+    with pytest.raises(ReportError):
         flow.route_violations(tmp_path / "5_route_drc.rpt", CASES / "route.log")
 
 
@@ -60,8 +59,8 @@ def test_logic_runs_add_up(tmp_path, capsys):
 def test_unfinished_logic_run_fails(tmp_path):
     gate = tmp_path / "gate.log"
     gate.write_text("failures = 0\n")
-    with pytest.raises(LogicLogError):
+    with pytest.raises(ReportError):
         logic.read_run(gate)
-    with pytest.raises(LogicLogError):
+    with pytest.raises(ReportError):
         logic.read_run(tmp_path / "missing.log")
     assert logic.main([f"gate={gate}"]) == 1

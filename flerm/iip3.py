@@ -1,11 +1,10 @@
-"""IIP3 at 100 MHz with and without the auxiliary quad and Cb, on the same netlist at one corner."""
+"""IIP3 at 100 MHz on the netlist of the corner, and at tt also without the auxiliary quad and Cb."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from flerm import measure, post
+from flerm import kit, measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 AUX_NETS = {"ap", "an"}
@@ -43,19 +42,14 @@ def deck(header, netlist):
     for line in bench[1:]:
         match = re.match(r"(?i)\.include\s+(\S+)", line)
         body.append(f".include {ROOT / match[1]}" if match else line)
-    return "\n".join(["IIP3 with and without the auxiliary quad", f".include {header}",
-                      f".include {netlist}", *body])
+    return "\n".join([bench[0], f".include {header}", f".include {netlist}", *body])
 
 
 def simulate(folder, header, netlist_text):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(netlist_text)
-    (folder / "run.sp").write_text(deck(header, netlist))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)|Timestep too small", done.stdout):
-        raise measure.MeasureError(f"ngspice failed in {folder}, see run.log")
+    kit.run_ngspice(deck(header, netlist), folder, timeout=3600)
     return folder
 
 
@@ -64,13 +58,16 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
-        with_aux = post.iip3(simulate(folder / "with_aux", header, netlist), prefix="aux_")
-        without = post.iip3(simulate(folder / "without_aux", header, without_aux(netlist)), prefix="conv_")
-    except measure.MeasureError as error:
-        print(f"iip3aux: {error}", file=sys.stderr)
+        whole = post.iip3(simulate(folder / "with_aux", header, netlist))
+
+        # the comparison without the auxiliary quad runs at the typical corner only
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            without = post.iip3(simulate(folder / "without_aux", header, without_aux(netlist)), prefix="conv_")
+            print(f"iip3_conv_dbm = {without['iip3_dbm']:.4f}")
+            print(f"iip3_gain_db = {whole['iip3_dbm'] - without['iip3_dbm']:.4f}")
+    except (measure.MeasureError, RuntimeError) as error:
+        print(f"iip3: {error}", file=sys.stderr)
         return 2
-    print(f"iip3_conv_dbm = {without['iip3_dbm']:.4f}")
-    print(f"iip3_gain_db = {with_aux['iip3_dbm'] - without['iip3_dbm']:.4f}")
     return 0
 
 
