@@ -9,7 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from flerm import fit, iip3, measure
+from flerm import fit, measure
+from flerm.iip3 import without_aux
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "flerm.osdi"
@@ -381,7 +382,7 @@ def main():
             parameters.update(gm_block(blocks, header, netlist))
             core = core_block(blocks, header, netlist)
             no_aux = folder / "without_aux.spice"
-            no_aux.write_text(iip3.without_aux(netlist_text))
+            no_aux.write_text(without_aux(netlist_text))
             xfer_transistor = {1: transistor_xfer(blocks, header, netlist, "xfer_aux1"),
                                0: transistor_xfer(blocks, header, no_aux, "xfer_aux0")}
             transistor_gain_db = gain_run.result()
