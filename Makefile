@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python3
 BUILD := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup tables rtl model layout extract flow layout-picture logic-bench slow-ramp crossings datasheet model-compare test signoff check run clean
+.PHONY: all setup tables rtl model layout extract flow layout-picture logic-bench slow-ramp crossings datasheet model-compare gm-standin test signoff check run clean
 
 all: setup tables rtl model layout extract flow
 
@@ -66,6 +66,10 @@ logic-bench: rtl $(FLOW_RESULTS)/6_final.v
 		|| { cat $(BUILD)/logic/gate_compile.log >&2; exit 1; }
 	vvp -n $(BUILD)/logic/flerm_sar_gate_tb > $(BUILD)/logic/gate.log
 	$(PYTHON) -m flerm.logic rtl=$(BUILD)/logic/rtl.log gate=$(BUILD)/logic/gate.log
+
+# the core stability bench's stand-in for the gm output, from an .ac of flerm_gm at tt, outside CI
+gm-standin: setup
+	$(PYTHON) -m flerm.gm_standin --work $(BUILD)/gm_standin --out benches/gm_standin.inc
 
 slow-ramp: all
 	for corner in tt ss_cold ff_hot; do \

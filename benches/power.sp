@@ -11,7 +11,6 @@ xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .save i(vsup) v(done) v(ibias) v(vdd)
 .control
 tran 0.5n 1.4u
-meas tran tdone when v(done)=0.5 rise=1
 meas tran idown avg i(vsup) from=20n to=90n
 meas tran irun avg i(vsup) from=1.3u to=1.4u
 meas tran vsupply avg v(vdd) from=1.3u to=1.4u

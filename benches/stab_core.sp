@@ -10,14 +10,10 @@ rlo lohigh lo 20
 vlob loblow 0 0
 rlob loblow lob 14
 
-* gm output: cc into the drain node, whose resistance and capacitance come from an .ac of flerm_gm at tt,
-* driven at xp through cc with its loads degenerated (610 ohm and 1.78 pF a side)
+* gm output: cc into the drain node, whose resistance and capacitance come from an .ac of flerm_gm
 xccp dp xp cap_cmim w=70u l=70u m=8
 xccn dn xn cap_cmim w=70u l=70u m=8
-rdp dp 0 610
-rdn dn 0 610
-cdp dp 0 1.78p
-cdn dn 0 1.78p
+.include benches/gm_standin.inc
 
 * bias diodes as in flerm_bias
 inb vdd nb 40u

@@ -16,7 +16,8 @@ xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .control
 * the gain moves with the largest step, by 0.033 dB at 0.2 ns against a fixed 50 ps step and by
 * 0.007 dB at 0.1 ns, so the step is held to 0.1 ns
-tran 0.1n 1.75u
+* 10 ns past the gain window, which ends at 1.75 us
+tran 0.1n 1.76u
 meas tran tdone when v(done)=0.5 rise=1
 meas tran offset_trim avg v(outp) from=1.1u to=1.2u
 meas tran offset_trimn avg v(outn) from=1.1u to=1.2u

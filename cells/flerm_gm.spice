@@ -159,9 +159,32 @@ xrql1 VDD tq VSS rppd w=2.5u l=7u b=0
 * the gate at 0.72 of the drain, as the loads' own sense divider puts it
 * a diode-connected replica held the drains 90 mV low at ss_cold, and their step at release
 * kicked xp through cc
-xrqg1 cq cqg VSS rppd w=1u l=76u b=0
-xrqg2 cq cqg VSS rppd w=1u l=76u b=0
-xrqg3 cqg rqg VSS rppd w=1u l=99u b=0
+* eighth scale of one side's share, 160 and 416 kohm, so the divider loads the replica as the
+* sense divider loads a side
+xrqg1 cq qg1 VSS rppd w=1u l=76u b=0
+xrqg2 qg1 qg2 VSS rppd w=1u l=76u b=0
+xrqg3 qg2 qg3 VSS rppd w=1u l=76u b=0
+xrqg4 qg3 qg4 VSS rppd w=1u l=76u b=0
+xrqg5 qg4 qg5 VSS rppd w=1u l=76u b=0
+xrqg6 qg5 qg6 VSS rppd w=1u l=76u b=0
+xrqg7 qg6 qg7 VSS rppd w=1u l=76u b=0
+xrqg8 qg7 cqg VSS rppd w=1u l=76u b=0
+xrqg9 cqg qg9 VSS rppd w=1u l=99u b=0
+xrqg10 qg9 qg10 VSS rppd w=1u l=99u b=0
+xrqg11 qg10 qg11 VSS rppd w=1u l=99u b=0
+xrqg12 qg11 qg12 VSS rppd w=1u l=99u b=0
+xrqg13 qg12 qg13 VSS rppd w=1u l=99u b=0
+xrqg14 qg13 qg14 VSS rppd w=1u l=99u b=0
+xrqg15 qg14 qg15 VSS rppd w=1u l=99u b=0
+xrqg16 qg15 qg16 VSS rppd w=1u l=99u b=0
+xrqg17 qg16 qg17 VSS rppd w=1u l=99u b=0
+xrqg18 qg17 qg18 VSS rppd w=1u l=99u b=0
+xrqg19 qg18 qg19 VSS rppd w=1u l=99u b=0
+xrqg20 qg19 qg20 VSS rppd w=1u l=99u b=0
+xrqg21 qg20 qg21 VSS rppd w=1u l=99u b=0
+xrqg22 qg21 qg22 VSS rppd w=1u l=99u b=0
+xrqg23 qg22 qg23 VSS rppd w=1u l=99u b=0
+xrqg24 qg23 rqg VSS rppd w=1u l=99u b=0
 xmqdiv rqg PRE VSS VSS sg13_lv_nmos w=10u l=1u
 xmqln cq vq qls VSS sg13_lv_nmos w=160u l=0.13u ng=8
 xrqs1 qls VSS VSS rppd w=2.5u l=6.2u b=0
