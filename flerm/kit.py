@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "res_typ", "cap": "cap_typ"},
     "ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "res_wcs", "cap": "cap_wcs"},
@@ -32,7 +34,8 @@ def header(corner):
 
 def spiceinit(folder):
     osdi = pdk_root() / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    # the project's root on the source path, so that includes inside the benches' include files resolve
+    lines = ["set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"):
         lines.append(f"osdi {osdi / name}")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
