@@ -90,3 +90,25 @@ whole runs 3.7 to 4.1 (README). That run's worst trimmed offset, 5.4465 mV at ss
 out at 5.4462 mV with the largest step at 0.1 ns (the same five ss_cold samples, ``signoff sim
 signoff/flerm.toml offset --corner ss_cold --samples 5`` with the deck's step changed in a scratch
 copy), so that figure does not come from the step.
+
+Step of the two-tone deck
+-------------------------
+
+The two-tone deck first ran with a fixed step of 50 ps. It was run again with the step left free up
+to 200 ps, at each corner on commit e97f8b1 (extracted core, the other blocks schematic), with
+``signoff sim signoff/flerm.toml iip3 --corner CORNER -j 1`` in the project and in a scratch copy
+whose deck had the larger bound. Both sets ran side by side with six to seven other single-threaded
+runs on the machine, so the times are wall times of a loaded core.
+
+========  ======================  ======================  ===========  ===========
+Corner    IIP3, 50 ps / 200 ps    Gain, 50 ps / 200 ps    Time 50 ps   Time 200 ps
+========  ======================  ======================  ===========  ===========
+tt        +9.803 / +9.869 dBm     15.619 / 15.587 dB      9.5 min      6.6 min
+ss_cold   +6.891 / +6.976 dBm     15.547 / 15.515 dB      11.0 min     7.8 min
+ff_hot    +7.854 / +7.928 dBm     15.259 / 15.228 dB      9.3 min      6.7 min
+========  ======================  ======================  ===========  ===========
+
+IIP3 moves by +0.07 to +0.09 dB, within 0.1 dB at every corner, and the gain of the two-tone run
+by -0.03 dB. Without the auxiliary quad at tt the IIP3 moves from +1.436 to +1.395 dBm, so
+iip3_gain_db reads 8.474 dB against 8.367 dB. The deck now keeps the 200 ps bound, which saves
+about 3 minutes a run, or about 11 minutes over the four runs of a whole check.

@@ -1,8 +1,12 @@
 IIP3 with and without the auxiliary quad
 ========================================
 
-The iip3aux bench runs the iip3 deck twice on one netlist at tt, once whole and once with the
-auxiliary quad's switches and Cb taken out of flerm_core. All figures are from the schematic.
+The iip3 bench (``python -m flerm.iip3``, a command bench) runs the two-tone deck
+``benches/iip3.sp`` on the netlist of each corner, and at tt runs it again on the same netlist with
+the auxiliary quad's switches and Cb taken out of flerm_core, printing ``iip3_conv_dbm`` and
+``iip3_gain_db`` there. The tt run with the auxiliary quad therefore happens once. The runs below
+that name iip3aux were made by the bench it replaced, which ran both netlists at tt beside a
+separate iip3 deck. All figures in the table are from the schematic.
 
 .. list-table::
    :header-rows: 1
