@@ -261,6 +261,37 @@ signoff/flerm.toml stab --corner CORNER`` (extracted core, commit 59e4706), and 
 The gain bench gave 15.67 dB at tt and the whole bench 15.63 dB at ss_cold after the change, as before
 it (``signoff sim signoff/flerm.toml gain --corner tt`` and ``... whole --corner ss_cold``).
 
+Load replica divider at eighth scale
+------------------------------------
+
+The load replica is an eighth of one side, but its sense divider was a copy of the whole one (10 and
+26 kohm), so it drew 14.7 uA from a 400 uA replica, 3.7 %, where the real divider draws 7.4 uA of a
+side's 3.2 mA, 0.23 %. It is now at the replica's own scale, eight 20 kohm units from cq to cqg and
+sixteen 26 kohm units from cqg to the switch (160 and 416 kohm, the same 0.72 ratio).
+
+The loops did not move (``signoff sim signoff/flerm.toml stab --corner CORNER``, extracted core,
+commit b5594c5): 83.8, 72.8 and 86.8 degrees for the TIA, 52.9, 51.1 and 56.1 for its CM loop and
+104.1, 100.9 and 111.0 for the Gm CM loop at tt, ss_cold and ff_hot, the same to the printed digit.
+Start-up moved at tt only (``signoff sim signoff/flerm.toml startup --corner CORNER``, same commit):
+
+==========  ==================  ==================
+Corner      Whole divider       Eighth scale
+==========  ==================  ==================
+tt          103.4 ns (RDY)      111.8 ns (output CM)
+ss_cold     137.0 ns (RDY)      137.0 ns (RDY)
+ff_hot      82.4 ns (RDY)       82.4 ns (RDY)
+==========  ==================  ==================
+
+At tt the output common mode now comes within 1 % 8 ns after RDY. A run of the EN event with the
+precharge nodes saved (the startup deck's own netlist, run by hand at tt) shows why. Just before RDY
+the replica drain cq is 0.468 V, 28 mV below the drains' final 0.496 V, where the whole divider had
+it at 0.502 V, 5 mV above. The precharge does not reach its own steady state in the 100 ns that RDY
+leaves it, because the drains carry Cc, and the whole divider's 7 kohm source also pulled CMG, and
+with it the real loads, towards 0.72 of cq. At 115 kohm the replica no longer holds CMG, so the
+drains step by about 28 mV at release and kick XP through Cc. An intermediate divider of 80 and 208
+kohm gave 110.6 ns at tt. The row is met with 38 ns to spare at tt, and the corners where RDY sets
+start-up are unchanged.
+
 
 Load noise and the CM-sense divider
 -----------------------------------
