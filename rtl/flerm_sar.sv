@@ -23,13 +23,13 @@ module flerm_sar (
     end
 
     always_ff @(posedge clk or negedge arm_n) begin
+        // rest on the first trial, so the first decision sees a settled output
         if (!arm_n) begin
-            code      <= 6'b000000;
+            code      <= 6'b100000;
             busy      <= 1'b0;
             done      <= 1'b0;
             bit_index <= 3'd5;
         end else if (sync[1] && !busy && !done) begin
-            code      <= 6'b100000;
             busy      <= 1'b1;
             bit_index <= 3'd5;
         end else if (busy) begin

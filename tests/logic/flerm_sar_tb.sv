@@ -73,14 +73,15 @@ module flerm_sar_tb;
         #1 count_unknowns("EN low at start");
         repeat (3) @(posedge clk);
         #1 count_unknowns("EN low, clocked");
-        check(code == 6'd0 && !busy && !done, "idle outputs while EN is low");
+        check(code == 6'b100000 && !busy && !done, "resting code 100000 while EN is low");
 
-        // timing: code 100000 at the third edge after arming, done at the ninth
+        // timing: the resting code is the first trial, HALF at the third edge after arming, done at the ninth
         offset_mv = 10.0;
         start();
-        @(posedge clk); #1 check(!busy && code == 6'd0, "edge 0: still idle");
-        @(posedge clk); #1 check(!busy && code == 6'd0, "edge 1: still idle");
-        @(posedge clk); #1 check(busy && code == 6'b100000, "edge 2: mid-scale trial and HALF");
+        #1 check(!busy && code == 6'b100000, "armed: resting code");
+        @(posedge clk); #1 check(!busy && code == 6'b100000, "edge 0: still idle");
+        @(posedge clk); #1 check(!busy && code == 6'b100000, "edge 1: still idle");
+        @(posedge clk); #1 check(busy && code == 6'b100000, "edge 2: first trial unchanged, HALF");
         repeat (5) @(posedge clk);
         #1 check(busy && !done, "edge 7: still searching");
         @(posedge clk); #1 check(done && !busy, "edge 8: done, HALF low");
@@ -115,7 +116,7 @@ module flerm_sar_tb;
         @(posedge clk);
         #10 en = 1'b1;
         repeat (6) @(posedge clk);
-        #1 check(!busy && !done && code == 6'd0, "no search while RDY is low");
+        #1 check(!busy && !done && code == 6'b100000, "no search while RDY is low");
         rdy = 1'b1;
         repeat (9) @(posedge clk);
         #1 check(done, "search completes after RDY");
@@ -124,7 +125,7 @@ module flerm_sar_tb;
         start();
         repeat (5) @(posedge clk);
         #1 rdy = 1'b0;
-        #1 check(!busy && !done && code == 6'd0, "RDY low resets the search");
+        #1 check(!busy && !done && code == 6'b100000, "RDY low resets the search");
         count_unknowns("after RDY drop");
 
         // EN cycled after done restarts
@@ -132,7 +133,7 @@ module flerm_sar_tb;
         repeat (9) @(posedge clk);
         #1 check(done, "first calibration done");
         en = 1'b0;
-        #1 check(!done, "EN low clears DONE");
+        #1 check(!done && code == 6'b100000, "EN low clears DONE and rests the code");
         start();
         repeat (9) @(posedge clk);
         #1 check(done, "second calibration done");
