@@ -79,12 +79,13 @@ xcmoutp OAP fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 
 * miller compensation
-* 510 ohm with 17.5 pf adds phase near 20 mhz, where cb and cc lower the feedback factor
-* 5.8 pf across it ends that phase boost above 50 mhz, so the loop also holds without the aux quad
-xrzp gp zp VSS rppd w=2u l=3.7u
-xrzn gn zn VSS rppd w=2u l=3.7u
-xczp gp zp cap_cmim w=62.3u l=62.3u
-xczn gn zn cap_cmim w=62.3u l=62.3u
+* 1.1 kohm with 17.5 pf puts the zero near 7 mhz, on the feedback factor's pole from cb and cc,
+* so a dac step settles without the slow tail that a zero near 20 mhz left
+* 3.5 pf across it ends the phase boost near 40 mhz, so the loop also holds without the aux quad
+xrzp gp zp VSS rppd w=2u l=8.325u
+xrzn gn zn VSS rppd w=2u l=8.325u
+xczp gp zp cap_cmim w=48.3u l=48.3u
+xczn gn zn cap_cmim w=48.3u l=48.3u
 * four units a side, under the kit's largest mim
 xccp_0 zp OAP cap_cmim w=54u l=54u
 xccp_1 zp OAP cap_cmim w=54u l=54u
