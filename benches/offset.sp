@@ -9,17 +9,17 @@ xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 * reltol of 1e-3 moved the offsets by under 0.01 mV against 1e-4 and runs 2.7 times faster
 .option reltol=1e-3
 .csparam vdd_bench={vdd}
-.save v(outp) v(outn) v(done) v(xdut.half) v(xdut.rdy)
+.save v(outp) v(outn) v(done) v(xdut.half) v(xdut.rdy) v(clk) v(vdd)
 .save v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 .control
 * steps of up to 0.5 ns moved the pre-trim offset by at most 0.09 mV and the trimmed offset by
 * under 0.01 mV against 0.1 ns, with the same codes
-* the run stops once the post-trim window is over, 300 ns after done, or at 2 us
+* the run stops once the post-trim window is over, 200 ns after done, or at 2 us
 stop when v(done) > 0.6
 tran 0.5n 2u
 delete all
 let tdone_seen = time[length(time) - 1]
-let tend = tdone_seen + 305n
+let tend = tdone_seen + 205n
 stop when time > $&tend
 resume
 
@@ -27,13 +27,14 @@ resume
 meas tran trdy when v(xdut.rdy)=0.5 rise=1
 meas tran tdone when v(done)=0.5 rise=1
 meas tran tstart when v(xdut.half)=0.5 rise=1
-* pre-trim level: code 100000 settled, just before the first decision
-let tpre1 = tstart + 30n
-let tpre2 = tstart + 48n
+* pre-trim level: the resting code 100000, settled since rdy, over the four lo periods before half rises
+let tpre1 = tstart - 42n
+let tpre2 = tstart - 2n
 meas tran prep avg v(outp) from=$&tpre1 to=$&tpre2
 meas tran pren avg v(outn) from=$&tpre1 to=$&tpre2
+* 100 ns moved the trimmed offset by under 0.001 mV against 200 ns
 let tpost1 = tdone + 100n
-let tpost2 = tdone + 300n
+let tpost2 = tdone + 200n
 meas tran postp avg v(outp) from=$&tpost1 to=$&tpost2
 meas tran postn avg v(outn) from=$&tpost1 to=$&tpost2
 let offset_pre_mv = abs(prep - pren) * 1000
@@ -50,5 +51,9 @@ meas tran code1 find v(xdut.d1) at=$&tpost2
 meas tran code0 find v(xdut.d0) at=$&tpost2
 let trim_code = 32*(code5 gt half) + 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
 print trdy trim_code
+
+* output, clock and half for settle_mv, which the post takes from the six decisions
+let out_diff = v(outp) - v(outn)
+wrdata search.txt out_diff v(clk) v(xdut.half) v(vdd)
 .endc
 .end

@@ -145,3 +145,38 @@ def settle_time(time, outp, outn, ready, event, bias=(), period=0.0, tolerance=0
     if len(low):
         last = max(last, float(grid[min(low[-1] + 1, len(grid) - 1)]))
     return last - event
+
+
+def edges(time, values, threshold, rising):
+    """Times at which a trace crosses the threshold, rising or falling, by linear interpolation."""
+    above = values > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decision_settling(time, out, clock, busy, supply, period, decisions=6):
+    """Largest change of the differential output between a decision of the search and the end of its
+    clock period. A decision is a falling clock edge while the search is busy, and its period ends at
+    the next rising edge. Each level is the output averaged over the LO period that ends at that edge,
+    so the LO ripple does not count and the level at the decision is the one the comparator saw."""
+    half = supply / 2
+    falling = edges(time, clock, half, rising=False)
+    rising = edges(time, clock, half, rising=True)
+    starts = edges(time, busy, half, rising=True)
+    stops = edges(time, busy, half, rising=False)
+    if len(starts) != 1 or len(stops) != 1 or stops[0] <= starts[0]:
+        raise MeasureError("the search is not busy exactly once in the run")
+    chosen = falling[(falling > starts[0]) & (falling < stops[0])]
+    if len(chosen) != decisions:
+        raise MeasureError(f"{len(chosen)} decisions while the search is busy, not {decisions}")
+    step = period / 200
+    largest = 0.0
+    for decision in chosen:
+        after = rising[rising > decision]
+        if not len(after):
+            raise MeasureError("the run ends before the last clock period does")
+        levels = [mean_level(time, out, edge - period, period, step) for edge in (decision, after[0])]
+        largest = max(largest, abs(levels[1] - levels[0]))
+    return largest

@@ -51,7 +51,13 @@ def startup(folder):
     print(f"settle_ns = {max(settle) * 1e9:.3f}")
 
 
-BENCHES = {"gain": gain, "iip3": iip3, "nf": nf, "startup": startup, "whole": whole}
+def offset(folder):
+    time, (out, clock, busy, supply) = measure.read_waves(folder / "search.txt", 4)
+    value = measure.decision_settling(time, out, clock, busy, float(supply[-1]), period=1 / 100e6)
+    print(f"settle_mv = {value * 1e3:.4f}")
+
+
+BENCHES = {"gain": gain, "iip3": iip3, "nf": nf, "offset": offset, "startup": startup, "whole": whole}
 
 
 def main(argv=None):
