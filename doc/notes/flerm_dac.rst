@@ -103,3 +103,15 @@ Most of what is left is the IBIAS mirror itself, whose drain still moves about 1
 through the cascode's drain-induced barrier lowering. A cascode of l 2 um gave 0.66 % at ff_hot but
 put 1.3 pF on casc_n, and at ss_cold near 1.0 V the NMOS cascode keeps only 0.1 V of drain-source
 voltage, so there is little headroom for more.
+
+Step response
+-------------
+
+A trim step kicks the DAC's bias lines through the switches and cascodes, and they recover well
+before the comparator decides. In ss_cold mismatch sample 5 of the offset bench (commit cdd91d6,
+extracted core, a copy of the deck with the DAC's nodes saved), the step from 100000 to 010000,
+where two groups switch at once, moved casc_p by 28 mV, the reference diode's top by 22 mV, casc_n
+by 2.8 mV and unit_gate by 1.9 mV, each for under a nanosecond. 40 to 50 ns after each of the six
+steps every one of these nodes was within 0.05 mV of its level before the search, and the sink gate
+within 0.011 mV. The DAC is therefore not the slow part of the output's response to a step
+(doc/notes/calibration.rst).
