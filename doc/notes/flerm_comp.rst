@@ -19,6 +19,9 @@ is low, so the comparator is off with the IP, and it is biased from the moment t
 about 200 ns before the first decision. In the first cut EN came from HALF, and the preamplifier
 was still settling from power-up at the first decision, 50 ns later (doc/notes/calibration.rst).
 The latch is clocked on every CLK period after RDY, and its output is used only while HALF is high.
+Its kickback after DONE is small: from 100 to 300 ns after DONE in ss_cold sample 5 of the offset
+bench (extracted core, commit a10697f) the differential output holds 0.45 uV at 10 MHz and 1.6 uV
+at 30 MHz, and the common mode 20 uV at 10 MHz.
 
 Offset alone
 ------------
