@@ -90,3 +90,23 @@ whole runs 3.7 to 4.1 (README). That run's worst trimmed offset, 5.4465 mV at ss
 out at 5.4462 mV with the largest step at 0.1 ns (the same five ss_cold samples, ``signoff sim
 signoff/flerm.toml offset --corner ss_cold --samples 5`` with the deck's step changed in a scratch
 copy), so that figure does not come from the step.
+
+Offset deck after the resting code
+----------------------------------
+
+With the code resting at 100000, the deck reads ``offset_pre_mv`` over the four LO periods that end
+2 ns before HALF rises, on an output that has settled on that code since RDY. It used to read
+30 to 48 ns after HALF rose, 2 ns before the first decision, on the output's response to the first
+step. The deck also writes the differential output, CLK, HALF and the supply to ``search.txt``,
+from which ``flerm.post offset`` takes ``settle_mv`` (doc/notes/calibration.rst).
+
+The post-trim window was 200 ns, from 100 to 300 ns after DONE. A copy of the deck printed the
+offset over 100 to 200 ns beside it in the same runs (ss_cold, 8 samples, extracted core, commit
+a10697f). The two differed by at most 0.0005 mV in every sample, against the 0.05 mV allowed, so
+the window is now 100 to 200 ns and the run stops 205 ns after DONE instead of 305 ns.
+
+With the shorter window, the comparator clocked from RDY onwards and the resting code, the offset
+runs of commit b325991 took 2.83 CPU minutes each at tt and 2.73 at ff_hot (user time of
+``signoff sim ... --samples 8 -j 2`` over eight runs, beside four to six other simulations on the
+machine). The copy at ss_cold, with 100 ns more to run and about 70 more nodes saved, took 3.2. No
+run of the deck before the change was timed beside them, so the saving is not measured.

@@ -1,0 +1,297 @@
+Calibration
+===========
+
+Search
+------
+
+The search logic (``rtl/flerm_sar.sv``) holds the trim code at 100000, its first trial, while EN
+and RDY are not both high, so the DAC and the TIA settle on that code during start-up. On the third
+rising edge of CLK that sees EN and RDY high the logic asserts HALF, which steers the DAC's
+half-LSB cell to the other side and powers nothing else. The comparator is powered from RDY, so its
+preamplifier is biased over 250 ns before its first decision. The comparator decides on each falling edge of CLK while HALF is high,
+and the logic keeps or clears the trial bit on the next rising edge and sets the next one. Each
+decision therefore sees an output that has had 50 ns to settle after the last step.
+
+The steps after the first decision are 16, 8, 4, 2 and 1 LSB (38, 19, 9.5, 4.8 and 2.4 mV at
+ss_cold), and the half-LSB step of HALF comes with the first one. For the search to round correctly
+every step must settle within a quarter LSB (0.5 mV) by the decision.
+
+The offset bench (``benches/offset.sp``) prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_pre_mv``
+     - output offset at the resting code 100000, averaged over the four LO periods before HALF rises
+   * - ``offset_mv``
+     - output offset after DONE, averaged from 100 to 200 ns after DONE rises
+   * - ``trim_code``
+     - final code at the DAC's inputs
+   * - ``settle_mv``
+     - largest change of the differential output between a decision and the next rising edge of
+       CLK, over the six decisions, each level averaged over the LO period that ends at that edge
+       (``flerm.post offset``)
+
+Rows on the 24 runs of the locked offset row (8 samples at tt, ss_cold and ff_hot):
+``offset_settle`` holds ``settle_mv`` to 0.5 mV and ``offset_budget`` holds ``offset_mv`` to the
+4.6 mV budget of the plan.
+
+First cut
+---------
+
+In the first cut the code rested at 000000 and stepped to 100000 together with HALF, and HALF also
+powered the comparator. In the whole sign-off run of commit dd0ee80, 16 of the 24 offset runs ended
+at code 31 and four ended further from zero than they started. ss_cold mismatch sample 5 was rerun
+on commit cdd91d6 (extracted core) with the DAC's, the summing nodes', the core's and the
+comparator's nodes saved (a copy of the deck run by ``signoff sim`` with more ``.save`` lines). It
+reproduced the sign-off figures: 3.19 mV before trim, code 31, 5.45 mV after trim.
+
+The output fell from 82.3 mV at 000000 in about 45 ns, reached -0.96 mV at 505 ns and then rose
+again. The comparator decided at 500.5 ns on -0.76 mV, cleared bit 5, and the five decisions after
+it all kept their bits. The table gives the output averaged over the LO period before each
+decision and before the end of its clock period (``settle_mv`` reads 3.70 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decision
+     - Code
+     - Before the step
+     - At the decision
+     - End of the period
+   * - 1
+     - 100000
+     - 82.31 mV
+     - 0.42 mV
+     - 4.12 mV
+   * - 2
+     - 010000
+     - 4.12 mV
+     - 46.25 mV
+     - 44.19 mV
+   * - 3
+     - 011000
+     - 44.19 mV
+     - 22.97 mV
+     - 23.98 mV
+   * - 4
+     - 011100
+     - 23.98 mV
+     - 13.60 mV
+     - 14.06 mV
+   * - 5
+     - 011110
+     - 14.06 mV
+     - 8.99 mV
+     - 9.21 mV
+   * - 6
+     - 011111
+     - 9.21 mV
+     - 6.56 mV
+     - 6.67 mV
+
+Each step overshot its final level by about 5 % and came back over some 50 ns, so even the
+16-LSB step missed its final level by 2 mV at its decision. The comparator's preamplifier was
+also not settled at the first decision. Its outputs had risen from 0 V when HALF rose and swung
+to 353 mV within 20 ns, against about 240 mV once settled, so the first decision also rested on
+a preamplifier that had not settled.
+
+The DAC's own nodes were not the slow part. Every bias node of the DAC was within 0.05 mV of its
+level before the search 40 ns after each step (doc/notes/flerm_dac.rst). The TIA's nodes were.
+The feedback factor of the differential loop falls above a pole near 7 MHz, where Cb (seen across
+both summing nodes through the auxiliary quad) and the Gm's Cc load the summing nodes. The Miller
+network's zero, at about 1 / (Cc (Rz - 1/gm2) + Rz Cz), sat near 19 MHz with Rz of 510 ohm and Cz
+of 5.8 pF. Between the two, the loop gain fell at 40 dB a decade and crossed unity at 12 MHz at
+ss_cold, and the closed loop left a slowly decaying part of every step, with the same time
+constant as the Miller node (zp, zn) that carried it.
+
+Compensation
+------------
+
+A scratch deck that forces the codes 000000, 100000, 010000 and 011000 at the DAC 200 ns apart,
+with the LO running, separates the TIA's response from the search. It was run at ss_cold without
+mismatch on scratch copies of the core schematic (``signoff sim`` with the library's schematic
+folder as a variable). The schematic copy matched the extracted core to 0.05 mV. The columns give
+the error at 50 ns and the change from 50 to 100 ns, each a level over the LO period that ends
+there, for the 32-LSB step (79.5 mV) and the 16-LSB step (39.7 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rz
+     - Cz
+     - 32 LSB, at 50 ns
+     - 32 LSB, 50 to 100 ns
+     - 16 LSB, at 50 ns
+     - 16 LSB, 50 to 100 ns
+   * - 510 ohm (first cut)
+     - 5.8 pF
+     - 5.07 mV
+     - 4.61 mV
+     - 2.56 mV
+     - 2.34 mV
+   * - the same, without Cb
+     - 5.8 pF
+     - 3.77 mV
+     - 3.49 mV
+     - 1.87 mV
+     - 1.73 mV
+   * - 765 ohm
+     - 5.8 pF
+     - 2.73 mV
+     - 2.29 mV
+     - 1.38 mV
+     - 1.16 mV
+   * - 1.02 kohm
+     - 5.8 pF
+     - 1.34 mV
+     - 1.21 mV
+     - 0.67 mV
+     - 0.60 mV
+   * - 1.02 kohm
+     - 4.4 pF
+     - 0.70 mV
+     - 0.44 mV
+     - 0.36 mV
+     - 0.23 mV
+   * - 1.02 kohm
+     - 2.9 pF
+     - 0.18 mV
+     - 0.23 mV
+     - 0.10 mV
+     - 0.10 mV
+   * - 1.28 kohm
+     - 2.3 pF
+     - 1.04 mV
+     - 1.13 mV
+     - 0.51 mV
+     - 0.55 mV
+   * - 1.15 kohm
+     - 2.6 pF
+     - 0.48 mV
+     - 0.73 mV
+     - 0.23 mV
+     - 0.35 mV
+   * - 1.15 kohm (chosen)
+     - 3.5 pF
+     - 0.17 mV
+     - 0.34 mV
+     - 0.08 mV
+     - 0.16 mV
+
+Without Cb the step still had its slow part, which points at the op-amp's own network rather than
+the auxiliary path. A larger Rz moves the zero down onto the feedback factor's pole, and a smaller
+Cz keeps the phase boost up to the loop's new crossover. Both the zero and the pole are products of
+rppd and cap_cmim, so they move together over the corners. Rz is now 8.325 um of rppd (about
+1.1 kohm) and Cz 48.3 um square (3.5 pF). The stab bench on the schematic then gives 93.1, 89.1 and
+97.2 degrees at tt, ss_cold and ff_hot, with the differential loop crossing unity at 26, 18 and
+34 MHz (12 MHz at ss_cold before).
+
+The same Rz raises the op-amp's gain above the zero to about gm1 Rz, and without the auxiliary
+quad, where the feedback factor stays high, the loop crosses near 250 MHz. On the scratch copy
+without the auxiliary quad and Cb the margin at tt fell from 72.9 to 54.0 degrees (44 to 50
+degrees with 2.6 pF). That netlist only serves the iip3aux comparison, and no row reads its margin.
+
+After the changes
+-----------------
+
+The offset bench at ss_cold (``signoff sim`` of a copy of the new deck with the same nodes saved
+and both post-trim windows, ``--samples 8 -j 2``, extracted core, commit a10697f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - offset_pre_mv
+     - trim_code
+     - offset_mv
+     - settle_mv
+   * - 1
+     - 0.865
+     - 32
+     - 0.867
+     - 0.312
+   * - 2
+     - 2.844
+     - 31
+     - 0.480
+     - 0.157
+   * - 3
+     - 2.313
+     - 31
+     - 0.137
+     - 0.216
+   * - 4
+     - 4.815
+     - 30
+     - 0.283
+     - 0.224
+   * - 5
+     - 0.099
+     - 32
+     - 0.099
+     - 0.221
+   * - 6
+     - 3.205
+     - 31
+     - 0.599
+     - 0.213
+   * - 7
+     - 4.218
+     - 31
+     - 1.636
+     - 0.223
+   * - 8
+     - 1.919
+     - 31
+     - 0.663
+     - 0.263
+
+No run ends further from zero than it started. The largest trimmed offset, 1.64 mV in sample 7,
+is half an LSB (1.19 mV) plus the comparator's offset in that sample. The copy read the post-trim offset
+over 100 to 300 ns after DONE. The deck as committed reads it over 100 to 200 ns, which the copy
+also printed, within 0.0005 mV of the values above (doc/notes/benches.rst).
+
+Over the three corners, with tt and ff_hot from the deck as committed (``signoff sim
+signoff/flerm.toml offset --corner CORNER --samples 8 -j 2``, extracted core, commit b325991) and
+ss_cold from the copy above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_pre_mv
+     - trim_code
+     - offset_mv
+     - settle_mv
+   * - tt
+     - 0.02 to 5.77
+     - 30 to 32
+     - 0.017 to 0.999
+     - 0.080 to 0.120
+   * - ss_cold
+     - 0.10 to 4.82
+     - 30 to 32
+     - 0.098 to 1.636
+     - 0.157 to 0.312
+   * - ff_hot
+     - 0.37 to 7.18
+     - 29 to 33
+     - 0.087 to 1.308
+     - 0.206 to 0.270
+
+The rows offset_settle (at most 0.5 mV) and offset_budget (at most 4.6 mV) are met at every corner,
+as is the locked offset row (at most 8 mV).
+
+The new layout numbers the core's devices in another order, so the mismatch draws of the core's
+devices in sample 5 are not those of the first cut's sample 5, and its offsets before trim differ.
+The plot compares the two responses. Its lower panel is centred on the final level of the second
+run. The plot is written by ``flerm/search_plot.py`` from the ``search.txt`` of each run folder
+(the first cut's run wrote only a raw file, which ngspice converted to the same format):
+
+.. image:: ../calibration_search.png
+
+``.venv/bin/python3 -m flerm.search_plot "first cut=RUN1" "resting code 100000, new
+compensation=RUN2" --out doc/calibration_search.png``
