@@ -194,6 +194,34 @@ quad, where the feedback factor stays high, the loop crosses near 250 MHz. On th
 without the auxiliary quad and Cb the margin at tt fell from 72.9 to 54.0 degrees (44 to 50
 degrees with 2.6 pF). That netlist only serves the iip3aux comparison, and no row reads its margin.
 
+On the extracted core (``signoff sim signoff/flerm.toml stab --corner CORNER``, commit a10697f) the
+margins are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tia_pm_deg (first cut)
+     - 90.3 (83.8)
+     - 96.5 (72.8)
+     - 92.1 (86.8)
+   * - tia_cm_pm_deg (first cut)
+     - 51.8 (52.9)
+     - 48.6 (51.1)
+     - 57.4 (56.1)
+   * - unity-gain frequency of the differential loop
+     - 29.8 MHz
+     - 19.6 MHz
+     - 37.7 MHz
+
+The first cut's figures are those of the README. The common-mode loop, which runs through the same
+Miller network, lost 2.5 degrees at ss_cold and keeps 3.6 degrees above its 45 degree row. The
+core's own configuration (``signoff run signoff/flerm_core.toml --out build/signoff/core_check``)
+passes DRC, LVS and tia_pm_core with 88.5 to 92.6 degrees (77.4 to 83.1 before).
+
 After the changes
 -----------------
 
@@ -287,6 +315,12 @@ as is the locked offset row (at most 8 mV).
 
 The new layout numbers the core's devices in another order, so the mismatch draws of the core's
 devices in sample 5 are not those of the first cut's sample 5, and its offsets before trim differ.
+The schematic core keeps its order, so the same sample was also run by hand on the schematic core
+before and after the changes (the run folders' decks with the core's subcircuit swapped). Before,
+the offset read 1.46 mV during the first step, the search ended at code 31 with 0.827 mV and
+``settle_mv`` was 3.69 mV. After, the settled offset before trim was 1.21 mV, the search ended at
+code 31 with 0.826 mV and ``settle_mv`` was 0.28 mV. On this draw the first decision falls the
+same way with and without the undershoot, so both runs reach the same code.
 The plot compares the two responses. Its lower panel is centred on the final level of the second
 run. The plot is written by ``flerm/search_plot.py`` from the ``search.txt`` of each run folder
 (the first cut's run wrote only a raw file, which ngspice converted to the same format):
