@@ -15,7 +15,7 @@ rclk clks clk 50
 xcomp vdd 0 rdy clk inp inn q nb pb flerm_comp
 
 * search: after decision k the input moves by span/2^(k+1) against the decision, in a 10 ns window
-* starting 10 ns after the clock falls, so it is still by the next decision
+* starting 10 ns after the clock falls, so the inputs have settled by the next decision
 vwin win 0 pulse(0 1 {tfirst + 10n} 1n 1n 9n 100n {steps})
 cstate state 0 1p
 bstate 0 state i = 1p * v(win) / 10n * {span} * exp(-0.6931472 * (floor((time - {tfirst}) / 100n) + 1))

@@ -79,7 +79,7 @@ xcmoutp OAP fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 
 * miller compensation
-* 1.1 kohm with 17.5 pf puts the zero near 7 mhz, on the feedback factor's pole from cb and cc,
+* 1.1 kohm with 17.5 pf puts the zero near 8 mhz, on the feedback factor's pole from cb and cc,
 * so a dac step settles without the slow tail that a zero near 20 mhz left
 * 3.5 pf across it ends the phase boost near 40 mhz, so the loop also holds without the aux quad
 xrzp gp zp VSS rppd w=2u l=8.325u

@@ -102,7 +102,7 @@ The DAC's own nodes were not the slow part. Every bias node of the DAC was withi
 level before the search 40 ns after each step (doc/notes/flerm_dac.rst). The TIA's nodes were.
 The feedback factor of the differential loop falls above a pole near 7 MHz, where Cb (seen across
 both summing nodes through the auxiliary quad) and the Gm's Cc load the summing nodes. The Miller
-network's zero, at about 1 / (Cc (Rz - 1/gm2) + Rz Cz), sat near 19 MHz with Rz of 510 ohm and Cz
+network's zero, at about 1 / (2 pi (Cc (Rz - 1/gm2) + Rz Cz)), sat near 19 MHz with Rz of 510 ohm and Cz
 of 5.8 pF. Between the two, the loop gain fell at 40 dB a decade and crossed unity at 12 MHz at
 ss_cold, and the closed loop left a slowly decaying part of every step, with the same time
 constant as the Miller node (zp, zn) that carried it.
@@ -185,7 +185,7 @@ Without Cb the step still had its slow part, which points at the op-amp's own ne
 the auxiliary path. A larger Rz moves the zero down onto the feedback factor's pole, and a smaller
 Cz keeps the phase boost up to the loop's new crossover. Both the zero and the pole are products of
 rppd and cap_cmim, so they move together over the corners. Rz is now 8.325 um of rppd (about
-1.1 kohm) and Cz 48.3 um square (3.5 pF). The stab bench on the schematic then gives 93.1, 89.1 and
+1.1 kohm) and Cz 48.3 um square (3.5 pF), which puts the zero near 8 MHz. The stab bench on the schematic then gives 93.1, 89.1 and
 97.2 degrees at tt, ss_cold and ff_hot, with the differential loop crossing unity at 26, 18 and
 34 MHz (12 MHz at ss_cold before).
 
