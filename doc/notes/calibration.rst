@@ -183,16 +183,17 @@ there, for the 32-LSB step (79.5 mV) and the 16-LSB step (39.7 mV):
 
 Without Cb the step still had its slow part, which points at the op-amp's own network rather than
 the auxiliary path. A larger Rz moves the zero down onto the feedback factor's pole, and a smaller
-Cz keeps the phase boost up to the loop's new crossover. Both the zero and the pole are products of
-rppd and cap_cmim, so they move together over the corners. Rz is now 8.325 um of rppd (about
-1.1 kohm) and Cz 48.3 um square (3.5 pF), which puts the zero near 8 MHz. The stab bench on the schematic then gives 93.1, 89.1 and
-97.2 degrees at tt, ss_cold and ff_hot, with the differential loop crossing unity at 26, 18 and
-34 MHz (12 MHz at ss_cold before).
+Cz keeps the phase boost up to the loop's new crossover. Too small a Cz left a second undershoot
+after the decision: with 1.02 kohm and 2.9 pF the 16-LSB step was 0.10 mV off at 50 ns but up to
+0.60 mV off between 50 and 100 ns, against 0.23 mV at most with the chosen values. Both the zero
+and the pole are products of rppd and cap_cmim, so they move together over the corners. Rz is now
+8.325 um of rppd (about 1.1 kohm) and Cz 48.3 um square (3.5 pF), which puts the zero near 8 MHz.
 
 The same Rz raises the op-amp's gain above the zero to about gm1 Rz, and without the auxiliary
 quad, where the feedback factor stays high, the loop crosses near 250 MHz. On the scratch copy
-without the auxiliary quad and Cb the margin at tt fell from 72.9 to 54.0 degrees (44 to 50
-degrees with 2.6 pF). That netlist only serves the iip3aux comparison, and no row reads its margin.
+without the auxiliary quad and Cb the margin at tt fell from 72.9 to 54.0 degrees (48.7 degrees at
+tt and 43.5 at ss_cold with Cz of 2.6 pF, stab on the schematic). That netlist only serves the
+iip3aux comparison, and no row reads its margin.
 
 On the extracted core (``signoff sim signoff/flerm.toml stab --corner CORNER``, commit a10697f) the
 margins are:
