@@ -113,7 +113,7 @@ Compensation
 A scratch deck that forces the codes 000000, 100000, 010000 and 011000 at the DAC 200 ns apart,
 with the LO running, separates the TIA's response from the search. It was run at ss_cold without
 mismatch on scratch copies of the core schematic (``signoff sim`` with the library's schematic
-folder as a variable). The schematic copy matched the extracted core to 0.05 mV. The columns give
+folder as a variable). On the unchanged schematic the errors below came within 0.05 mV of the extracted core's. The columns give
 the error at 50 ns and the change from 50 to 100 ns, each a level over the LO period that ends
 there, for the 32-LSB step (79.5 mV) and the 16-LSB step (39.7 mV):
 
