@@ -108,5 +108,7 @@ the window is now 100 to 200 ns and the run stops 205 ns after DONE instead of 3
 With the shorter window, the comparator clocked from RDY onwards and the resting code, the offset
 runs of commit b325991 took 2.83 CPU minutes each at tt and 2.73 at ff_hot (user time of
 ``signoff sim ... --samples 8 -j 2`` over eight runs, beside four to six other simulations on the
-machine). The copy at ss_cold, with 100 ns more to run and about 70 more nodes saved, took 3.2. No
-run of the deck before the change was timed beside them, so the saving is not measured.
+machine). The copy at ss_cold, with 100 ns more to run and about 70 more nodes saved, took 3.2.
+Run one after the other at tt without mismatch, the deck with the 200 ns window took 3.10 CPU
+minutes and the deck as committed 3.00, with the same figures, so the shorter window saves about
+3 % and the calibration's clock periods with the LO running still set the cost.
