@@ -16,7 +16,7 @@ Power and enable
 
 The comparator's EN input is wired to RDY in ``cells/flerm_analog.spice``. RDY is low whenever EN
 is low, so the comparator is off with the IP, and it is biased from the moment the bias is good,
-about 200 ns before the first decision. In the first cut EN came from HALF, and the preamplifier
+over 250 ns before the first decision. In the first cut EN came from HALF, and the preamplifier
 was still settling from power-up at the first decision, 50 ns later (doc/notes/calibration.rst).
 The latch is clocked on every CLK period after RDY, and its output is used only while HALF is high.
 Its kickback after DONE is small: from 100 to 300 ns after DONE in ss_cold sample 5 of the offset
