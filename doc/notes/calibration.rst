@@ -193,7 +193,11 @@ The same Rz raises the op-amp's gain above the zero to about gm1 Rz, and without
 quad, where the feedback factor stays high, the loop crosses near 250 MHz. On the scratch copy
 without the auxiliary quad and Cb the margin at tt fell from 72.9 to 54.0 degrees (48.7 degrees at
 tt and 43.5 at ss_cold with Cz of 2.6 pF, stab on the schematic). That netlist only serves the
-iip3aux comparison, and no row reads its margin.
+iip3aux comparison, and no row reads its margin. The higher loop gain there also suppresses more of
+the RF+LO residue at the summing nodes, so the comparison narrows: ``signoff sim signoff/flerm.toml
+iip3aux --corner tt`` (extracted core, commit a10697f) gives +10.06 dBm with the auxiliary quad and
++4.15 dBm without it, 5.92 dB apart, against +9.80 dBm and 8.37 dB in the README. The gain in the
+same run is 15.50 dB with the auxiliary quad.
 
 On the extracted core (``signoff sim signoff/flerm.toml stab --corner CORNER``, commit a10697f) the
 margins are:
