@@ -282,9 +282,10 @@ and both post-trim windows, ``--samples 8 -j 2``, extracted core, commit a10697f
      - 0.663
      - 0.263
 
-No run ends further from zero than it started. The largest trimmed offset, 1.64 mV in sample 7,
-is half an LSB (1.19 mV) plus the comparator's offset in that sample. The copy read the post-trim offset
-over 100 to 300 ns after DONE. The deck as committed reads it over 100 to 200 ns, which the copy
+Every run that left code 100000 ended nearer zero than it started, and those that kept it read
+the same offset within 0.003 mV before and after. The largest trimmed offset, 1.64 mV in sample 7,
+is half an LSB (1.19 mV) plus the comparator's offset in that sample. The copy read the post-trim
+offset over 100 to 300 ns after DONE. The deck as committed reads it over 100 to 200 ns, which the copy
 also printed, within 0.0005 mV of the values above (doc/notes/benches.rst).
 
 Over the three corners, with tt and ff_hot from the deck as committed (``signoff sim
@@ -326,7 +327,8 @@ the offset read 1.46 mV during the first step, the search ended at code 31 with 
 ``settle_mv`` was 3.69 mV. After, the settled offset before trim was 1.21 mV, the search ended at
 code 31 with 0.826 mV and ``settle_mv`` was 0.28 mV. On this draw the first decision falls the
 same way with and without the undershoot, so both runs reach the same code.
-The plot compares the two responses. Its lower panel is centred on the final level of the second
+
+The plot compares the two extracted runs of sample 5. Its lower panel is centred on the final level of the second
 run. The plot is written by ``flerm/search_plot.py`` from the ``search.txt`` of each run folder
 (the first cut's run wrote only a raw file, which ngspice converted to the same format):
 
