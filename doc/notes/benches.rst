@@ -112,3 +112,25 @@ IIP3 moves by +0.07 to +0.09 dB, within 0.1 dB at every corner, and the gain of 
 by -0.03 dB. Without the auxiliary quad at tt the IIP3 moves from +1.436 to +1.395 dBm, so
 iip3_gain_db reads 8.474 dB against 8.367 dB. The deck now keeps the 200 ps bound, which saves
 about 3 minutes a run, or about 11 minutes over the four runs of a whole check.
+
+Offset deck after the resting code
+----------------------------------
+
+With the code resting at 100000, the deck reads ``offset_pre_mv`` over the four LO periods that end
+2 ns before HALF rises, on an output that has settled on that code since RDY. It used to read
+30 to 48 ns after HALF rose, 2 ns before the first decision, on the output's response to the first
+step. The deck also writes the differential output, CLK, HALF and the supply to ``search.txt``,
+from which ``flerm.post offset`` takes ``settle_mv`` (doc/notes/calibration.rst).
+
+The post-trim window was 200 ns, from 100 to 300 ns after DONE. A copy of the deck printed the
+offset over 100 to 200 ns beside it in the same runs (ss_cold, 8 samples, extracted core, commit
+a10697f). The two differed by at most 0.0005 mV in every sample, against the 0.05 mV allowed, so
+the window is now 100 to 200 ns and the run stops 205 ns after DONE instead of 305 ns.
+
+With the shorter window, the comparator clocked from RDY onwards and the resting code, the offset
+runs of commit b325991 took 2.83 CPU minutes each at tt and 2.73 at ff_hot (user time of
+``signoff sim ... --samples 8 -j 2`` over eight runs, beside four to six other simulations on the
+machine). The copy at ss_cold, with 100 ns more to run and about 70 more nodes saved, took 3.2.
+Run one after the other at tt without mismatch, the deck with the 200 ns window took 3.10 CPU
+minutes and the deck as committed 3.00, with the same figures, so the shorter window saves about
+3 % and the calibration's clock periods with the LO running still set the cost.
