@@ -28,7 +28,8 @@ xgm vdd 0 rfp rfn xp xn cms cms nb pb pre pq flerm_gm
 xlo vdd 0 en lop lon lo lob flerm_lo
 xcore vdd 0 xp xn lo lob sump sumn outp outn outp outn nb pb flerm_core
 xdac vdd 0 en d0 d1 d2 d3 d4 d5 half sump sumn nb pb ibias flerm_dac
-xcomp vdd 0 half clk outp outn cmp nb pb flerm_comp
+* comparator powered from rdy, as in the ip
+xcomp vdd 0 rdy clk outp outn cmp nb pb flerm_comp
 * running quad seen from the summing nodes at the IF, noiseless
 rquad sump sumn {rq} noisy=0
 iinj sump sumn dc 0 ac {ainj}

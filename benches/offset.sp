@@ -8,7 +8,6 @@ xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .include cells/flerm_analog.spice
 * reltol of 1e-3 moved the offsets by under 0.01 mV against 1e-4 and runs 2.7 times faster
 .option reltol=1e-3
-.csparam vdd_bench={vdd}
 .save v(outp) v(outn) v(done) v(xdut.half) v(xdut.rdy) v(clk) v(vdd)
 .save v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 .control
@@ -41,19 +40,12 @@ let offset_pre_mv = abs(prep - pren) * 1000
 let offset_mv = abs(postp - postn) * 1000
 print offset_pre_mv offset_mv
 
-* trim code at the dac inputs
-let half = 0.5 * vdd_bench
-meas tran code5 find v(xdut.d5) at=$&tpost2
-meas tran code4 find v(xdut.d4) at=$&tpost2
-meas tran code3 find v(xdut.d3) at=$&tpost2
-meas tran code2 find v(xdut.d2) at=$&tpost2
-meas tran code1 find v(xdut.d1) at=$&tpost2
-meas tran code0 find v(xdut.d0) at=$&tpost2
-let trim_code = 32*(code5 gt half) + 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
-print trdy trim_code
+print trdy
 
-* output, clock and half for settle_mv, which the post takes from the six decisions
+* output, clock and half for settle_mv, which the post takes from the six decisions, and the
+* dac inputs for the trim code
 let out_diff = v(outp) - v(outn)
 wrdata search.txt out_diff v(clk) v(xdut.half) v(vdd)
+wrdata code.txt v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(vdd)
 .endc
 .end

@@ -11,7 +11,7 @@ xdut vdd 0 en ibias rfp rfn lop lon clk outp outn done flerm
 .include cells/flerm_analog.spice
 * reltol of 1e-3 gave the gain bench's figure to 0.001 dB against 1e-4
 .option reltol=1e-3
-.save v(outp) v(outn) v(rfp) v(rfn) v(done)
+.save v(outp) v(outn) v(rfp) v(rfn) v(done) v(vdd)
 .save v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 .control
 * the gain moves with the largest step, by 0.033 dB at 0.2 ns against a fixed 50 ps step and by
@@ -28,16 +28,8 @@ meas tran donelevel find v(done) at=1.2u
 let done = donelevel gt 0.5 * vdd_bench
 print done
 
-* trim code at the dac inputs
-let half = 0.5 * vdd_bench
-meas tran code5 find v(xdut.d5) at=1.2u
-meas tran code4 find v(xdut.d4) at=1.2u
-meas tran code3 find v(xdut.d3) at=1.2u
-meas tran code2 find v(xdut.d2) at=1.2u
-meas tran code1 find v(xdut.d1) at=1.2u
-meas tran code0 find v(xdut.d0) at=1.2u
-let trim_code = 32*(code5 gt half) + 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
-print trim_code
+* dac inputs for the trim code, which the post reads
+wrdata code.txt v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(vdd)
 
 * no waves, and so no gain, unless the search finished
 if done

@@ -180,3 +180,15 @@ def decision_settling(time, out, clock, busy, supply, period, decisions=6):
         levels = [mean_level(time, out, edge - period, period, step) for edge in (decision, after[0])]
         largest = max(largest, abs(levels[1] - levels[0]))
     return largest
+
+
+def code_word(bits, supply):
+    """The trim code from the DAC's inputs, most significant bit first, each taken at its last point.
+    A bit between 20 % and 80 % of the supply is neither level, so it fails."""
+    code = 0
+    for bit in bits:
+        level = float(bit[-1]) / supply
+        if 0.2 < level < 0.8:
+            raise MeasureError(f"a code bit sits at {level:.2f} of the supply, neither low nor high")
+        code = 2 * code + (level >= 0.8)
+    return code

@@ -35,6 +35,7 @@ def nf(folder):
 
 
 def whole(folder):
+    trim_code(folder)
     if not (folder / "waves.txt").is_file():
         raise measure.MeasureError("no waves.txt: the deck writes it only once DONE stands before the tone")
     time, (out, pins) = measure.read_waves(folder / "waves.txt", 2)
@@ -51,7 +52,13 @@ def startup(folder):
     print(f"settle_ns = {max(settle) * 1e9:.3f}")
 
 
+def trim_code(folder):
+    time, (*bits, supply) = measure.read_waves(folder / "code.txt", 7)
+    print(f"trim_code = {measure.code_word(bits, float(supply[-1]))}")
+
+
 def offset(folder):
+    trim_code(folder)
     time, (out, clock, busy, supply) = measure.read_waves(folder / "search.txt", 4)
     value = measure.decision_settling(time, out, clock, busy, float(supply[-1]), period=1 / 100e6)
     print(f"settle_mv = {value * 1e3:.4f}")

@@ -194,7 +194,28 @@ def test_settle_time_ignores_lo_ripple():
     assert settled == pytest.approx(99e-9, abs=12e-9)
 
 
-def test_whole_without_waves_gives_no_gain(tmp_path, capsys):
+def test_whole_without_waves_gives_no_gain(tmp_path, capsys, code_file):
     from flerm import post
+    code_file(tmp_path / "code.txt", 31)
     assert post.main(["whole", "--dir", str(tmp_path)]) == 2
-    assert "gain_db" not in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "trim_code = 31" in out
+    assert "gain_db" not in out
+
+
+@pytest.mark.parametrize("code", [0b100110, 0b011001, 0, 63])
+def test_trim_code_read_most_significant_first(tmp_path, code, code_file):
+    time, (*bits, supply) = measure.read_waves(code_file(tmp_path / "code.txt", code), 7)
+    assert measure.code_word(bits, float(supply[-1])) == code
+
+
+def test_trim_code_bit_between_levels_fails():
+    bits = [np.array([1.2])] * 5 + [np.array([0.6])]
+    with pytest.raises(measure.MeasureError):
+        measure.code_word(bits, 1.2)
+
+
+def test_trim_code_without_its_file_fails(tmp_path):
+    from flerm import post
+    with pytest.raises(measure.MeasureError):
+        post.trim_code(tmp_path)

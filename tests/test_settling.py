@@ -76,7 +76,8 @@ def test_run_cut_before_the_last_period_ends_fails():
         measure.decision_settling(time, out, clock, busy, VDD, period=10e-9)
 
 
-def test_offset_post_prints_settle(tmp_path, capsys):
+def test_offset_post_prints_settle(tmp_path, capsys, code_file):
+    code_file(tmp_path / "code.txt", 33)
     time, out, clock, busy = search()
     supply = np.full_like(time, VDD)
     columns = [out, clock, busy, supply]
@@ -84,6 +85,7 @@ def test_offset_post_prints_settle(tmp_path, capsys):
     post.offset(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_mv"]) == pytest.approx(expected(STEPS[0]) * 1e3, rel=0.03)
+    assert printed["trim_code"] == "33"
 
 
 def test_offset_post_without_waves_fails(tmp_path, capsys):
