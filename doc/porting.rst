@@ -46,9 +46,12 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
      - 0.95 of the pin voltage reaches the gates; 10 pF gave 0.87.
    * - Miller capacitor of the TIA
      - (none given)
-     - 17.5 pF per side, four 54 um MIM units, with 513 ohm and 5.8 pF in its zero network
+     - 17.5 pF per side, four 54 um MIM units, with 1.1 kohm and 3.5 pF in its zero network (first
+       513 ohm and 5.8 pF)
      - The first stage carries 1.5 mA for the noise budget, so its transconductance and the
        compensation grew with it (doc/notes/flerm_core.rst). Split in four for the same MIM rule.
+       The zero moved from near 19 MHz to near 8 MHz, below the feedback factor's pole, so that a
+       trim step settles within a quarter LSB by the next decision (doc/notes/calibration.rst).
    * - TIA input pair
      - (none given)
      - 1260 um, l 0.5 um, 126 fingers per side

@@ -104,6 +104,16 @@ Every loop's phase at 1 kHz is within 0.25 degrees of 0 (the bench's margins and
 the phase at unity differ by 0.07 to 0.23 degrees), so the margins read the same when the stab
 bench changes to the absolute phase of the loop gain.
 
+The Miller zero moved later, for the calibration's settling (doc/notes/calibration.rst). With Rz of
+510 ohm and Cz of 5.8 pF the zero sat near 19 MHz, above the feedback factor's pole near 7 MHz that
+Cb and Cc set, so a DAC step undershot by about 5 % and recovered with a slow tail. Rz is now
+1.1 kohm (l 8.325 um, xrzp and xrzn) and Cz 3.5 pF (48.3 um plates, xczp and xczn), which puts the
+zero near 8 MHz. The loops with the new values (``signoff sim signoff/flerm.toml stab --corner
+CORNER``, extracted core, commit a10697f) are 90.3, 96.5 and 92.1 degrees for the differential loop
+and 51.8, 48.6 and 57.4 degrees for its CM loop at tt, ss_cold and ff_hot. The CM loop lost 2.5
+degrees at ss_cold. The core's own configuration gives tia_pm_core of 88.5 to 92.6 degrees (77.4 to
+83.1 before).
+
 Start-up after the first-stage change
 -------------------------------------
 
