@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -30,25 +31,39 @@ def header(corner):
     ])
 
 
-def spiceinit(folder):
-    osdi = pdk_root() / "osdi"
+class SpiceError(RuntimeError):
+    pass
+
+
+def spiceinit(folder, osdi=()):
+    """The start-up file of a run folder: the kit's compiled models, as signoff loads them, and any
+    of the project's own."""
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"):
-        lines.append(f"osdi {osdi / name}")
+    lines += [f"osdi {path}" for path in sorted((pdk_root() / "osdi").glob("*.osdi"))]
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SpiceError(f"no compiled model {path}")
+        lines.append(f"osdi {path}")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(deck_text, folder, name="run", timeout=1200):
+def run_ngspice(deck_text, folder, name="run", timeout=1200, osdi=(), scan=False):
+    """Run one deck in batch mode in its own folder and return its standard output. A non-zero exit
+    raises SpiceError, and so, with scan, does an error line or a 'timestep too small' in the log,
+    because ngspice can end a failed analysis with exit status 0."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, osdi)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
+        raise SpiceError("ngspice is not on PATH")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, timeout=timeout)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}: see {name}.log")
+        raise SpiceError(f"ngspice failed in {folder}: see {name}.log")
+    if scan and re.search(r"(?mi)^\s*(error|fatal)|timestep too small", log):
+        raise SpiceError(f"ngspice reported an error in {folder}: see {name}.log")
     return result.stdout
