@@ -1,10 +1,19 @@
 """Fits of the model's parameters to block simulations, and the listings they are read from."""
+import math
 from pathlib import Path
 
 import numpy as np
 
+from flerm import measure
+from flerm.measure import MeasureError
 
-class FitError(ValueError):
+
+# outputs below this are taken as the op-amp's small-signal gain
+SMALL_SWING = 0.1
+LIMIT_REACH = 1.6
+
+
+class FitError(MeasureError):
     pass
 
 
@@ -49,6 +58,27 @@ def cubic(v, i, span):
     return float(coefficients[1]), float(coefficients[3])
 
 
+def gm_surface(vg, vd, i, span):
+    """g1, g3, go1, go3, g21 and g12 of i = g1 vg + g3 vg^3 + go1 vd + go3 vd^3 + g21 vg^2 vd
+    + g12 vg vd^2 + ..., the third-order Taylor terms of a fifth-order fit in both voltages over
+    |vg|, |vd| <= span. Near triode the drain voltage moves the transconductance, so the cross
+    terms carry IM3 of their own."""
+    vg, vd, i = (np.asarray(values, float) for values in (vg, vd, i))
+    inside = (np.abs(vg) <= span * (1 + 1e-9)) & (np.abs(vd) <= span * (1 + 1e-9))
+    levels = np.unique(np.round(vd[inside] / span, 6))
+    if len(levels) < 5 or levels.min() > -0.9 or levels.max() < 0.9:
+        raise FitError(f"the drain sweep does not cover +/-{span} with five levels or more")
+    for level in levels:
+        gate = vg[inside][np.isclose(vd[inside] / span, level, atol=1e-6)]
+        if len(gate) < 9 or gate.min() > -0.9 * span or gate.max() < 0.9 * span:
+            raise FitError(f"the gate sweep does not cover +/-{span} with nine points at each drain level")
+    terms = [(a, b) for a in range(6) for b in range(6) if a + b <= 5]
+    rows = np.column_stack([vg[inside] ** a * vd[inside] ** b for a, b in terms])
+    coefficients = dict(zip(terms, np.linalg.lstsq(rows, i[inside], rcond=None)[0]))
+    names = {"g1": (1, 0), "g3": (3, 0), "go1": (0, 1), "go3": (0, 3), "g21": (2, 1), "g12": (1, 2)}
+    return {name: float(coefficients[term]) for name, term in names.items()}
+
+
 def one_pole(frequency, gain, low, high):
     """A0 and fp of A0 / (1 + j f / fp) fitted to a complex gain: 1/A is linear in f, fitted
     over low <= f <= high with each point weighted by |A| so that the error is relative."""
@@ -77,10 +107,128 @@ def slope(x, y):
 
 
 def at(frequency, grid, values):
-    """A complex response at one frequency, interpolated in log frequency."""
+    """A response at one frequency, interpolated in log frequency; complex if the listing is."""
     grid = np.asarray(grid, float)
     if not grid[0] <= frequency <= grid[-1]:
-        raise FitError(f"{frequency:.4g} Hz lies outside the listing")
-    values = np.asarray(values, complex)
-    x = np.log(grid)
-    return complex(np.interp(np.log(frequency), x, values.real) + 1j * np.interp(np.log(frequency), x, values.imag))
+        raise FitError(f"{frequency:.4g} Hz lies outside the listing ({grid[0]:.4g} to {grid[-1]:.4g} Hz)")
+    values = np.asarray(values)
+    x, point = np.log(grid), np.log(frequency)
+    if np.iscomplexobj(values):
+        return complex(np.interp(point, x, values.real) + 1j * np.interp(point, x, values.imag))
+    return float(np.interp(point, x, values))
+
+
+def limited(drive, headroom, knee):
+    """The op-amp output for a drive already scaled by its small-signal gain, as the model has it."""
+    drive = np.asarray(drive, float)
+    return drive / (1 + np.abs(drive / headroom) ** knee) ** (1 / knee)
+
+
+def output_limit(vin, vout, reach=LIMIT_REACH):
+    """Headroom and knee of the op-amp output from its DC transfer with the loop closed, vin across
+    the summing nodes and vout across the outputs. The drive is vin scaled by the small-signal gain
+    about the output's zero, and the law of `limited` is fitted where the gain is still at least
+    1/reach of that, because beyond it the first stage leaves its linear range too."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if len(vin) != len(vout) or len(vin) < 20:
+        raise FitError("the transfer needs twenty points or more")
+    small = np.abs(vout) <= SMALL_SWING
+    if small.sum() < 5 or vout[small].min() > -0.5 * SMALL_SWING or vout[small].max() < 0.5 * SMALL_SWING:
+        raise FitError(f"the transfer has too few points within +/-{SMALL_SWING} V of zero output")
+    slope_fit, offset = np.polyfit(vout[small], vin[small], 1)
+    if slope_fit >= 0:
+        raise FitError("the op-amp does not invert about zero output")
+    drive = (vin - offset) / slope_fit
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = drive / vout
+    used = (np.abs(vout) > SMALL_SWING) & np.isfinite(ratio) & (ratio >= 1) & (ratio <= reach)
+    if used.sum() < 8 or ratio[np.isfinite(ratio) & (np.abs(vout) > SMALL_SWING)].max() < reach:
+        raise FitError(f"the transfer does not compress to 1/{reach:g} of its gain")
+    magnitude, ratio = np.abs(drive[used]), ratio[used]
+    best = None
+    for knee in np.arange(1.5, 12.0, 0.01):
+        # (drive / vout)^knee = 1 + (drive / headroom)^knee, linear in headroom^-knee
+        excess = ratio ** knee - 1
+        scale = np.sum(magnitude ** knee * excess) / np.sum(magnitude ** (2 * knee))
+        if scale <= 0:
+            continue
+        headroom = scale ** (-1 / knee)
+        error = np.sum((ratio * (1 + (magnitude / headroom) ** knee) ** (-1 / knee) - 1) ** 2)
+        if best is None or error < best[0]:
+            best = (error, headroom, knee)
+    if best is None:
+        raise FitError("no headroom fits the transfer")
+    return {"gain": float(-1 / slope_fit), "offset": float(offset), "headroom": float(best[1]),
+            "knee": float(best[2]), "rms": float(np.sqrt(best[0] / len(ratio)))}
+
+
+def crossings(time, values, level):
+    """Times where values cross level, rising and falling, interpolated linearly."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+
+
+def commutation_scale(time, lo, lob, drive, gate, conductance, start=0.0, level=0.8):
+    """vlo of s = tanh(V(LO,LOB) / vlo) such that the model's split s between a quad's two paths
+    passes from -level to +level in the time the transistors' does, with the bench's LO drive
+    V(LO,LOB) and its slope at the zero crossings. The transistors' split is
+    (g(LO) - g(LOB)) / (g(LO) + g(LOB)) of one switch's conductance g against its gate voltage."""
+    time, lo, lob, drive = (np.asarray(values, float) for values in (time, lo, lob, drive))
+    gate, conductance = np.asarray(gate, float), np.asarray(conductance, float)
+    if len(gate) < 10 or np.any(np.diff(gate) <= 0) or conductance.max() <= 0:
+        raise FitError("the switch conductance is not a sweep of the gate voltage")
+    kept = time >= start
+    time, lo, lob, drive = time[kept], lo[kept], lob[kept], drive[kept]
+    if len(time) < 16:
+        raise FitError("the gate waveforms hold too few points after their start")
+    on, off = (np.interp(np.clip(values, gate[0], gate[-1]), gate, np.maximum(conductance, 0))
+               for values in (lo, lob))
+    split = (on - off) / np.maximum(on + off, 1e-30)
+
+    durations = []
+    centre, rising = crossings(time, split, 0.0)
+    upper, _ = crossings(time, split, level)
+    lower, _ = crossings(time, split, -level)
+    for moment, up in zip(centre, rising):
+        before = (lower if up else upper)[(lower if up else upper) < moment]
+        after = (upper if up else lower)[(upper if up else lower) > moment]
+        if len(before) and len(after):
+            durations.append(after[0] - before[-1])
+    if len(durations) < 2:
+        raise FitError(f"fewer than two edges of the split pass +/-{level:g}")
+
+    zero, _ = crossings(time, drive, 0.0)
+    slopes = [abs(np.interp(moment, time, np.gradient(drive, time))) for moment in zero]
+    if len(slopes) < 2 or min(slopes) <= 0:
+        raise FitError("the LO drive has fewer than two edges")
+    return float(np.mean(durations) * np.mean(slopes) / (2 * np.arctanh(level)))
+
+
+def im3_dbc(time, out, f1, f2, start, length, step=1e-9):
+    """The larger IM3 product at 2 f1 - f2 and 2 f2 - f1 relative to the mean of the two tones,
+    in dB, from a waveform that holds both tones at their own frequencies."""
+    grid, samples = measure.window(np.asarray(time, float), np.asarray(out, float), start, length, step)
+    tones = [measure.tone(grid, samples, frequency, length) for frequency in (f1, f2)]
+    products = [measure.tone(grid, samples, frequency, length) for frequency in (2 * f1 - f2, 2 * f2 - f1)]
+    if min(tones) <= 0:
+        raise FitError("a tone is missing from the waveform")
+    return measure.db(max(products)) - (measure.db(tones[0]) + measure.db(tones[1])) / 2
+
+
+def matched_scale(evaluate, target, first, ratio=1.05, tolerance=0.05, limit=8):
+    """The scale x > 0 at which evaluate(x) meets target within tolerance, by secant steps in
+    log x from first and first * ratio; evaluate must be monotonic near the answer."""
+    points = [(math.log(first), evaluate(first))]
+    points.append((math.log(first * ratio), evaluate(first * ratio)))
+    for _ in range(limit):
+        (x0, y0), (x1, y1) = points[-2:]
+        if abs(y1 - target) <= tolerance:
+            return math.exp(x1)
+        if y1 == y0:
+            raise FitError("the figure does not move with the scale")
+        # at most a factor of two a step, so that one poor secant cannot run away
+        x2 = x1 + max(-math.log(2), min(math.log(2), (target - y1) * (x1 - x0) / (y1 - y0)))
+        points.append((x2, evaluate(math.exp(x2))))
+    raise FitError(f"the scale has not met {target:.3g} in {limit} steps (last {points[-1][1]:.3g})")

@@ -4,6 +4,7 @@ import re
 
 import numpy as np
 
+from flerm.fit import at
 from flerm.measure import MeasureError, read_waves
 
 BOLTZMANN = 1.380649e-23
@@ -54,12 +55,6 @@ def referred(listing):
     rf, _ = split_sources(listing)
     transfer = listing["onoise_spectrum"] / listing["inoise_spectrum"]
     return rf / transfer ** 2
-
-
-def at(frequency, grid, values):
-    if not grid[0] <= frequency <= grid[-1]:
-        raise MeasureError(f"{frequency:.4g} Hz lies outside the listing ({grid[0]:.4g} to {grid[-1]:.4g} Hz)")
-    return float(np.interp(np.log(frequency), np.log(grid), values))
 
 
 def noise_factor(rf_phases, baseband_phases, h_grid, h_mag, zt_grid, zt_mag, flo, fif=1e6):
