@@ -1,84 +1,45 @@
 """The model bench: block simulations of the Gm stage and the core give the parameters of
-model/flerm.va at one corner, the model runs the band, and its gain and held-phase transfer
-are compared with the transistors."""
+model/flerm.va at one corner, the model runs the band, and its gain, IIP3 and held-phase transfer
+are printed beside the transistors' own runs."""
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from flerm import fit, iip3aux, measure
+from flerm import fit, iip3aux, kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "flerm.osdi"
-KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FIXTURE = ROOT / "benches" / "fixture.inc"
+HELD = ROOT / "benches" / "dut_held.inc"
 
-# commutation scale, with the 100 ps bench edges a transition of about 25 ps
-VLO = 0.15
-GCM = 1e-3
 # the gate swing of two -15 dBm tones peaks near 0.15 V
 GM_SPAN = 0.2
 # the op-amp's pole is fitted where the summing node's impedance sets the current split
 POLE_LOW, POLE_HIGH = 1e5, 3e8
+# differential current into the summing nodes, enough to drive the outputs into their rails
+TIA_SWEEP = 1.4e-3
+# drain common mode moved about its operating point
+CM_SWEEP = 0.02
 BAND = (48, 100, 200, 500, 860)
 GAIN_ONLY = (70, 150, 300, 700)
 XFER_MHZ = 197.5
-
-BENCH = """
-vsup vdd 0 {vdd}
-ibias 0 ibias 50u
-"""
-
-HELD = """
-ven en 0 {vdd}
-vd5 d5 0 {vdd}
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
-vhalf half 0 0
-vclk clk 0 0
-vlop lop 0 {vdd}
-vlon lon 0 0
-rsp rfp 0 50
-rsn rfn 0 50
-rsh rfp rfn 100
-cloadp outp 0 2p
-cloadn outn 0 2p
-rload outp outn 10k
-xdut vdd 0 en ibias rfp rfn lop lon clk outp outn outp outn cms cms
-+ d0 d1 d2 d3 d4 d5 half cmp rdy flerm_analog
-"""
+# the window of benches/gain.sp, which the transistor gain is read over
+GAIN_START, GAIN_LENGTH = 0.5e-6, 0.8e-6
+BAND_START, BAND_LENGTH = 0.5e-6, 2e-6
+# two IF tones of current into the summing nodes, each near the output tone of the iip3 bench
+TONE_CURRENT = 0.35e-3
+TONE_MHZ = (2.5, 3.5)
+TONE_START, TONE_LENGTH = 0.5e-6, 2e-6
+# the part of the commutation counted as its transition; the first LO period is left out
+EDGE_LEVEL = 0.8
+EDGE_PERIODS = 3
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def spiceinit(folder, model=False):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ngbehavior=hsa"]
-    lines += [f"osdi {osdi / name}" for name in KIT_OSDI]
-    if model:
-        if not OSDI.is_file():
-            raise BenchError(f"no compiled model {OSDI}: run make model")
-        lines.append(f"osdi {OSDI}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def simulate(folder, name, text, model=False):
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder, model)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)|timestep too small", log):
-        raise BenchError(f"ngspice failed in {folder / name}.sp, see its log")
-    return log
 
 
 def printed(log, name):
@@ -88,9 +49,85 @@ def printed(log, name):
     return float(match[1])
 
 
-def transistor_deck(title, header, netlist, body):
-    return "\n".join([title, f".include {header}", f".include {netlist}",
-                      f".include {ROOT / 'cells' / 'flerm_analog.spice'}", body, ".end", ""])
+def run(folder, name, text, model=False):
+    return kit.run_ngspice(text, folder, name, osdi=(OSDI,) if model else (), scan=True)
+
+
+def bench_lines(path, parameters=None):
+    """A deck's lines with its includes from benches/ read in and the others made absolute, so that
+    nothing is left relative to the run folder; parameters replaces its .param prf1 line."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        include = re.match(r"(?i)\.include\s+(\S+)", line)
+        if include:
+            lines += bench_lines(ROOT / include[1]) if include[1].startswith("benches/") \
+                else [f".include {ROOT / include[1]}"]
+        elif parameters and line.startswith(".param prf1"):
+            lines.append(parameters)
+        else:
+            lines.append(line)
+    return lines
+
+
+def fixture(**values):
+    settings = {"prf1": -30, "prf2": -300, "frf1": 100e6, "frf2": 101e6, "flo": 97.5e6, "flo2": 97.5e6,
+                "loswitch": 1, "lodc": 0, "lostart": 0, "rfstart": 0, "acrf": 0}
+    settings.update(values)
+    return ".param " + " ".join(f"{name}={value}" if isinstance(value, str) else f"{name}={value:.10g}"
+                                for name, value in settings.items())
+
+
+def held_deck(title, header, netlist, body, **values):
+    """The whole analog chain in the bench fixture with the RF silent and the LO held: high at DC,
+    and for a transient low from the start, its edges put off past the run."""
+    settings = dict(prf1=-300, lodc="{vdd}", lostart=1, loswitch=1)
+    settings.update(values)
+    return "\n".join([title, f".include {header}", f".include {netlist}", fixture(**settings),
+                      *bench_lines(FIXTURE), *bench_lines(HELD), body, ".end", ""])
+
+
+def tone_lines(plus, minus):
+    return [f"itone{number} {minus} {plus} dc 0 sin(0 {TONE_CURRENT:.6g} {mhz}e6)"
+            for number, mhz in enumerate(TONE_MHZ, 1)] + [
+        ".control", f"tran 1n {TONE_START + TONE_LENGTH:.6g} 0 2n", "set numdgt=15",
+        "wrdata tones.txt v(outp)-v(outn)", ".endc"]
+
+
+def tone_im3(folder):
+    time, (out,) = measure.read_waves(folder / "tones.txt", 1)
+    return fit.im3_dbc(time, out, TONE_MHZ[0] * 1e6, TONE_MHZ[1] * 1e6, TONE_START, TONE_LENGTH)
+
+
+def transistor_tones(folder, header, netlist):
+    """IM3 of the closed TIA with the LO held, from two IF tones of current into its summing nodes."""
+    run(folder, "core_tones", held_deck("core with the lo held, two if tones", header, netlist,
+                                        "\n".join(tone_lines("xdut.sump", "xdut.sumn"))))
+    return tone_im3(folder)
+
+
+def model_tones(folder, parameters, vdd):
+    text = "\n".join([
+        "flerm model, two if tones", f".param vdd={vdd}", fixture(prf1=-300, lostart=1, loswitch=1),
+        *bench_lines(FIXTURE), "rbiasload ibias 0 1k", "rclkload clk 0 1meg",
+        model_card(parameters), "nmix rfp rfn lop lon xp xn sump sumn outp outn flerm",
+        ".option reltol=1e-4 trtol=1", *tone_lines("sump", "sumn"), ".end", ""])
+    run(folder, "run", text, model=True)
+    return tone_im3(folder)
+
+
+def tia_headroom(folder, parameters, vdd, target):
+    """The headroom at which the model's closed TIA gives the transistors' IF IM3, starting from the
+    DC fit. The knee stays the DC fit's."""
+    steps = iter(range(1, 100))
+    return fit.matched_scale(
+        lambda headroom: model_tones(folder / f"model_tones_{next(steps)}", dict(parameters, headroom=headroom), vdd),
+        target, parameters["headroom"])
+
+
+def block_deck(title, header, netlist, body):
+    """Blocks of the netlist on the fixture's supply-free part: bias current, RF source, LO and load."""
+    return "\n".join([title, f".include {header}", f".include {netlist}", fixture(prf1=-300),
+                      *bench_lines(FIXTURE), "vsup vdd 0 {vdd}", body, ".end", ""])
 
 
 def subckt_lines(netlist_text, name):
@@ -112,6 +149,7 @@ def subckt_lines(netlist_text, name):
 PASSIVES = {
     "rf": ("flerm_core", "outp", "sump", "rppd"),
     "cf": ("flerm_core", "outp", "sump", "cap_cmim"),
+    "rs": ("flerm_core", "sump", "vss", "rppd"),
     "cb": ("flerm_core", "ap", "sump", "cap_cmim"),
     "cc": ("flerm_gm", "dp", "xp", "cap_cmim"),
     "cin": ("flerm_gm", "gp", "rfp", "cap_cmim"),
@@ -146,11 +184,14 @@ def passives_deck(header, netlist_text):
 
 
 def read_passives(folder, header, netlist_text):
-    log = simulate(folder, "passives", passives_deck(header, netlist_text))
+    log = run(folder, "passives", passives_deck(header, netlist_text))
     return {name: printed(log, name) for name in PASSIVES}
 
 
 GM_FIXTURE = """
+* the fixture's output load has no block to drive here
+vholdp outp 0 0
+vholdn outn 0 0
 xbias vdd 0 vdd ibias rdy nb pb pre_open pq_open flerm_bias
 vpre pre 0 0
 vpq pq 0 {vdd}
@@ -160,12 +201,13 @@ xgm vdd 0 rfp rfn xp xn cms cms nb pb pre pq flerm_gm
 
 def gm_block(folder, header, netlist):
     """Gate ratio and bias from an .op and .ac with the pins driven and XP/XN held, then the
-    cubic fits from .dc sweeps with the gates and drains forced about that bias."""
-    first = transistor_deck("gm stage, bias and gate ratio", header, netlist, BENCH + GM_FIXTURE + """
+    branch current's terms from a .dc sweep of both the gate and the drain difference, and the
+    drains' common-mode conductance, with the gates and drains forced about that bias."""
+    first = block_deck("gm stage, bias and gate ratio", header, netlist, GM_FIXTURE + """
 vrp rfp 0 dc 0 ac 0.5
 vrn rfn 0 dc 0 ac -0.5
-vxp xp 0 {xcm}
-vxn xn 0 {xcm}
+vxp xp 0 0.32
+vxn xn 0 0.32
 .control
 op
 let vgq = v(xgm.gp)
@@ -175,18 +217,17 @@ print vdq
 ac lin 1 100e6 100e6
 let ratio = mag(v(xgm.gp) - v(xgm.gn))
 print ratio
-.endc""".replace("{xcm}", "0.32"))
-    log = simulate(folder, "gm_bias", first)
+.endc""")
+    log = run(folder, "gm_bias", first)
     vgq, vdq, ratio = (printed(log, name) for name in ("vgq", "vdq", "ratio"))
 
-    second = transistor_deck("gm stage, forced gates and drains", header, netlist, BENCH + GM_FIXTURE + f"""
-rsp rfp 0 50
-rsn rfn 0 50
+    second = block_deck("gm stage, forced gates and drains", header, netlist, GM_FIXTURE + f"""
 rxp xp xcm 1g
 rxn xn xcm 1g
 vxcm xcm 0 0.32
 vgq gq 0 {vgq}
-vdq dq 0 {vdq}
+vdq dqa 0 {vdq}
+vvc dq dqa dc 0
 vvg vgd 0 dc 0
 vvd vdd2 0 dc 0 ac 1
 egp xgm.gp gq vgd 0 0.5
@@ -196,29 +237,35 @@ edn ndn dq vdd2 0 -0.5
 vmp xgm.dp ndp 0
 vmn xgm.dn ndn 0
 .control
-dc vvg -0.3 0.3 0.01
+dc vvg -0.3 0.3 0.02 vvd -{GM_SPAN} {GM_SPAN} {GM_SPAN / 4}
 let branch = (i(vmn) - i(vmp)) / 2
-wrdata gm_gate.txt branch
-dc vvd -0.3 0.3 0.01
-let branch = (i(vmn) - i(vmp)) / 2
-wrdata gm_drain.txt branch
+set numdgt=12
+wrdata gm_surface.txt branch v(vdd2)
+dc vvc -{CM_SWEEP} {CM_SWEEP} {CM_SWEEP / 4}
+let common = (i(vmp) + i(vmn)) / 2
+wrdata gm_common.txt common
 ac lin 1 100e6 100e6
 let cd = imag(-i(vmp) / 0.5) / (2 * pi * 100e6)
 print cd
 .endc""")
-    log = simulate(folder, "gm_forced", second)
-    v, (branch,) = fit.read_listing(folder / "gm_gate.txt", 1)
-    g1, g3 = fit.cubic(v, branch, GM_SPAN)
-    v, (branch,) = fit.read_listing(folder / "gm_drain.txt", 1)
-    go1, go3 = fit.cubic(v, branch, GM_SPAN)
-    return {"g1": g1, "g3": g3, "go1": go1, "go3": go3, "cd": printed(log, "cd"), "gate_ratio": ratio}
+    log = run(folder, "gm_forced", second)
+    gate, (branch, drain) = fit.read_listing(folder / "gm_surface.txt", 2)
+    terms = fit.gm_surface(gate, drain, branch, GM_SPAN)
+    # the source's current flows out of each drain, so the drains draw its negative
+    v, (common,) = fit.read_listing(folder / "gm_common.txt", 1)
+    gcm = -fit.slope(v, common)
+    if gcm <= 0:
+        raise BenchError(f"the drains' common-mode conductance is {gcm:.3g} S, not positive")
+    return dict(terms, gcm=gcm, cd=printed(log, "cd"), gate_ratio=ratio)
 
 
 def core_block(folder, header, netlist):
-    """Switch resistance and output offset from an .op and .dc with the LO held, the op-amp's gain
-    from an .ac of its output over its summing nodes, and the stray at XP/XN with both quads off."""
-    held = transistor_deck("core with the lo held", header, netlist, BENCH + HELD + """
+    """With the LO held: the switch resistance and output offset from an .op and .dc, the output
+    stage's limit from a .dc of the closed TIA, and the op-amp's gain from an .ac of its output
+    over its summing nodes. With both quads off: the stray at XP/XN."""
+    held = held_deck("core with the lo held", header, netlist, f"""
 ixd xdut.xn xdut.xp dc 0
+itia xdut.sumn xdut.sump dc 0
 isp 0 xdut.sump dc 0 ac 0.5
 isn 0 xdut.sumn dc 0 ac -0.5
 .control
@@ -230,70 +277,110 @@ print xcm
 dc ixd -40u 40u 10u
 let drop = (v(xdut.xp) - v(xdut.xn)) - (v(xdut.sump) - v(xdut.sumn))
 wrdata core_drop.txt drop
+dc itia -{TIA_SWEEP} {TIA_SWEEP} {TIA_SWEEP / 100}
+let vin = v(xdut.sump) - v(xdut.sumn)
+let vout = v(outp) - v(outn)
+set numdgt=12
+wrdata core_limit.txt vin vout
 ac dec 20 1k 1g
 let gain = -(v(outp) - v(outn)) / (v(xdut.sump) - v(xdut.sumn))
 wrdata core_gain.txt gain
 .endc""")
-    log = simulate(folder, "core_held", held)
+    log = run(folder, "core_held", held)
     vos, xcm = printed(log, "vos"), printed(log, "xcm")
     current, (drop,) = fit.read_listing(folder / "core_drop.txt", 1)
     ron = fit.slope(current, drop) / 2
+    _, (vin, vout) = fit.read_listing(folder / "core_limit.txt", 2)
+    limit = fit.output_limit(vin, vout)
     frequency, (gain,) = fit.read_listing(folder / "core_gain.txt", 1)
     a0, fp = fit.one_pole(frequency, gain, POLE_LOW, POLE_HIGH)
 
-    off = "\n".join([
-        "core with both quads off", f".include {header}", f".include {netlist}", BENCH, f"""
+    off = block_deck("core with both quads off", header, netlist, f"""
 ven en 0 {{vdd}}
+vloff loff 0 0
 xbias vdd 0 en ibias rdy nb pb pre pq flerm_bias
-xlo vdd 0 en lop lon lo lob flerm_lo
-vlop lop 0 0
-vlon lon 0 0
+xlo vdd 0 en loff loff lo lob flerm_lo
 xcore vdd 0 xp xn lo lob sump sumn outp outn outp outn nb pb flerm_core
 xdac vdd 0 en 0 0 0 0 0 vdd 0 sump sumn nb pb ibias flerm_dac
 vxp xp 0 dc {xcm} ac 0.5
 vxn xn 0 dc {xcm} ac -0.5
-cloadp outp 0 2p
-cloadn outn 0 2p
-rload outp outn 10k
 .control
 ac lin 1 100e6 100e6
 let cx = imag(-i(vxp) / 0.5) / (2 * pi * 100e6)
 print cx
-.endc""", ".end", ""])
-    log = simulate(folder, "core_off", off)
-    return {"ron": ron, "vos": vos, "a0": a0, "fp": fp, "cx": printed(log, "cx"),
-            "gain_grid": frequency, "gain": gain}
+.endc""")
+    log = run(folder, "core_off", off)
+    return {"ron": ron, "vos": vos, "a0": a0, "fp": fp, "cx": printed(log, "cx"), "xcm": xcm,
+            "headroom": limit["headroom"], "knee": limit["knee"], "gain_grid": frequency, "gain": gain}
 
 
-def cb_pole(ron, cb, rf, cf, grid, gain):
+def switch_block(folder, header, netlist, vdd, xcm):
+    """The commutation scale vlo. A .dc of the core with one gate swept gives a switch's conductance
+    against its gate voltage, and a transient of the LO drivers from the bench's LO gives the gate
+    voltages at the switches; together they give the split between the quad's two paths over an
+    edge, whose transition the model's tanh must take as long to make."""
+    sweep = block_deck("switch conductance against gate voltage", header, netlist, f"""
+ven en 0 {{vdd}}
+xbias vdd 0 en ibias rdy nb pb pre pq flerm_bias
+xcore vdd 0 xp xn lo lob sump sumn outp outn outp outn nb pb flerm_core
+xdac vdd 0 en 0 0 0 0 0 vdd 0 sump sumn nb pb ibias flerm_dac
+vgate lo 0 dc 0
+vgateb lob 0 dc 0
+vxp xp 0 {xcm + 0.005}
+vxn xn 0 {xcm - 0.005}
+.control
+dc vgate 0 {vdd} {vdd / 120}
+let conductance = -i(vxp) / (v(xp) - v(sump))
+wrdata switch_g.txt conductance
+.endc""")
+    run(folder, "switch_g", sweep)
+    gate, (conductance,) = fit.read_listing(folder / "switch_g.txt", 1)
+
+    edge = block_deck("lo drivers into the core", header, netlist, f"""
+ven en 0 {{vdd}}
+xbias vdd 0 en ibias rdy nb pb pre pq flerm_bias
+xlo vdd 0 en lop lon lo lob flerm_lo
+xcore vdd 0 xp xn lo lob sump sumn outp outn outp outn nb pb flerm_core
+xdac vdd 0 en 0 0 0 0 0 vdd 0 sump sumn nb pb ibias flerm_dac
+vxp xp 0 {xcm}
+vxn xn 0 {xcm}
+.control
+tran 1p {EDGE_PERIODS / 97.5e6:.6g} 0 2p
+set numdgt=15
+wrdata lo_gates.txt v(lo) v(lob) v(lop)-v(lon)
+.endc""")
+    run(folder, "lo_gates", edge)
+    time, (lo, lob, drive) = measure.read_waves(folder / "lo_gates.txt", 3)
+    return fit.commutation_scale(time, lo, lob, drive, gate, conductance, start=1 / 97.5e6, level=EDGE_LEVEL)
+
+
+def cb_pole(ron, cb, rf, cf, grid, gain, tolerance=1e-6, limit=50):
     """The corner of Cb with R0 = 2 (Ron + Zin), where Zin = Zf / (1 + A) is the TIA's input
     impedance a side from the simulated op-amp gain; |R0| meets 1 / (2 pi f Cb) there."""
     frequency = 40e6
-    for _ in range(20):
+    for _ in range(limit):
         zf = 1 / (1 / rf + 2j * math.pi * frequency * cf)
         zin = zf / (1 + fit.at(frequency, grid, gain))
         r0 = abs(2 * (ron + zin))
-        frequency = 1 / (2 * math.pi * r0 * cb)
-    return frequency, r0, abs(zin)
+        following = 1 / (2 * math.pi * r0 * cb)
+        if abs(following - frequency) <= tolerance * frequency:
+            return following, r0, abs(zin)
+        # the plain step overshoots by nearly its own size when the op-amp is weak
+        frequency = math.sqrt(frequency * following)
+    raise BenchError(f"the Cb corner has not settled in {limit} steps (last {frequency / 1e6:.4g} MHz)")
+
+
+MODEL_NAMES = ("cin", "rg", "cg", "g1", "g3", "go1", "go3", "g21", "g12", "gcm", "cd", "cc", "cx", "ron", "vlo",
+               "cb", "rf", "cf", "rs", "a0", "fp", "vos", "headroom", "knee")
 
 
 def model_card(parameters, aux=1):
-    names = ("cin", "rg", "cg", "g1", "g3", "go1", "go3", "gcm", "cd", "cc", "cx", "ron", "vlo",
-             "cb", "rf", "cf", "a0", "fp", "vos")
-    values = " ".join(f"{name}={parameters[name]:.6g}" for name in names)
+    values = " ".join(f"{name}={parameters[name]:.6g}" for name in MODEL_NAMES)
     return f".model flerm flerm_model ({values} aux={aux})"
 
 
-def fixture(**values):
-    settings = {"prf1": -30, "prf2": -300, "frf1": 100e6, "frf2": 101e6, "flo": 97.5e6, "flo2": 97.5e6,
-                "loswitch": 1, "lodc": 0, "lostart": 0, "rfstart": 0, "acrf": 0}
-    settings.update(values)
-    return ".param " + " ".join(f"{name}={value:.10g}" for name, value in settings.items())
-
-
-def model_tran(folder, name, parameters, vdd, frf, two_tone):
-    """Gain and, for two tones, IIP3 of the model through the bench's own source, LO and load,
-    over the same 2 us window after 0.5 us as the transistor benches."""
+def model_waves(folder, name, parameters, vdd, frf, two_tone):
+    """The model through the bench's own source, LO and load, as (time, output, pins)."""
     flo = frf - 2.5e6
     # a coarser step leaves a numerical floor near -70 dBc in the IF bins, and linear resampling
     # of the pins reads low below 100 points an RF period
@@ -302,7 +389,7 @@ def model_tran(folder, name, parameters, vdd, frf, two_tone):
         f"flerm model, {frf / 1e6:g} MHz", f".param vdd={vdd}",
         fixture(prf1=-15 if two_tone else -30, prf2=-15 if two_tone else -300, frf1=frf, frf2=frf + 1e6,
                 flo=flo, flo2=flo),
-        f".include {ROOT / 'benches' / 'fixture.inc'}",
+        *bench_lines(FIXTURE),
         "rbiasload ibias 0 1k", "rclkload clk 0 1meg",
         model_card(parameters),
         "nmix rfp rfn lop lon xp xn sump sumn outp outn flerm",
@@ -310,60 +397,57 @@ def model_tran(folder, name, parameters, vdd, frf, two_tone):
         ".control", f"tran 10p 2.5u 0.45u {step:.4g}",
         "set numdgt=15",
         "wrdata waves.txt v(outp)-v(outn) v(rfp)-v(rfn)", ".endc", ".end", ""])
-    run = folder / name
-    simulate(run, "run", text, model=True)
-    time, (out, pins) = measure.read_waves(run / "waves.txt", 2)
+    folder = folder / name
+    run(folder, "run", text, model=True)
+    time, (out, pins) = measure.read_waves(folder / "waves.txt", 2)
+    return time, out, pins
+
+
+def model_tran(folder, name, parameters, vdd, frf, two_tone):
+    """Gain and, for two tones, IIP3 of the model over the band window."""
+    time, out, pins = model_waves(folder, name, parameters, vdd, frf, two_tone)
+    flo = frf - 2.5e6
     if two_tone:
-        figures = measure.two_tone(time, out, pins, frf, frf + 1e6, flo, -15.0, start=0.5e-6, length=2e-6)
+        figures = measure.two_tone(time, out, pins, frf, frf + 1e6, flo, -15.0, start=BAND_START,
+                                   length=BAND_LENGTH)
         return figures["gain_db"], figures["iip3_dbm"]
-    return measure.conversion_gain(time, out, pins, frf, flo, start=0.5e-6, length=2e-6), None
+    return measure.conversion_gain(time, out, pins, frf, flo, start=BAND_START, length=BAND_LENGTH), None
+
+
+def model_gain(folder, parameters, vdd):
+    """The model's gain at 100 MHz over the transistor gain bench's own window."""
+    time, out, pins = model_waves(folder, "model_100", parameters, vdd, 100e6, False)
+    return measure.conversion_gain(time, out, pins, 100e6, 97.5e6, start=GAIN_START, length=GAIN_LENGTH)
 
 
 def model_xfer(folder, parameters, vdd, aux):
     text = "\n".join([
-        "flerm model, held-phase transfer", f".param vdd={vdd}", model_card(parameters, aux),
-        "nmix rfp rfn lo lob xp xn sump sumn outp outn flerm",
-        "rsp rfp 0 50", "rsn rfn 0 50", "rsh rfp rfn 100",
-        "vlo lo 0 {vdd}", "vlob lob 0 0", "ixd xn xp dc 0 ac 1",
-        "cloadp outp 0 2p", "cloadn outn 0 2p", "rload outp outn 10k",
+        "flerm model, held-phase transfer", f".param vdd={vdd}", fixture(prf1=-300, lodc="{vdd}"),
+        *bench_lines(FIXTURE), "rbiasload ibias 0 1k", "rclkload clk 0 1meg",
+        model_card(parameters, aux), "nmix rfp rfn lop lon xp xn sump sumn outp outn flerm",
+        "ixd xn xp dc 0 ac 1",
         ".control", f"ac lin 1 {XFER_MHZ}e6 {XFER_MHZ}e6",
         "let xfer = db((v(sump) - v(sumn)) / (v(xp) - v(xn)))", "print xfer", ".endc", ".end", ""])
-    return printed(simulate(folder, f"model_xfer_aux{aux}", text, model=True), "xfer")
+    return printed(run(folder, f"model_xfer_aux{aux}", text, model=True), "xfer")
 
 
 def transistor_xfer(folder, header, netlist, name):
-    text = transistor_deck("held-phase transfer", header, netlist, BENCH + HELD + f"""
+    text = held_deck("held-phase transfer", header, netlist, f"""
 ixd xdut.xn xdut.xp dc 0 ac 1
 .control
 ac lin 1 {XFER_MHZ}e6 {XFER_MHZ}e6
 let xfer = db((v(xdut.sump) - v(xdut.sumn)) / (v(xdut.xp) - v(xdut.xn)))
 print xfer
 .endc""")
-    return printed(simulate(folder, name, text), "xfer")
-
-
-def bench_lines(path, parameters=None):
-    """A bench deck's lines after its title, with its includes read in from the project, so that
-    no path is left relative to the run folder; parameters replaces its .param line."""
-    lines = []
-    for line in Path(path).read_text().split("\n"):
-        include = re.match(r"(?i)\.include\s+(\S+)", line)
-        if include:
-            lines += bench_lines(ROOT / include[1], None)[1:] if include[1].startswith("benches/") \
-                else [f".include {ROOT / include[1]}"]
-        elif parameters and line.startswith(".param prf1"):
-            lines.append(parameters)
-        else:
-            lines.append(line)
-    return lines
+    return printed(run(folder, name, text), "xfer")
 
 
 def transistor_gain(folder, header, netlist):
-    run = folder / "transistor_gain"
-    simulate(run, "run", "\n".join(["transistor gain at 100 MHz", f".include {header}",
-                                     f".include {netlist}", *bench_lines(ROOT / "benches" / "gain.sp")[1:]]))
-    time, (out, pins) = measure.read_waves(run / "waves.txt", 2)
-    return measure.conversion_gain(time, out, pins, 100e6, 97.5e6, start=0.5e-6, length=0.8e-6)
+    folder = folder / "transistor_gain"
+    run(folder, "run", "\n".join(["transistor gain at 100 MHz", f".include {header}",
+                                  f".include {netlist}", *bench_lines(ROOT / "benches" / "gain.sp")[1:]]))
+    time, (out, pins) = measure.read_waves(folder / "waves.txt", 2)
+    return measure.conversion_gain(time, out, pins, 100e6, 97.5e6, start=GAIN_START, length=GAIN_LENGTH)
 
 
 def main():
@@ -373,6 +457,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist_text = netlist.read_text()
     blocks = folder / "blocks"
+    failures = (BenchError, kit.SpiceError, measure.MeasureError)
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             gain_run = pool.submit(transistor_gain, folder, header, netlist)
@@ -380,40 +465,36 @@ def main():
             parameters = read_passives(blocks, header, netlist_text)
             parameters.update(gm_block(blocks, header, netlist))
             core = core_block(blocks, header, netlist)
+            parameters["vlo"] = switch_block(blocks, header, netlist, vdd, core["xcm"])
+            im3_transistor = transistor_tones(blocks, header, netlist)
             no_aux = folder / "without_aux.spice"
             no_aux.write_text(iip3aux.without_aux(netlist_text))
             xfer_transistor = {1: transistor_xfer(blocks, header, netlist, "xfer_aux1"),
                                0: transistor_xfer(blocks, header, no_aux, "xfer_aux0")}
             transistor_gain_db = gain_run.result()
-    except (BenchError, fit.FitError, measure.MeasureError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 2
 
-    parameters.update({name: core[name] for name in ("ron", "vos", "a0", "fp")})
-    parameters["cg"] = parameters["cin"] * (1 / parameters["gate_ratio"] - 1)
-    parameters["cx"] = core["cx"] + parameters["cwire"]
-    parameters.update({"vlo": VLO, "gcm": GCM})
-    pole, r0, zin = cb_pole(parameters["ron"], parameters["cb"], parameters["rf"], parameters["cf"],
-                            core["gain_grid"], core["gain"])
+        parameters.update({name: core[name] for name in ("ron", "vos", "a0", "fp", "headroom", "knee")})
+        parameters["cg"] = parameters["cin"] * (1 / parameters["gate_ratio"] - 1)
+        parameters["cx"] = core["cx"] + parameters["cwire"]
+        parameters["headroom_dc"] = parameters["headroom"]
+        parameters["headroom"] = tia_headroom(blocks, parameters, vdd, im3_transistor)
+        im3_model = model_tones(blocks / "model_tones", parameters, vdd)
+        pole, r0, zin = cb_pole(parameters["ron"], parameters["cb"], parameters["rf"], parameters["cf"],
+                                core["gain_grid"], core["gain"])
 
-    try:
-        runs = [(frf, True) for frf in BAND] + [(frf, False) for frf in (100,) + GAIN_ONLY]
+        runs = [(frf, True) for frf in BAND] + [(frf, False) for frf in GAIN_ONLY]
         with ThreadPoolExecutor(max_workers=2) as pool:
-            results = list(pool.map(lambda run: model_tran(folder, f"model_{run[0]}{'_two' if run[1] else ''}",
-                                                           parameters, vdd, run[0] * 1e6, run[1]), runs))
-            xfer_model = {aux: model_xfer(blocks, parameters, vdd, aux) for aux in (1, 0)}
-    except (BenchError, measure.MeasureError) as error:
+            gain_model = pool.submit(model_gain, folder, parameters, vdd)
+            results = list(pool.map(lambda item: model_tran(folder, f"model_{item[0]}{'_two' if item[1] else ''}",
+                                                            parameters, vdd, item[0] * 1e6, item[1]), runs))
+            gain_model_db = gain_model.result()
+        xfer_model = {aux: model_xfer(blocks, parameters, vdd, aux) for aux in (1, 0)}
+    except failures as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
 
-    band = {}
-    for (frf, two_tone), (gain_db, iip3_dbm) in zip(runs, results):
-        if two_tone:
-            band[frf] = [gain_db, iip3_dbm]
-    gain_model_db = results[len(BAND)][0]
-    rows = sorted([(frf, gain, iip3) for frf, (gain, iip3) in band.items()]
-                  + [(frf, result[0], None) for (frf, two_tone), result in zip(runs, results)
-                     if not two_tone and frf != 100])
+    band = {frf: iip3 for (frf, two_tone), (_, iip3) in zip(runs, results) if two_tone}
+    rows = sorted((frf, gain, iip3) for (frf, _), (gain, iip3) in zip(runs, results))
     with open(folder / "band.csv", "w") as out:
         out.write("frequency_mhz,gain_db,iip3_dbm\n")
         for frf, gain, iip3 in rows:
@@ -424,12 +505,15 @@ def main():
             out.write(f"{name},{value:.6g}\n")
 
     gains = [gain for _, gain, _ in rows]
-    for name in ("g1", "g3", "go1", "go3", "cd", "cg", "cx", "ron", "a0", "fp", "vos", "rf", "cf", "cb", "cc", "cin"):
+    for name in ("g1", "g3", "go1", "go3", "g21", "g12", "gcm", "cd", "cg", "cx", "ron", "vlo", "a0", "fp", "vos",
+                 "headroom_dc", "headroom", "knee", "rf", "cf", "rs", "cb", "cc", "cin"):
         print(f"param_{name} = {parameters[name]:.6g}")
+    print(f"tia_im3_transistor_dbc = {im3_transistor:.4f}")
+    print(f"tia_im3_model_dbc = {im3_model:.4f}")
     print(f"r0_ohm = {r0:.3f}")
     print(f"zin_ohm = {zin:.3f}")
     for frf in BAND:
-        print(f"iip3_{frf}_dbm = {band[frf][1]:.4f}")
+        print(f"iip3_{frf}_dbm = {band[frf]:.4f}")
     print(f"flat_db = {max(gains) - min(gains):.4f}")
     print(f"gain_model_db = {gain_model_db:.4f}")
     print(f"gain_transistor_db = {transistor_gain_db:.4f}")

@@ -13,6 +13,8 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
     parameter real g3 = -0.05;
     parameter real go1 = 1e-3;
     parameter real go3 = 0;
+    parameter real g21 = 0;
+    parameter real g12 = 0;
     parameter real gcm = 1e-3 from [0:inf);
     parameter real cd = 2e-12 from [0:inf);
     parameter real cc = 59e-12 from (0:inf);
@@ -23,15 +25,18 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
     parameter real cb = 25e-12 from (0:inf);
     parameter real rf = 700 from (0:inf);
     parameter real cf = 5.7e-12 from [0:inf);
+    parameter real rs = 1e12 from (0:inf);
     parameter real a0 = 300 from (0:inf);
     parameter real fp = 1e6 from (0:inf);
     parameter real vos = 0;
+    parameter real headroom = 1e3 from (0:inf);
+    parameter real knee = 4 from [1:inf);
 
     // keeps dp/dn, xp/xn and ap/an from floating at DC
     localparam real gleak = 1e-9;
     localparam real rout = 1;
 
-    real vg, vd, vcm, s, ga, gb, vin, vod;
+    real vg, vd, vcm, s, ga, gb, vin, drive, swing, vod;
 
     analog begin
         // input coupling and gate bias
@@ -43,7 +48,8 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
         // gm stage
         vg = V(gp, gn);
         vd = V(dp, dn);
-        I(dp, dn) <+ g1 * vg + g3 * vg * vg * vg + go1 * vd + go3 * vd * vd * vd;
+        I(dp, dn) <+ g1 * vg + g3 * vg * vg * vg + go1 * vd + go3 * vd * vd * vd
+            + g21 * vg * vg * vd + g12 * vg * vd * vd;
 
         // drains
         vcm = (V(dp) + V(dn)) / 2;
@@ -78,12 +84,18 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
         // tia op-amp, one pole
         vin = V(sump, sumn) - vos;
         I(y) <+ V(y) - vin + ddt(V(y)) / (2 * `M_PI * fp);
-        vod = -a0 * V(y);
+        drive = -a0 * V(y);
+
+        // class-ab output limit; the floor keeps the power's derivative finite at zero drive
+        swing = sqrt(drive * drive + 1e-12);
+        vod = drive / pow(1 + pow(swing / headroom, knee), 1 / knee);
         I(outp) <+ (V(outp) - vod / 2) / rout;
         I(outn) <+ (V(outn) + vod / 2) / rout;
 
-        // feedback
+        // feedback and summing node sinks
         I(outp, sump) <+ V(outp, sump) / rf + cf * ddt(V(outp, sump));
         I(outn, sumn) <+ V(outn, sumn) / rf + cf * ddt(V(outn, sumn));
+        I(sump) <+ V(sump) / rs;
+        I(sumn) <+ V(sumn) / rs;
     end
 endmodule

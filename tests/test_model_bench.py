@@ -12,6 +12,7 @@ X3 OUTP SUMP cap_cmim l=61.9u w=61.9u
 X4 ap SUMP cap_cmim l=64.5u w=64.5u
 X5 an SUMN cap_cmim l=64.5u w=64.5u
 Cw1 ap SUMP 9e-15
+X6 SUMP VSS VSS rppd l=18.55u w=6u
 .ends flerm_core
 .subckt flerm_gm VDD VSS RFP RFN XP XN CMS CMG NB PB PRE PQ
 xccp dp XP cap_cmim w=70u l=70u m=8
@@ -24,7 +25,8 @@ xcpxp XP VSS cparasitic c=100f
 
 def test_passives_take_each_group_once():
     deck = model.passives_deck("header.spice", NETLIST)
-    assert deck.count(" rppd ") == 3
+    assert deck.count(" rppd ") == 4
+    assert "xrs1 trs 0 0 rppd l=18.55u w=6u" in deck
     assert "xrf1 trf 0 0 rppd" in deck and "xrf2 trf 0 0 rppd" in deck
     assert "xcb1 tcb 0 cap_cmim" in deck and "xcb2" not in deck
     assert "xcc1 tcc 0 cap_cmim w=70u l=70u m=8" in deck
@@ -54,3 +56,28 @@ def test_printed_value_missing_fails():
     assert model.printed("vos = -1.75e-03\n", "vos") == pytest.approx(-1.75e-3)
     with pytest.raises(model.BenchError):
         model.printed("vos = \n", "vos")
+
+
+def test_cb_pole_that_does_not_settle_fails():
+    # an input impedance rising as f^3 puts the damped step on a two-cycle about 30 MHz
+    grid = np.logspace(6, 9, 6001)
+    cb, rf, cf, corner = 25e-12, 700.0, 5.7e-12, 30e6
+    zin = grid ** 3 / (4 * math.pi * cb * corner ** 4)
+    zf = 1 / (1 / rf + 2j * math.pi * grid * cf)
+    with pytest.raises(model.BenchError, match="settled"):
+        model.cb_pole(0.0, cb, rf, cf, grid, zf / zin - 1)
+
+
+def test_compare_reads_the_supply_and_refuses_other_folders(tmp_path):
+    from flerm import compare
+    run = tmp_path / "ss_cold"
+    run.mkdir()
+    (run / "header.spice").write_text("* ss_cold\n.temp -40\n.param vdd=1.14\n")
+    assert compare.supply_of(run) == pytest.approx(1.14)
+    (run / "header.spice").write_text("* ss_cold\n.temp -40\n")
+    with pytest.raises(model.BenchError, match="vdd"):
+        compare.supply_of(run)
+    other = tmp_path / "iip3"
+    other.mkdir()
+    with pytest.raises(model.BenchError, match="not a model run folder"):
+        compare.compare([other])

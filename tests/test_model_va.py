@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from flerm import measure
+from flerm import fit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "flerm.osdi"
@@ -295,3 +295,47 @@ def test_drain_cubic_shows_the_aux_benefit_above_the_cb_corner(tmp_path, osdi):
         for frf in (48e6, 200e6, 860e6)))
     for frf in (200e6, 860e6):
         assert figures[frf, 1.0] > figures[frf, 0.0] + 2
+
+
+def limit_transfer(folder, osdi, headroom, knee):
+    """The model's TIA alone at DC, a differential current swept into the summing nodes."""
+    params = dict(TYPICAL, headroom=headroom, knee=knee)
+    body = "\n".join([
+        "flerm_model output limit at DC",
+        model_card(params),
+        "vlo lo 0 dc 1.2",
+        "n1 0 0 lo 0 xp xn sp sn op on mix",
+        "itia sn sp dc 0",
+        ".control",
+        "set numdgt=15",
+        "dc itia -3m 3m 25u",
+        "wrdata limit.txt v(sp)-v(sn) v(op)-v(on)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run(folder, "limit", body, osdi)
+    _, (vin, vout) = fit.read_listing(folder / "limit.txt", 2)
+    return fit.output_limit(vin, vout)
+
+
+def test_output_limit_is_the_one_fitted(tmp_path, osdi):
+    # the same fit that reads the transistors' closed TIA must give back the model's own law
+    found = limit_transfer(tmp_path, osdi, 1.1, 3.5)
+    print(f"\nheadroom 1.1 V, knee 3.5 given; {found['headroom']:.4f} V, {found['knee']:.3f} read, "
+          f"gain {found['gain']:.2f}")
+    assert found["headroom"] == pytest.approx(1.1, rel=0.01)
+    assert found["knee"] == pytest.approx(3.5, rel=0.02)
+    assert found["gain"] == pytest.approx(TYPICAL["a0"], rel=0.01)
+
+
+def test_output_limit_sets_the_iip3(tmp_path, osdi):
+    # with a linear Gm the output limit alone sets IIP3, and half the headroom lowers it further
+    linear = dict(TYPICAL, g3=0.0, go3=0.0)
+    plain = two_tone_run(tmp_path / "plain", osdi, linear)["iip3_dbm"]
+    wide = two_tone_run(tmp_path / "wide", osdi, dict(linear, headroom=1.1, knee=3.5))["iip3_dbm"]
+    narrow = two_tone_run(tmp_path / "narrow", osdi, dict(linear, headroom=0.55, knee=3.5))["iip3_dbm"]
+    print(f"\nIIP3 at 100 MHz: {plain:+.2f} dBm linear, {wide:+.2f} with 1.1 V headroom, "
+          f"{narrow:+.2f} with 0.55 V")
+    assert wide < plain - 1
+    assert narrow < wide - 3
