@@ -75,10 +75,12 @@ slow-ramp: all
 crossings: all
 	$(PYTHON) -m flerm.crossings --out $(BUILD)/crossings
 
-# gain and IIP3 of the model against the transistors at 48 and 860 MHz, typical corner, outside CI
-model-compare: all
-	signoff sim signoff/flerm.toml model --corner tt --out $(BUILD)/model_compare
-	$(PYTHON) -m flerm.compare --run $(BUILD)/model_compare/spec/model/tt
+# the model against the transistors' two-tone deck at 48, 100 and 860 MHz at tt and 100 MHz at the
+# other corners, outside CI; the model bench runs two ngspice processes of its own, so -j 1
+MODEL_COMPARE := $(BUILD)/model_compare
+model-compare: setup model extract
+	signoff sim signoff/flerm.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_COMPARE)
+	$(PYTHON) -m flerm.compare --out $(MODEL_COMPARE)/compare.csv $(addprefix $(MODEL_COMPARE)/spec/model/,tt ss_cold ff_hot)
 
 # from the last sign-off run, named for the plots and the table, e.g. RUN="signoff run of commit abc1234"
 datasheet: setup
