@@ -13,11 +13,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
+from flerm import compare  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_FILES = [ROOT / "signoff" / "flerm.limits.toml", ROOT / "signoff" / "flerm_core.limits.toml"]
 PROJECT_FILE = ROOT / "signoff" / "flerm.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 BAND_HEADER = ["frequency_mhz", "gain_db", "iip3_dbm"]
+COMPARE_HEADER = compare.HEADER
 WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([1-9][0-9]*))?$")
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 WIDTH_INCHES, DPI = 6.4, 100
@@ -280,16 +283,51 @@ def save(figure, path, label):
     plt.close(figure)
 
 
-def plot_band(path, band, by_name, label, core):
+def read_compare(path):
+    """The transistor points of the model comparison at tt, as (frequency, gain, IIP3)."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != COMPARE_HEADER:
+        raise DatasheetError(f"{path}:1: header is not {','.join(COMPARE_HEADER)}")
+    points = []
+    for line_number, fields in enumerate(lines[1:], start=2):
+        try:
+            if len(fields) != len(COMPARE_HEADER):
+                raise ValueError
+            values = [float(field) for field in fields[1:]]
+            if not all(math.isfinite(value) for value in values) or values[0] <= 0:
+                raise ValueError
+        except ValueError:
+            raise DatasheetError(f"{path}:{line_number}: cannot parse {','.join(fields)!r}") from None
+        if fields[0] == "tt":
+            points.append((values[0], values[2], values[4]))
+    if not points:
+        raise DatasheetError(f"{path}: no tt point")
+    return sorted(points)
+
+
+def plot_band(path, band, by_name, label, core, compared=None):
+    """The model's band curves with the transistors' points; returns the IIP3 points drawn from
+    transistors."""
     gain, iip3 = band
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_INCHES, 4.4))
+    iip3_points = [(100.0, tt_value(by_name["iip3"]))]
     top.semilogx(*zip(*gain), color="C0", label="model, tt")
-    top.plot([100], [tt_value(by_name["gain"])], "o", color="C3", label="transistors, tt, 100 MHz")
+    top.plot([100], [tt_value(by_name["gain"])], "o", color="C3", label="transistors, tt, gain bench")
+    bottom.semilogx(*zip(*iip3), "-", marker=".", color="C0", label="model, tt")
+    bottom.plot(*zip(*iip3_points), "o", color="C3", label="transistors, tt, iip3 bench")
+    if compared:
+        frequencies = [point[0] for point in compared]
+        top.plot(frequencies, [point[1] for point in compared], "s", color="C1", fillstyle="none",
+                 label="transistors, tt, model comparison")
+        bottom.plot(frequencies, [point[2] for point in compared], "s", color="C1", fillstyle="none",
+                    label="transistors, tt, model comparison")
+        iip3_points += [(point[0], point[2]) for point in compared]
     top.axhline(by_name["gain"].minimum, color="0.5", linestyle="--", linewidth=0.8, label="limit")
     top.set_ylabel("gain (dB)")
     top.legend(fontsize=7, loc="lower left")
-    bottom.semilogx(*zip(*iip3), "-", marker=".", color="C0", label="model, tt")
-    bottom.plot([100], [tt_value(by_name["iip3"])], "o", color="C3", label="transistors, tt, 100 MHz")
     bottom.axhline(by_name["iip3_48"].minimum, color="0.5", linestyle="--", linewidth=0.8, label="band limit")
     bottom.set_ylabel("IIP3 (dBm)")
     bottom.set_xlabel("RF frequency (MHz)")
@@ -303,6 +341,7 @@ def plot_band(path, band, by_name, label, core):
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     footer(figure, label, f"Curves from the model, points from the transistors with the {core}.")
     save(figure, path, label)
+    return sorted(iip3_points)
 
 
 def nf_corners(row):
@@ -413,7 +452,7 @@ def write_rows(path, rows, extras, label, core, run, core_run):
     path.write_text("\n".join(text))
 
 
-def build(run, label, out, core_run=None):
+def build(run, label, out, core_run=None, compare=None):
     if not label.strip():
         raise DatasheetError("the run label is empty")
     if not run.is_dir():
@@ -428,11 +467,12 @@ def build(run, label, out, core_run=None):
     core = core_netlist(run)
 
     band = read_band(run / "spec" / "model" / "tt" / "band.csv")
+    compared = read_compare(compare) if compare is not None else None
     noshunt = {corner: read_printed(run / "spec" / "nf" / corner / "post.log", ["nf_noshunt_db"])["nf_noshunt_db"]
                for corner in nf_corners(by_name["nf"])}
     found = offsets(run, by_name["offset"])
     power = read_printed(run / "spec" / "power" / "tt" / "run.log", ["pd_ua"])["pd_ua"]
-    model = {corner: read_bench(run / "spec" / "model" / corner, MODEL_FIGURES if corner == "tt" else MODEL_FIGURES[:2])
+    model = {corner: read_bench(run / "spec" / "model" / corner, MODEL_FIGURES if corner == "tt" else MODEL_FIGURES[:3])
              for corner in by_name["model_gain"].corners}
     extras = [
         ("nf_noshunt_db", "NF as the nf row, without the shunt's noise", "dB",
@@ -444,8 +484,8 @@ def build(run, label, out, core_run=None):
          [(corner, None, figures["gain_model_db"]) for corner, figures in model.items()], "model"),
         ("gain_transistor_db", "Conversion gain at 100 MHz on transistors, as the model bench compares it", "dB",
          [(corner, None, figures["gain_transistor_db"]) for corner, figures in model.items()], core),
-        ("iip3_100_dbm", "IIP3 at 100 MHz from the model, tt", "dBm",
-         [("tt", None, model["tt"]["iip3_100_dbm"])], "model"),
+        ("iip3_100_dbm", "IIP3 at 100 MHz from the model", "dBm",
+         [(corner, None, figures["iip3_100_dbm"]) for corner, figures in model.items()], "model"),
         ("xfer_err_db", "Held-phase transfer from XP to SUM at 197.5 MHz, model against transistors", "dB",
          [("tt", None, model["tt"]["xfer_err_db"])], "model and " + core),
         ("xfer_noaux_err_db", "The same transfer without the auxiliary quad, model against transistors", "dB",
@@ -453,7 +493,7 @@ def build(run, label, out, core_run=None):
     ]
 
     out.mkdir(parents=True, exist_ok=True)
-    plot_band(out / "datasheet_band.png", band, by_name, label, core)
+    plot_band(out / "datasheet_band.png", band, by_name, label, core, compared)
     plot_nf(out / "datasheet_nf.png", by_name["nf"], noshunt, label, core)
     plot_offset(out / "datasheet_offset.png", by_name["offset"], found, label, core)
     write_rows(out / "datasheet_rows.rst", rows, extras, label, core, run, core_run)
@@ -463,11 +503,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flerm.datasheet")
     parser.add_argument("--run", type=Path, required=True, help="signoff output folder of flerm")
     parser.add_argument("--core-run", type=Path, help="signoff output folder of flerm_core")
+    parser.add_argument("--compare", type=Path, help="CSV of make model-compare, for the band plot's points")
     parser.add_argument("--label", required=True, help="the run, as the plots and the table name it")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
-        build(args.run, args.label, args.out, args.core_run)
+        build(args.run, args.label, args.out, args.core_run, args.compare)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

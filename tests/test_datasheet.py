@@ -5,7 +5,8 @@ import pytest
 
 from flerm import datasheet
 
-RUN = Path(__file__).parent / "cases" / "datasheet_run"
+CASES = Path(__file__).parent / "cases"
+RUN = CASES / "datasheet_run"
 COLUMNS = ["Row", "Description", "Limit", "Unit", "Min", "Typ", "Max", "Source", "Status"]
 
 
@@ -117,7 +118,7 @@ def test_unparsed_offset_line_fails(tmp_path, capsys):
 
 def test_missing_model_figure_fails(tmp_path, capsys):
     error = failure(tmp_path, capsys, lambda run: (run / "spec" / "model" / "ff_hot" / "command.log").write_text(
-        "gain_model_db = 15.0\n"))
+        "gain_model_db = 15.0\niip3_100_dbm = 7.6\n"))
     assert "no gain_transistor_db printed" in error
 
 
@@ -149,3 +150,48 @@ def test_band_short_of_860_fails(tmp_path, capsys):
         band.write_text("\n".join(band.read_text().splitlines()[:-1]) + "\n")
     error = failure(tmp_path, capsys, shorten)
     assert "do not span 48 to 860 MHz" in error
+
+
+def test_iip3_at_100_mhz_at_every_corner(rows):
+    out, _ = rows
+    text = (out / "datasheet_rows.rst").read_text()
+    extras = table_rows(text[text.index("Figures printed beside the rows"):],
+                        ["Figure", "Description", "Unit", "Min", "Typ", "Max", "Source"])
+    iip3 = extras["iip3_100_dbm"]
+    assert (iip3["Min"], iip3["Typ"], iip3["Max"], iip3["Source"]) == ("6.5", "8.8", "8.8", "model")
+
+
+def band_points(tmp_path, compared):
+    rows = datasheet.load_rows()
+    by_name = {row.name: row for row in rows}
+    datasheet.attach(rows, datasheet.read_values(RUN / "spec" / "values.csv"), RUN / "spec" / "values.csv")
+    band = datasheet.read_band(RUN / "spec" / "model" / "tt" / "band.csv")
+    return datasheet.plot_band(tmp_path / "band.png", band, by_name, "test run", "extracted core", compared)
+
+
+def test_band_plot_carries_the_compared_transistor_points(tmp_path):
+    compared = datasheet.read_compare(CASES / "model_compare.csv")
+    assert compared == [(48.0, 15.65, 9.45), (100.0, 15.67, 9.80), (860.0, 14.88, 9.67)]
+    points = band_points(tmp_path, compared)
+    assert [frequency for frequency, _ in points] == [48.0, 100.0, 100.0, 860.0]
+    assert (860.0, 9.67) in points
+    assert (tmp_path / "band.png").stat().st_size > 0
+
+
+def test_band_plot_without_a_comparison_has_the_iip3_bench_alone(tmp_path):
+    assert [frequency for frequency, _ in band_points(tmp_path, None)] == [100.0]
+
+
+def test_compare_missing_or_garbled_fails(tmp_path, capsys):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_compare(tmp_path / "absent.csv")
+    garbled = tmp_path / "compare.csv"
+    garbled.write_text((CASES / "model_compare.csv").read_text().replace("9.67", "nine"))
+    with pytest.raises(datasheet.DatasheetError, match=":4:"):
+        datasheet.read_compare(garbled)
+    garbled.write_text((CASES / "model_compare.csv").read_text().replace("tt,", "xx,"))
+    with pytest.raises(datasheet.DatasheetError, match="no tt point"):
+        datasheet.read_compare(garbled)
+    code = datasheet.main(["--run", str(RUN), "--label", "test run", "--out", str(tmp_path / "doc"),
+                           "--compare", str(tmp_path / "absent.csv")])
+    assert code != 0 and "absent.csv is missing" in capsys.readouterr().err
