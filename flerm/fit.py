@@ -170,7 +170,7 @@ def crossings(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
 
 
-def commutation_scale(time, lo, lob, drive, gate, conductance, start=0.0, level=0.8):
+def commutation_scale(time, lo, lob, drive, gate, conductance, start=0.0, level=0.8, resolution=0.1e-12):
     """vlo of s = tanh(V(LO,LOB) / vlo) such that the model's split s between a quad's two paths
     passes from -level to +level in the time the transistors' does, with the bench's LO drive
     V(LO,LOB) and its slope at the zero crossings. The transistors' split is
@@ -180,9 +180,13 @@ def commutation_scale(time, lo, lob, drive, gate, conductance, start=0.0, level=
     if len(gate) < 10 or np.any(np.diff(gate) <= 0) or conductance.max() <= 0:
         raise FitError("the switch conductance is not a sweep of the gate voltage")
     kept = time >= start
-    time, lo, lob, drive = time[kept], lo[kept], lob[kept], drive[kept]
-    if len(time) < 16:
+    if kept.sum() < 16:
         raise FitError("the gate waveforms hold too few points after their start")
+    # the split turns over a few picoseconds, shorter than the simulator's steps, while the gates
+    # themselves are smooth on that scale, so they are resampled finely first
+    fine = np.arange(time[kept][0], time[kept][-1], resolution)
+    lo, lob, drive = (np.interp(fine, time, values) for values in (lo, lob, drive))
+    time = fine
     on, off = (np.interp(np.clip(values, gate[0], gate[-1]), gate, np.maximum(conductance, 0))
                for values in (lo, lob))
     split = (on - off) / np.maximum(on + off, 1e-30)

@@ -33,9 +33,10 @@ BAND_START, BAND_LENGTH = 0.5e-6, 2e-6
 TONE_CURRENT = 0.35e-3
 TONE_MHZ = (2.5, 3.5)
 TONE_START, TONE_LENGTH = 0.5e-6, 2e-6
-# the part of the commutation counted as its transition; the first LO period is left out
+# the part of the commutation counted as its transition, and the LO edges used: the falling one
+# at half a period and the rising one at a period, after the first has left the operating point
 EDGE_LEVEL = 0.8
-EDGE_PERIODS = 3
+EDGE_START, EDGE_STOP = 0.3, 1.15
 
 
 class BenchError(RuntimeError):
@@ -345,13 +346,13 @@ xdac vdd 0 en 0 0 0 0 0 vdd 0 sump sumn nb pb ibias flerm_dac
 vxp xp 0 {xcm}
 vxn xn 0 {xcm}
 .control
-tran 1p {EDGE_PERIODS / 97.5e6:.6g} 0 2p
+tran 1p {EDGE_STOP / 97.5e6:.6g} 0 5p
 set numdgt=15
 wrdata lo_gates.txt v(lo) v(lob) v(lop)-v(lon)
 .endc""")
     run(folder, "lo_gates", edge)
     time, (lo, lob, drive) = measure.read_waves(folder / "lo_gates.txt", 3)
-    return fit.commutation_scale(time, lo, lob, drive, gate, conductance, start=1 / 97.5e6, level=EDGE_LEVEL)
+    return fit.commutation_scale(time, lo, lob, drive, gate, conductance, start=EDGE_START / 97.5e6, level=EDGE_LEVEL)
 
 
 def cb_pole(ron, cb, rf, cf, grid, gain, tolerance=1e-6, limit=50):
