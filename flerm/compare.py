@@ -21,8 +21,9 @@ def transistor_two_tone(folder, header, netlist, frf):
     parameters = model.fixture(prf1=-15, prf2=-15, frf1=frf, frf2=frf + 1e6, flo=flo, flo2=flo)
     body = model.bench_lines(ROOT / "benches" / "iip3.sp", parameters)[1:]
     folder = folder / f"transistor_{frf / 1e6:g}"
+    # the 860 MHz run takes about 46 CPU minutes, past the runner's usual time-out
     model.run(folder, "run", "\n".join([f"transistor two-tone at {frf / 1e6:g} MHz", f".include {header}",
-                                        f".include {netlist}", *body]))
+                                        f".include {netlist}", *body]), timeout=None)
     time, (out, pins, *_) = measure.read_waves(folder / "waves.txt", 5)
     figures = measure.two_tone(time, out, pins, frf, frf + 1e6, flo, -15.0, start=model.BAND_START,
                                length=model.BAND_LENGTH)

@@ -38,7 +38,8 @@ class SpiceError(RuntimeError):
 def spiceinit(folder, osdi=()):
     """The start-up file of a run folder: the kit's compiled models, as signoff loads them, and any
     of the project's own."""
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    # wrdata's default nine digits can print two time points just after an LO edge as one
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted((pdk_root() / "osdi").glob("*.osdi"))]
     for path in osdi:
         if not Path(path).is_file():

@@ -50,8 +50,8 @@ def printed(log, name):
     return float(match[1])
 
 
-def run(folder, name, text, model=False):
-    return kit.run_ngspice(text, folder, name, osdi=(OSDI,) if model else (), scan=True)
+def run(folder, name, text, model=False, timeout=1200):
+    return kit.run_ngspice(text, folder, name, timeout=timeout, osdi=(OSDI,) if model else (), scan=True)
 
 
 def bench_lines(path, parameters=None):
