@@ -24,8 +24,12 @@ def transistor_two_tone(folder, header, netlist, frf):
     # the 860 MHz run takes about 46 CPU minutes, past the runner's usual time-out
     model.run(folder, "run", "\n".join([f"transistor two-tone at {frf / 1e6:g} MHz", f".include {header}",
                                         f".include {netlist}", *body]), timeout=None)
+    return two_tone_figures(folder, frf)
+
+
+def two_tone_figures(folder, frf):
     time, (out, pins, *_) = measure.read_waves(folder / "waves.txt", 5)
-    figures = measure.two_tone(time, out, pins, frf, frf + 1e6, flo, -15.0, start=model.BAND_START,
+    figures = measure.two_tone(time, out, pins, frf, frf + 1e6, frf - 2.5e6, -15.0, start=model.BAND_START,
                                length=model.BAND_LENGTH)
     return figures["gain_db"], figures["iip3_dbm"]
 
@@ -79,8 +83,13 @@ def main(argv=None):
     except (model.BenchError, kit.SpiceError, measure.MeasureError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 2
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    with open(args.out, "w", newline="") as table:
+    return report(rows, args.out)
+
+
+def report(rows, path):
+    """Write the rows to path, print them as a table and name every miss; 1 if there is one."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(HEADER)
         writer.writerows([corner, f"{mhz:g}", *(f"{value:.4f}" for value in values)]

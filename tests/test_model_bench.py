@@ -81,3 +81,12 @@ def test_compare_reads_the_supply_and_refuses_other_folders(tmp_path):
     other.mkdir()
     with pytest.raises(model.BenchError, match="not a model run folder"):
         compare.compare([other])
+
+
+def test_compare_report_names_every_miss(tmp_path, capsys):
+    from flerm import compare, datasheet
+    rows = [["tt", 48, 15.66, 15.65, 10.01, 9.45, 0.56], ["ff_hot", 100, 15.32, 15.35, 8.98, 7.85, 1.13]]
+    assert compare.report(rows, tmp_path / "compare.csv") == 1
+    assert "100 MHz, ff_hot, is +1.13 dB" in capsys.readouterr().err
+    assert datasheet.read_compare(tmp_path / "compare.csv") == [(48.0, 15.65, 9.45)]
+    assert compare.report(rows[:1], tmp_path / "compare.csv") == 0
