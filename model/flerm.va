@@ -86,7 +86,8 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
         I(y) <+ V(y) - vin + ddt(V(y)) / (2 * `M_PI * fp);
         drive = -a0 * V(y);
 
-        // class-ab output limit; the floor keeps the power's derivative finite at zero drive
+        // class-ab output limit
+        // a 1 uV floor under the swing keeps the derivative of pow finite at zero drive
         swing = sqrt(drive * drive + 1e-12);
         vod = drive / pow(1 + pow(swing / headroom, knee), 1 / knee);
         I(outp) <+ (V(outp) - vod / 2) / rout;
