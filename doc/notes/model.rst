@@ -19,11 +19,12 @@ pin voltage at tt.
 
 Gm stage. With vg = V(gp, gn) and vd = V(dp, dn), one branch from ``dp`` to ``dn`` carries
 
-    i = g1 vg + g3 vg^3 + go1 vd + go3 vd^3
+    i = g1 vg + g3 vg^3 + go1 vd + go3 vd^3 + g21 vg^2 vd + g12 vg vd^2
 
-Each drain has ``cd`` to ground and ``gcm`` times the drains' common mode (V(dp) + V(dn)) / 2, so
-``gcm`` adds nothing differential. ``cc`` couples ``dp`` to ``xp`` and ``dn`` to ``xn``, and ``xp``
-and ``xn`` each have ``cx`` to ground.
+The cross terms matter where the pair runs near triode (ff_hot), because there the drain voltage
+moves the transconductance. Each drain has ``cd`` to ground and ``gcm`` times the drains' common
+mode (V(dp) + V(dn)) / 2, so ``gcm`` adds nothing differential. ``cc`` couples ``dp`` to ``xp``
+and ``dn`` to ``xn``, and ``xp`` and ``xn`` each have ``cx`` to ground.
 
 Commutation. s = tanh(V(lo, lob) / vlo), and the two switch conductances are
 ga = (1 + s) / (2 ron) and gb = (1 - s) / (2 ron).
@@ -40,15 +41,24 @@ auxiliary     xp-an, xn-ap (x aux)     xp-ap, xn-an (x aux)
 are open.
 
 TIA. With vin = V(sump, sumn) - vos, node ``y`` has a unit conductance and a capacitance
-1 / (2 pi fp), so V(y) (1 + jf / fp) = vin. Each output is a Norton source of 1 ohm towards
--a0 V(y) / 2 on ``outp`` and +a0 V(y) / 2 on ``outn``, so the output common mode is zero and a rise
-of ``sump`` pulls ``outp`` down. ``rf`` in parallel with ``cf`` joins ``outp`` to ``sump`` and
-``outn`` to ``sumn``.
+1 / (2 pi fp), so V(y) (1 + jf / fp) = vin. The drive u = -a0 V(y) passes through the output
+stage's limit
+
+    vod = u / (1 + |u / headroom|^knee)^(1 / knee)
+
+which keeps the small-signal gain a0, bends at ``headroom`` with a sharpness set by ``knee`` and
+never exceeds ``headroom``. Each output is a Norton source of 1 ohm towards vod / 2 on ``outp`` and
+-vod / 2 on ``outn``, so the output common mode is zero and a rise of ``sump`` pulls ``outp`` down.
+``rf`` in parallel with ``cf`` joins ``outp`` to ``sump`` and ``outn`` to ``sumn``, and ``rs``
+sinks each summing node to ground. The sinks lower the loop's feedback factor most where the
+switched load at the summing nodes is light, which is at the low end of the band.
 
 Parameters
 ----------
 
-All parameters are real and in SI units. The defaults are the typical values from the circuit.
+All parameters are real and in SI units. The defaults are typical values from the circuit, except
+``headroom``, ``rs``, ``g21`` and ``g12``, whose defaults leave the output limit, the sinks and the
+cross terms out, as the hand checks below need.
 
 =========  ==========  ================================================================
 Name       Default     Meaning
@@ -60,6 +70,8 @@ g1         8e-3        linear Gm, differential branch current per gate voltage (
 g3         -0.05       cubic Gm term (A/V^3)
 go1        1e-3        linear output term at the drains (S)
 go3        0           cubic output term at the drains (A/V^3)
+g21        0           cross term in vg^2 vd (A/V^3)
+g12        0           cross term in vg vd^2 (A/V^3)
 gcm        1e-3        common-mode conductance of each drain to ground (S)
 cd         2e-12       stray capacitance of each drain to ground (F)
 cc         59e-12      Cc per side, drain to xp / xn (F)
@@ -70,9 +82,12 @@ aux        1           1 with the auxiliary quad and Cb, 0 without
 cb         25e-12      Cb per side, ap / an to sump / sumn (F)
 rf         700         feedback resistor per side (ohm)
 cf         5.7e-12     feedback capacitor per side (F)
+rs         1e12        summing node sink per side, to ground (ohm)
 a0         300         op-amp differential gain
 fp         1e6         op-amp pole frequency (Hz)
 vos        0           op-amp input offset (V)
+headroom   1e3         differential output swing at which the output stage limits (V)
+knee       4           sharpness of the output limit
 =========  ==========  ================================================================
 
 Use in ngspice
@@ -88,15 +103,205 @@ With the default tolerances every IF bin of the output carries a numerical floor
 -80 dBc, which moves a -30 dBc IM3 product by up to 0.3 dB and IIP3 by 0.15 dB when the step is
 halved. With the tighter tolerances the floor is below -82 dBc for the typical set. Gain runs hold
 the step to 1/100 of the RF period or 50 ps, whichever is smaller, because the pin voltage is
-resampled linearly and 20 points a period read the pin about 0.05 dB low. Decks set ``numdgt=15`` before
-``wrdata``, as explained below.
+resampled linearly and 20 points a period read the pin about 0.05 dB low. Decks set ``numdgt=15``
+before ``wrdata``, because ``wrdata`` otherwise prints nine digits and time points closer than 1 fs
+after an LO edge come out equal.
+
+The model bench
+---------------
+
+The bench ``model`` (``flerm/model.py``, a command bench of ``signoff/flerm.toml``) sets the model's
+parameters at each corner from block runs on the same header and netlist that signoff gives the
+transistor benches, so the core in them is the extracted one. The block decks that hold the whole
+analog chain are built from ``benches/fixture.inc`` and ``benches/dut_held.inc``, with the RF
+silent and the LO held, and the others from ``benches/fixture.inc`` and a supply. Every deck runs
+through ``kit.run_ngspice``, which fails on a non-zero exit, an error line or 'timestep too small'.
+The fits are in ``flerm/fit.py``.
+
+==========================  =================================================================
+Parameter                   Block run
+==========================  =================================================================
+g1, g3, go1, go3, g21, g12  flerm_gm biased by flerm_bias, precharge off, gates and drains forced
+                            about their operating point; ``.dc`` of the gate difference over
+                            +/-0.3 V at nine drain differences over +/-0.2 V, branch current
+                            (I(dn) - I(dp)) / 2, third-order terms of a fifth-order fit in both
+                            voltages over +/-0.2 V
+gcm                         the same, both drains moved together over +/-20 mV, with the Gm
+                            stage's own common-mode loop closed
+cd                          ``.ac`` at 100 MHz of the forced drains with XP/XN left open
+cg                          the pin-to-gate ratio at 100 MHz with XP/XN held, cg = cin (1/ratio - 1)
+ron                         whole analog chain with the LO held high, a DC current pushed into XP
+                            and out of XN, half the slope of V(XP,XN) - V(SUMP,SUMN)
+vos                         the same run's ``.op``, V(OUTP,OUTN)
+a0, fp                      the same run's ``.ac`` of -V(OUTP,OUTN) / V(SUMP,SUMN) with a
+                            differential current into the summing nodes, fitted as a one-pole
+                            low-pass between 100 kHz and 300 MHz with relative weights
+knee                        the same run's ``.dc`` of a differential current of +/-1.4 mA into
+                            the summing nodes, which drives the outputs into their rails; the
+                            output limit's law fitted to V(OUTP,OUTN) against the drive
+                            V(SUMP,SUMN) scaled by the small-signal gain, down to 1/1.6 of it
+headroom                    starts from the same fit, then is set so that the model's closed TIA
+                            gives the transistors' IM3 with two IF tones of 0.35 mA at 2.5 and
+                            3.5 MHz into the summing nodes, LO held (transient, 2 us window
+                            after 0.5 us), by secant steps to within 0.05 dB
+vlo                         a ``.dc`` of the core with one switch gate swept gives the switch
+                            conductance g(Vg); a transient of flerm_lo into the core from the
+                            bench's LO gives the gate voltages, and so the split
+                            (g(LO) - g(LOB)) / (g(LO) + g(LOB)) over each edge; vlo gives the
+                            model's tanh the same time from -0.8 to +0.8 with the bench's own
+                            edge at the pins
+cx                          the core, bias, LO drivers and DAC with both quads off and XP/XN driven,
+                            ``.ac`` at 100 MHz, plus the Gm stage's own wire load on XP
+cin, rg, cc, cb, rf, cf,    each group of devices between its two nets in the netlist, copied
+rs                          into a deck of its own and measured by ``.ac`` at 1 MHz at the corner
+==========================  =================================================================
+
+The op-amp of the TIA is not a one-pole amplifier: its gain magnitude times frequency rises from
+81 MHz at 1 MHz to 310 MHz at 100 MHz (tt), because of the compensation zero. The fit over that
+range gives the gain within 0.1 dB of the transistors at every corner. A fit to the DC gain and the
+-3 dB point alone (185 and 0.57 MHz at tt) would put |A| at 1.05 at 100 MHz against the simulated
+3.1, and the summing node's impedance at RF about twice too high.
+
+The headroom is set at the IF rather than taken from the DC transfer alone, because the output
+stage sits inside the Miller loop, which the one-pole op-amp does not have. At tt the DC fit gives
+1.067 V, with which the model's closed TIA, still without its sinks, read 2.4 dB more IM3 than the
+transistors' (-48.4 against -50.8 dBc, hand runs of the same decks) and the mixer's IIP3 0.9 dB
+low at 100 MHz. The IF match moves the headroom by -3.6 % (ss_cold) to +12 % (ff_hot).
+
+cb_pole_mhz is the frequency where |R0| = 1 / (2 pi f Cb), with R0 = 2 (ron + Zin) and
+Zin = Zf / (1 + A) from the simulated op-amp gain A. It is found by damped steps (the geometric mean
+of the present frequency and the next) until two steps agree within 1e-6, and the bench fails if
+that takes more than 50 steps. The model then runs two -15 dBm tones at 48, 100, 200, 500 and
+860 MHz and single -30 dBm tones at 70, 150, 300 and 700 MHz through ``benches/fixture.inc``, each
+with the LO 2.5 MHz below and a 2 us window after 0.5 us, and writes ``band.csv`` (frequency, gain,
+IIP3) and ``parameters.csv`` in its run folder. flat_db spans the gains of all nine frequencies.
+gain_model_db is a single -30 dBm tone at 100 MHz on the model and gain_transistor_db the gain
+deck's own run on the transistors at the same corner, both read over the gain deck's window of
+0.8 us after 0.5 us. xfer_err_db and xfer_noaux_err_db compare the held-phase transfer
+V(SUMP,SUMN) / V(XP,XN) at 197.5 MHz with the LO high, with a differential current into XP/XN, on
+the whole analog chain and on the model, with and without the auxiliary quad (the transistor
+netlist without it drops every element on AP and AN from flerm_core, as iip3aux does).
+tia_im3_transistor_dbc and tia_im3_model_dbc are the closed TIA's IF IM3 on both.
+
+Figures of ``signoff sim signoff/flerm.toml model --corner tt,ss_cold,ff_hot -j 1``, the first step
+of ``make model-compare``, on the sources of commit da5f013 (extracted core, other blocks
+schematic). Figures named as printed are the
+bench's own; the others are its parameters.
+
+======================  ==========  ==========  ==========
+Figure                  tt          ss_cold     ff_hot
+======================  ==========  ==========  ==========
+g1 (mS)                 7.67        6.94        8.32
+g3 (mA/V^3)             -1.78       -3.63       -1.40
+go1 (mS)                0.68        0.45        1.10
+go3 (mA/V^3)            0.081       0.047       1.064
+g21 (mA/V^3)            -0.466      -0.687      1.583
+g12 (mA/V^3)            -0.037      -0.059      -2.142
+gcm (mS)                6.98        5.99        8.35
+ron (ohm)               14.8        20.8        13.6
+vlo (V)                 0.091       0.056       0.098
+a0                      177         147         136
+fp (MHz)                1.55        1.66        2.47
+rs (ohm)                814         886         747
+headroom, DC fit (V)    1.067       1.003       1.054
+headroom (V)            1.141       0.966       1.182
+knee                    3.54        4.95        2.63
+TIA IF IM3 (dBc)        -51.1       -37.3       -52.0
+Zin at the pole (ohm)   83.4        110.2       68.4
+cb_pole_mhz             32.6        22.4        43.3
+iip3_48_dbm             +10.01      +7.15       +8.95
+iip3_100_dbm            +9.85       +7.23       +8.78
+iip3_200_dbm            +9.57       +7.37       +8.50
+iip3_500_dbm            +9.19       +7.63       +8.07
+iip3_860_dbm            +9.00       +8.06       +7.81
+flat_db                 0.67        0.92        0.68
+gain_model_db           15.67       15.57       15.38
+gain_transistor_db      15.67       15.62       15.35
+gain_err_db             0.000       0.050       0.027
+xfer_err_db             0.34        1.03        0.06
+xfer_noaux_err_db       0.33        1.36        0.09
+======================  ==========  ==========  ==========
+
+The TIA's IF IM3 is the transistors' (tia_im3_transistor_dbc), which the model meets within
+0.02 dB at every corner. At ss_cold the two 0.35 mA tones take the output to about 1.04 V at the
+peaks, beyond its 0.97 V headroom, so the IM3 is far larger there, as in the iip3 bench, where the
+output stage has 0.077 V left at ss_cold (see the IIP3 notes). The model's IIP3 falls by 1.01 dB
+from 48 to 860 MHz at tt and by 1.14 dB at ff_hot, where the transistors' stays within 0.35 dB at
+tt (next section). The held-phase transfer at ss_cold is 1.0 to 1.4 dB off, where the one-pole op-amp fits
+worst.
+
+Every model row is met at every corner. One bench run took 4.1 to 5.0 CPU minutes in that run,
+judged from its files' times with its two threads busy on a shared machine, against 3.4 before the
+output limit. The transistor gain run takes 3.0 to 3.5 of them, and the closed TIA's IF tones (19
+to 37 s), the LO edges (9 s) and the switch sweep (1 to 12 s) most of the rest.
+
+Against the transistors
+-----------------------
+
+``make model-compare`` runs the model bench at the three corners into ``build/model_compare`` and
+then ``flerm/compare.py``, which runs the iip3 deck (``benches/iip3.sp``, extracted core, tones
+moved where needed) at 48, 100 and 860 MHz at tt and at 100 MHz at ss_cold and ff_hot, and the
+model with the fitted parameters on the same two tones. It writes ``compare.csv`` beside the run
+folders, prints the table and exits with 1 if any IIP3 differs by more than 1 dB. It is outside CI,
+because the 860 MHz transistor run alone takes longer than the model bench at all three corners.
+``flerm/datasheet.py`` puts the tt points of that file beside the model's band curves when it is
+given with ``--compare``.
+
+The rows below come from the run folders of ``make model-compare`` on the sources of commit
+da5f013, whose first step made the figures table above. Its transistor runs at 100 MHz at tt and
+ss_cold finished, and the run then stopped (see the failures met). The transistor runs at 48 and
+860 MHz at tt and at 100 MHz at ff_hot were repeated by hand on the same folders after commit
+b32f2d4, with ``transistor_two_tone`` of ``flerm/compare.py``, and the table was written by its
+``report`` from those runs, with the model's two tones run by ``model_tran`` as ``compare.py``
+runs them. ``make model-compare`` as a whole was not run again. Each transistor run took about
+10 CPU minutes at 100 MHz, 7 at 48 MHz and 50 at 860 MHz.
+
+========  =========  ============  ============  ============  ============  =========
+Corner    RF (MHz)   Gain, model   Gain, trans.  IIP3, model   IIP3, trans.  Miss
+========  =========  ============  ============  ============  ============  =========
+tt        48         15.66 dB      15.65 dB      +10.01 dBm    +9.45 dBm     +0.57 dB
+tt        100        15.63 dB      15.62 dB      +9.85 dBm     +9.80 dBm     +0.04 dB
+tt        860        15.01 dB      14.88 dB      +9.00 dBm     +9.67 dBm     -0.67 dB
+ss_cold   100        15.50 dB      15.55 dB      +7.23 dBm     +6.89 dBm     +0.34 dB
+ff_hot    100        15.32 dB      15.26 dB      +8.78 dBm     +7.85 dBm     +0.93 dB
+========  =========  ============  ============  ============  ============  =========
+
+Every point is within 1 dB of the transistors, and the gain within 0.14 dB. The worst is ff_hot at
+100 MHz, +0.93 dB, close to the limit, where the pair runs near triode. The cross terms brought it
+down from +1.11 dB, and the rest was not traced. At tt the model's IIP3 falls by 1.01 dB from 48 to 860 MHz where the transistors' stays
+within 0.35 dB, so it reads +0.57 dB high at 48 MHz and -0.67 dB at 860 MHz. The fall belongs to
+the output limit, because the Gm stage alone gives a flat +14.7 to +14.9 dBm over the band. The
+sinks narrowed it from 1.48 to 1.09 dB (see the failures met), and what is left was not traced.
+The four band rows hold on the model with about 7 dB of margin at tt, and on the transistors at 48
+and 860 MHz as well.
+
+Planted fault in the Gm stage
+-----------------------------
+
+``tests/faults/gm_load_resistor.patch`` takes the m=8 off the loads' source resistors, so each PMOS
+load has one 750 ohm unit. The drains fall to 45 mV at tt and the pair runs in triode.
+
+In a patched copy of the sources of commit 2fcd5fc, ``signoff sim signoff/flerm.toml model
+--corner tt`` gave g1 of 0.50 mS and iip3_48_dbm of -2.05 dBm against the row's +2, so the fault
+fails iip3_48. iip3_200, iip3_500 and iip3_860 read -1.46, -1.38 and -1.24 dBm, model_gain 2.49 dB
+and flatness 2.31 dB, and all of them fail as well. With the linear TIA of the first cut the same
+fault read -0.21 dBm at 48 MHz.
+
+Two slips of the kind a designer makes more often were tried first on the model with the block
+runs of the patched Gm stage (hand runs at tt on the sources of commit 16e5b83, before the output
+limit). Half the degeneration (32 source units) gave iip3_48 of +4.7 dBm and a quarter (64 units)
++3.2 dBm, and Cc a tenth of its size +5.3 dBm at 48 MHz, so none fails a model row. Pair sources
+tied to VSS drop the gain to 2 dB and leave IIP3 at +9.2 dBm. The planted fault is the load
+resistor slip, which the model rows catch at tt.
 
 Checks
 ------
 
-Every figure below was printed by ``.venv/bin/python3 -m pytest -s -q tests/test_model_va.py``
-(ngspice-45, OpenVAF-reloaded), which runs in about 50 s of CPU time. The decks are written by the
-test into its temporary folder, and every tone run goes through ``benches/fixture.inc``.
+``.venv/bin/python3 -m pytest -s -q tests/test_model_va.py`` (ngspice-45, OpenVAF-reloaded) runs
+the checks below in about 50 s of CPU time. The decks are written by the test into its temporary
+folder, and every tone run goes through ``benches/fixture.inc``. The figures were printed by that
+command on the sources of commit 2fcd5fc. The output limit, the sinks and the cross terms default
+to off, so every check but the last leaves them out.
 
 Linear gain. With g3 = go3 = go1 = 0, cd = cx = 0, aux = 0 and a0 = 1e6, the Gm is an ideal
 current source whose whole branch current reaches the summing nodes. A square commutation puts
@@ -146,8 +351,8 @@ Step and CPU time. Two-tone runs on the typical set, with 2.5 us simulated:
 ========  ==========================  ==========================
 RF        1/20 of the LO period       1/40 of the LO period
 ========  ==========================  ==========================
-100 MHz   -0.1637 dBm, 0.39 s CPU     -0.1640 dBm, 0.42 s CPU
-860 MHz   -0.1386 dBm, 2.69 s CPU     -0.1360 dBm, 2.49 s CPU
+100 MHz   -0.1637 dBm, 0.39 s CPU     -0.1640 dBm, 0.37 s CPU
+860 MHz   -0.1371 dBm, 2.67 s CPU     -0.1368 dBm, 2.36 s CPU
 ========  ==========================  ==========================
 
 At 860 MHz most time steps fall after the 100 ps LO edges, which are breakpoints, so the largest
@@ -163,166 +368,79 @@ RF        Gain aux 1  Gain aux 0  IIP3 aux 1    IIP3 aux 0
 48 MHz    16.330 dB   16.515 dB   -0.162 dBm    -0.141 dBm
 100 MHz   16.310 dB   16.651 dB   -0.164 dBm    -0.136 dBm
 200 MHz   16.202 dB   16.638 dB   -0.165 dBm    -0.147 dBm
-500 MHz   15.861 dB   16.304 dB   -0.154 dBm    -0.154 dBm
-860 MHz   15.432 dB   15.858 dB   -0.139 dBm    -0.164 dBm
+500 MHz   15.861 dB   16.304 dB   -0.153 dBm    -0.154 dBm
+860 MHz   15.432 dB   15.858 dB   -0.137 dBm    -0.160 dBm
 ========  ==========  ==========  ============  ============
 
 With go3 = 0 the gate cubic is the only nonlinearity and nothing feeds back to the gates, so IIP3
 is the cubic's own figure (-0.112 dBm) at every frequency, with the auxiliary quad or not, and the
-test holds it there within 0.3 dB. The typical g3 gives an IIP3 near 0 dBm, where the iip3 bench
-reads +9.8 dBm on the transistors at tt.
+test holds it there within 0.3 dB.
 
 Drain cubic. With g3 = 0 and go3 = 0.05 on the typical set, the auxiliary quad raises IIP3 where Cb
-conducts and not below its corner: +1.42 against +2.18 dBm at 48 MHz, +13.41 against +7.87 dBm at
-200 MHz and +17.77 against +14.44 dBm at 860 MHz (with against without). The test requires at
+conducts and not below its corner: +1.42 against +2.18 dBm at 48 MHz, +13.40 against +7.87 dBm at
+200 MHz and +17.81 against +14.27 dBm at 860 MHz (with against without). The test requires at
 least 2 dB of benefit at 200 and 860 MHz.
 
 Offset and sign. An ``.op`` run with vos = 5 mV gives 4.9836 mV at the output, the follower's
 a0 / (1 + a0), because Cc and Cb leave the summing nodes nothing but Rf at DC. 1 uA into SUMP gives
 -0.6977 mV across the outputs, with OUTP at -0.3483 mV.
 
-The model bench
----------------
-
-The bench ``model`` (``flerm/model.py``, a command bench of ``signoff/flerm.toml``) sets the model's
-parameters at each corner from block runs on the same header and netlist that signoff gives the
-transistor benches, so the core in them is the extracted one. The fits are in ``flerm/fit.py``.
-
-=========================  ==================================================================
-Parameter                  Block run
-=========================  ==================================================================
-g1, g3                     flerm_gm biased by flerm_bias, precharge off, gates and drains forced
-                           about their operating point; ``.dc`` of the gate difference over
-                           +/-0.3 V with the drains held, branch current (I(dn) - I(dp)) / 2,
-                           Taylor terms of a fifth-order fit over +/-0.2 V
-go1, go3                   the same with the gates held and the drain difference swept
-cd                         ``.ac`` at 100 MHz of the forced drains with XP/XN left open
-cg                         the pin-to-gate ratio at 100 MHz with XP/XN held, cg = cin (1/ratio - 1)
-ron                        whole analog chain with the LO held high, a DC current pushed into XP
-                           and out of XN, half the slope of V(XP,XN) - V(SUMP,SUMN)
-vos                        the same run's ``.op``, V(OUTP,OUTN)
-a0, fp                     the same run's ``.ac`` of -V(OUTP,OUTN) / V(SUMP,SUMN) with a
-                           differential current into the summing nodes, fitted as a one-pole
-                           low-pass between 100 kHz and 300 MHz with relative weights
-cx                         the core, bias, LO drivers and DAC with both quads off and XP/XN driven,
-                           ``.ac`` at 100 MHz, plus the Gm stage's own wire load on XP
-cin, rg, cc, cb, rf, cf    each group of devices between its two nets in the netlist, copied
-                           into a deck of its own and measured by ``.ac`` at 1 MHz at the corner
-=========================  ==================================================================
-
-vlo is 0.15 V and gcm 1 mS at every corner. The op-amp of the TIA is not a one-pole amplifier: its
-gain magnitude times frequency rises from 81 MHz at 1 MHz to 310 MHz at 100 MHz (tt), because of the
-compensation zero. The fit over that range gave the gain within 0.1 dB of the transistors at every
-corner. A fit to the DC gain and the -3 dB point alone (185 and 0.57 MHz at tt) would put |A| at 1.05
-at 100 MHz against the simulated 3.1, and the summing node's impedance at RF about twice too high.
-
-cb_pole_mhz is the frequency where |R0| = 1 / (2 pi f Cb), with R0 = 2 (ron + Zin) and
-Zin = Zf / (1 + A) from the simulated op-amp gain A, found by iteration. The model then runs two
--15 dBm tones at 48, 100, 200, 500 and 860 MHz and single -30 dBm tones at 70, 100, 150, 300 and
-700 MHz through ``benches/fixture.inc``, each with the LO 2.5 MHz below and a 2 us window after
-0.5 us, and writes ``band.csv`` (frequency, gain, IIP3) and ``parameters.csv`` in its run folder.
-flat_db spans the gains of all nine frequencies. gain_transistor_db is the gain deck's own run on
-the transistors at the same corner. xfer_err_db and xfer_noaux_err_db compare the held-phase
-transfer V(SUMP,SUMN) / V(XP,XN) at 197.5 MHz with the LO high, with a differential current into
-XP/XN, on the whole analog chain and on the model, with and without the auxiliary quad (the
-transistor netlist without it drops every element on AP and AN from flerm_core, as iip3aux does).
-
-Figures of ``signoff sim signoff/flerm.toml model`` at each corner on the sources of commit
-16e5b83 (extracted core, other blocks schematic):
-
-==================  ==========  ==========  ==========
-Figure              tt          ss_cold     ff_hot
-==================  ==========  ==========  ==========
-g1 (mS)             7.67        6.94        8.33
-g3 (mA/V^3)         -1.78       -3.63       -1.48
-go1 (mS)            0.68        0.45        1.10
-go3 (mA/V^3)        0.087       0.048       1.23
-ron (ohm)           14.8        20.8        13.6
-a0, fp (MHz)        177, 1.55   147, 1.66   136, 2.47
-Zin at the pole     83.4        110.2       68.4
-cb_pole_mhz         32.6        22.4        43.3
-iip3_48_dbm         +14.68      +11.22      +13.57
-iip3_200_dbm        +14.76      +11.25      +15.94
-iip3_500_dbm        +14.77      +11.25      +15.93
-iip3_860_dbm        +14.89      +11.34      +16.01
-flat_db             0.70        0.96        0.68
-gain_model_db       15.71       15.63       15.44
-gain_transistor_db  15.67       15.63       15.35
-gain_err_db         0.04        0.00        0.08
-xfer_err_db         0.23        0.92        0.17
-xfer_noaux_err_db   0.20        1.20        0.23
-==================  ==========  ==========  ==========
-
-Every model row is met. The model's IIP3 is the Gm stage's, because nothing after the Gm is
-nonlinear in the model, so it lies 5 dB above the transistors' +9.80 dBm at 100 MHz (tt), which the
-TIA output stage sets. At ff_hot the drains carry a larger cubic term (go3), and the auxiliary
-quad, which does not conduct below its corner, leaves the 48 MHz figure 2 dB under the others, as
-finding 9 of the design review expects. The held-phase transfer at ss_cold is 0.9 to 1.2 dB off,
-where the one-pole op-amp fits worst. One bench run takes about 3.4 CPU minutes, 3 of them in the
-transistor gain run.
-
-Against the transistors at the band edges
------------------------------------------
-
-``make model-compare`` runs the model bench at tt and then ``flerm/compare.py``, which runs two
--15 dBm tones at 48 and 860 MHz on the transistors (the iip3 deck with the tones moved, extracted
-core) and on the model with the fitted parameters. It is outside CI, because the 860 MHz run alone
-takes longer than the whole model bench.
-
-=========  ================  ======================  =================  ========================
-RF (MHz)   gain, model (dB)  gain, transistors (dB)  IIP3, model (dBm)  IIP3, transistors (dBm)
-=========  ================  ======================  =================  ========================
-48         15.71             15.65                   +14.68             +9.45
-860        15.03             14.88                   +14.89             +9.67
-=========  ================  ======================  =================  ========================
-
-The transistor points came from ``transistor_two_tone`` of ``flerm/compare.py``, run by hand on the
-tt header and netlist of the whole sign-off run of commit 05e1f97, whose extracted core is the one
-drawn now (6.4 CPU minutes at 48 MHz and 46 at 860 MHz). The model points are the two-tone rows of
-the model bench's ``band.csv`` at tt above, which run the same deck that ``compare.py`` runs on the
-model. ``make model-compare`` does both in one command but was not run as such.
-
-The gain agrees within 0.15 dB at both edges. The IIP3 does not: the model reads 5.2 dB high at
-both edges, as at 100 MHz, because its TIA output stage is linear. The model's band IIP3 is
-therefore the Gm stage's figure, not the mixer's. The transistors themselves give +9.45 and
-+9.67 dBm at 48 and 860 MHz at tt, above the rows' +2 dBm, so the rows hold on transistors at
-the two edges as well. An output stage with the measured headroom (out_vds_min_v of the iip3
-bench) would have to enter the model as a limiting nonlinearity to close the gap.
-
-Planted fault in the Gm stage
------------------------------
-
-``tests/faults/gm_load_resistor.patch`` takes the m=8 off the loads' source resistors, so each PMOS
-load has one 750 ohm unit. The drains fall to 45 mV at tt and the pair runs in triode. In a patched
-copy, ``signoff sim signoff/flerm.toml model --corner tt`` gave g1 of 0.52 mS, iip3_48_dbm of
--0.21 dBm against the row's +2, and a transistor gain of -9.1 dB, so the fault fails iip3_48.
-
-Two slips of the kind a designer makes more often were tried first on the model with the block
-runs of the patched Gm stage (hand runs at tt with the other parameters of the tt run above). Half
-the degeneration (32 source units) gave iip3_48 of +4.7 dBm and a quarter (64 units) +3.2 dBm,
-and Cc a tenth of its size +5.3 dBm at 48 MHz, so none fails a model row. The model's band IIP3
-has about 12 dB of margin over its row, because the Gm stage alone is linear to about +14.8 dBm.
-Pair sources tied to VSS drop the gain to 2 dB and leave IIP3 at +9.2 dBm. The planted fault is
-the load resistor slip, which the model rows catch at tt.
+Output limit. A ``.dc`` of the model's TIA alone, with headroom = 1.1 V and knee = 3.5 and a
+differential current into the summing nodes, read by the same fit as the transistors' transfer,
+gives back 1.0977 V, a knee of 3.510 and a gain of 299.58 against the model's a0 of 300. The test
+allows 1 % on the headroom and the gain and 2 % on the knee. With the Gm linear (g3 = go3 = 0), two
+-15 dBm tones at 100 MHz give +26.95 dBm without the limit, +7.57 dBm with it and -10.64 dBm with
+half the headroom (0.55 V). The test requires the limit to lower IIP3 by more than 1 dB and half
+the headroom to lower it by 3 dB more.
 
 Not modelled
 ------------
 
-The TIA output stage is linear in the model, while the transistor benches find that it sets the
-IIP3 with the auxiliary quad (see the IIP3 notes). The op-amp has one pole and no slew or swing
-limit, and the switches have no charge injection or nonlinear on resistance. Noise is not modelled.
+The op-amp has one pole and no slew limit, and its output stage is a static limit whose headroom
+stands in for the Miller loop's effect at the IF. The switches have no charge injection or
+nonlinear on resistance, the summing nodes have no input capacitance of the op-amp, and noise is
+not modelled.
 
 Failures met
 ------------
 
+- The first cut had a linear TIA, so its IIP3 was the Gm stage's alone: +14.68 to +14.89 dBm across
+  the band at tt (commit 16e5b83) against the transistors' +9.45 to +9.80 dBm, which the TIA
+  output stage sets. The op-amp output now limits.
+- With the headroom and knee of the DC fit alone, the bench at tt gave +9.12, +8.88 and +8.03 dBm at
+  48, 100 and 860 MHz (working sources before commit 2fcd5fc), 0.92 dB low at 100 MHz and 1.64 dB
+  low at 860 MHz. The closed TIA with two IF tones showed why: the model read -48.4 dBc of IM3
+  against the transistors' -50.8 dBc, because in the transistors the Miller loop around the output
+  stage takes part of its distortion out at the IF, which a static limit after a one-pole op-amp
+  cannot do. The headroom is now matched at the IF.
+- Matching the headroom at the IF without the summing node sinks gave +10.39, +10.09 and +8.91 dBm
+  (hand runs of the model with the tt parameters), 0.94 dB high at 48 MHz. The sinks lower the
+  loop's feedback factor most where the switched load on the summing nodes is light, and with them
+  in the model the same match gave +10.02, +9.80 and +8.93 dBm.
+- At ff_hot the model gave +8.96 dBm at 100 MHz against +7.85 dBm, 1.11 dB high (working sources
+  before commit 2fcd5fc). There the pair runs close to triode and the drain voltage moves its
+  transconductance: a fit in both voltages gave cross terms of +1.58 and -2.14 mA/V^3, as large as
+  g3 and go3, where at tt they are -0.47 and -0.04. With them the model gives +8.79 dBm, 0.94 dB
+  high, and tt and ss_cold move by less than 0.05 dB.
+- The Cb corner's iteration, f = 1 / (2 pi |R0(f)| Cb) taken as it stands, swung between 7.8 and
+  17.9 MHz with a weak op-amp (a0 = 30, fp = 1 MHz, in the test) and still moved by 1.4 % a step
+  after 20 steps, where the first cut stopped and took its last value. Each step now takes the
+  geometric mean with the last, which settles at 12.33 MHz in 8 steps there, and the bench fails if
+  50 are not enough.
 - The first two-tone runs at 860 MHz stopped in ``read_waves`` with a time axis that did not
-  increase. ``wrdata`` prints nine significant digits, so time points closer than 1 fs after an LO
-  edge were written as equal. The decks now ``set numdgt=15``.
+  increase, because of the nine digits of ``wrdata``. The model's decks now ``set numdgt=15``,
+  and the runner's start-up file sets ten digits, as signoff's does for the benches, after the
+  transistors' two-tone deck at 100 MHz and ff_hot stopped in the same way in the first
+  ``make model-compare``.
+- That first ``make model-compare`` also stopped at the 860 MHz transistor run, which the runner's
+  usual 20 minute time-out ended. The comparison's transistor runs now have none.
 - IIP3 moved by 0.15 dB when the step was halved at 100 MHz, and the two IM3 products of a flat
   transfer differed by 0.5 dB. A run with g3 = 0 showed a floor of -60 to -80 dBc in every IF bin.
   ``method=gear`` did not lower it and read the gain up to 0.2 dB low at 20 points a period.
   ``reltol=1e-4`` with ``trtol=1`` brought the floor below -82 dBc on the typical set and the
   step change to 0.003 dB. The linear set (a0 = 1e6) keeps a floor near -68 dBc at 860 MHz, so
-  its IIP3 checks run at 100 MHz. These runs were hand-run decks like the test's.
-- A gain window of 0.8 us holds 38.4 periods of 48 MHz, so the gain runs use the 2 us window of the
-  two-tone runs.
+  its IIP3 checks run at 100 MHz.
+- A gain window of 0.8 us holds 38.4 periods of 48 MHz, so the band's gain runs use the 2 us window
+  of the two-tone runs. The comparison with the transistors' gain at 100 MHz uses the gain deck's
+  own 0.8 us on both sides, because the first cut read the model over 2 us and the transistors over
+  0.8 us.
