@@ -49,7 +49,8 @@ def simulate(folder, header, netlist_text):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(netlist_text)
-    kit.run_ngspice(deck(header, netlist), folder, timeout=3600)
+    # signoff bounds the bench by its minutes
+    kit.run_ngspice(deck(header, netlist), folder, timeout=None, scan=True)
     return folder
 
 
