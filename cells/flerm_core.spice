@@ -13,16 +13,21 @@ xaux1 XP LOB AP VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux2 XN LOB AN VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux3 XP LO AN VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux4 XN LO AP VSS sg13_lv_nmos w=84u l=0.13u ng=14
-* 25 pf with r0 near 185 ohm puts the aux path corner at 35 mhz
-* four units a side, under the kit's largest mim
+* 37 pf, because the tia's input impedance fell with the later miller zero and r0 is 113 ohm at
+* ff_hot, where 25 pf put the aux path corner at 62 mhz
+* six units a side, under the kit's largest mim
 xcbp_0 AP SUMP cap_cmim w=64.5u l=64.5u
 xcbp_1 AP SUMP cap_cmim w=64.5u l=64.5u
 xcbp_2 AP SUMP cap_cmim w=64.5u l=64.5u
 xcbp_3 AP SUMP cap_cmim w=64.5u l=64.5u
+xcbp_4 AP SUMP cap_cmim w=64.5u l=64.5u
+xcbp_5 AP SUMP cap_cmim w=64.5u l=64.5u
 xcbn_0 AN SUMN cap_cmim w=64.5u l=64.5u
 xcbn_1 AN SUMN cap_cmim w=64.5u l=64.5u
 xcbn_2 AN SUMN cap_cmim w=64.5u l=64.5u
 xcbn_3 AN SUMN cap_cmim w=64.5u l=64.5u
+xcbn_4 AN SUMN cap_cmim w=64.5u l=64.5u
+xcbn_5 AN SUMN cap_cmim w=64.5u l=64.5u
 
 * feedback
 * 686 ohm for 15.6 db of gain at tt, 5.75 pf keeps the 40 mhz pole

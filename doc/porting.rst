@@ -29,12 +29,15 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
      - Keeps the feedback pole near 40 MHz with the smaller Rf.
    * - Cb
      - 10 pF
-     - 25 pF per side, four 64.5 um MIM units
-     - R0 is the switch-path resistance 2(Ron + Zin), about 160 ohm, because both quads share the
-       XP/XN node. With 10 pF the pole of R0 and Cb lies near 100 MHz, above the 48 MHz that the
+     - 37 pF per side, six 64.5 um MIM units (first 25 pF in four)
+     - R0 is the switch-path resistance 2(Ron + Zin), because both quads share the XP/XN node.
+       With 10 pF the pole of R0 and Cb lies near 100 MHz, above the 48 MHz that the
        specification asks for. With 25 pF the core's own bench, with an ideal Gm, gave R0 of 187,
-       179 and 204 ohm and a pole of 34.0, 32.3 and 34.7 MHz at tt, ss_cold and ff_hot. A single
-       129 um plate breaks the kit's largest MIM area (rule MIM.g), so each side is four units.
+       179 and 204 ohm and a pole of 34.0, 32.3 and 34.7 MHz at tt, ss_cold and ff_hot. The later
+       Miller zero of the TIA (see below) raised the op-amp's gain near 50 MHz, so Zin fell and
+       the model bench's block runs gave R0 of 113 ohm and a pole of 62.3 MHz at ff_hot with
+       25 pF. Six units give 42.0 MHz there (model bench, extracted core). A single 129 um plate
+       breaks the kit's largest MIM area (rule MIM.g), so each side is split into units.
    * - Cc
      - (none given)
      - 59 pF per side

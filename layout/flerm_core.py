@@ -33,8 +33,8 @@ SPLIT = {"xinp": 2, "xinn": 2, "xtail": 2, "xrfp": 2, "xrfn": 2}
 # rows from bottom to top: centre group, then the left and right halves from the axis outward;
 # ^NET is a crossing that joins NET's tracks below and above the row, ~W an empty gap of W um
 ROWS = [
-    {"name": "cb0", "centre": ["~1.8", "~1.8", "~1.8", "~1.8"], "left": ["xcbp_0", "xcbp_1"], "right": ["xcbn_0", "xcbn_1"]},
-    {"name": "cb1", "centre": ["^SUMP", "^AP", "^AN", "^SUMN"], "left": ["xcbp_2", "xcbp_3"], "right": ["xcbn_2", "xcbn_3"]},
+    {"name": "cb0", "centre": ["~1.8", "~1.8", "~1.8", "~1.8"], "left": ["xcbp_0", "xcbp_1", "xcbp_4"], "right": ["xcbn_0", "xcbn_1", "xcbn_4"]},
+    {"name": "cb1", "centre": ["^SUMP", "^AP", "^AN", "^SUMN"], "left": ["xcbp_2", "xcbp_3", "xcbp_5"], "right": ["xcbn_2", "xcbn_3", "xcbn_5"]},
     {"name": "quads",
      "centre": ["xmain1", "xaux3", "xmain3", "xaux1", "xaux2", "xmain4", "xaux4", "xmain2"],
      "left": ["^SUMP", "~4", "^VSS"], "right": ["^SUMN", "~4", "^VSS"]},

@@ -22,11 +22,11 @@ def test_aux_quad_and_cb_taken_out_of_the_extracted_core():
     assert names(kept, "flerm_gm") == ["X0"]
 
 
-def test_schematic_core_loses_four_switches_and_eight_cb_units():
+def test_schematic_core_loses_four_switches_and_twelve_cb_units():
     netlist = (Path(__file__).parent.parent / "cells" / "flerm_core.spice").read_text()
     removed = set(names(netlist, "flerm_core")) - set(names(iip3.without_aux(netlist), "flerm_core"))
     assert {name for name in removed if name.startswith("xaux")} == {"xaux1", "xaux2", "xaux3", "xaux4"}
-    assert len([name for name in removed if name.startswith("xcb")]) == 8
+    assert len([name for name in removed if name.startswith("xcb")]) == 12
     assert removed <= {name for name in removed if name.startswith(("xaux", "xcb"))}
 
 
