@@ -395,3 +395,42 @@ settling was not looked at separately.
 The power bench was not run with the cascoded core. With EN high the bias alone draws about 336 uA at
 the end of the slow ramp at tt (hand-run deck without the DAC, with the trip resistor 5 % shorter),
 against 314 uA for the cell. With EN low, every new branch was cut by EN, but pd_ua was not simulated.
+
+Supply-flat core and bandgap supply detector (tried, not taken)
+----------------------------------------------------------------
+
+A redesign of the whole block was simulated and set aside, so the cell above is still the one in
+the product. It had four parts:
+
+- a constant-gm core whose mirror drains an OTA held equal (10 to 40 uA tail from IBIAS, 100 kohm
+  from its output to nc for the second pole, 57 to 70 degrees of loop margin at the three corners
+  from a hand-run .ac with the loop broken), and a cascoded PB output;
+- a level detector made of a half-scale copy of the core with 20 % more degeneration, so that it
+  trips at a fixed fraction of the core's own current and ends the Gm precharge;
+- a supply detector that compares a 300 kohm rppd divider with a bandgap on the kit's pnp
+  (pnpMPA), with its hysteresis from a 0.3 uA copy of the bandgap current steered in gradually by
+  the comparator's own output, and safeguards that hold RDY low until the bandgap has started;
+- a start-up kick of 20 uA from IBIAS into the bandgap that ends once a copy of the bandgap
+  current passes about 70 % of final (at 43 % it ended with the pnps off and the bandgap crept
+  for 400 ns).
+
+On the slow ramp (``signoff sim signoff/flerm.toml slow_ramp --corner CORNER --samples 8``,
+schematic bias and DAC) the first version without the kick raised RDY once, between 1.026 and
+1.073 V, at every corner, in every sample and at ss_cold's process and supply at 125 C, and NB, PB
+and the DAC carried 0.994 to 1.000 of their final currents there (0.925 and 0.885 with the cell
+above). Its bandgap started from 40 nA, so after EN on a steady supply RDY first rose 3.1 us
+later at tt, three times, and the startup bench gave no figure.
+
+With the kick, four times the bandgap's branch current on smaller pnps and a faster core
+amplifier, start-up was met: 120.8, 144.4 and 143.7 ns at tt, ss_cold and ff_hot, with one RDY
+edge each, and the whole bench finished its calibration at tt (15.66 dB). But on the slow ramp
+some runs stopped with 'timestep too small' in the bandgap's pnp at the supply detector's trip
+(about 0.91 ms, 1.04 V): the nominal run at tt and one or two mismatch samples at each corner with
+the deck's reltol of 1e-3. A reltol of 1e-4 let every run at tt and ff_hot through, with all
+slow-ramp rows met (1.017 to 1.050 V, one edge, NB 0.997 to 0.999, PB 0.991 to 0.994, DAC 0.992 to
+0.996 of final), but at ss_cold the nominal run and two of eight samples still stopped in the pnp
+at -40 C, and a largest step of 0.1 us moved the stops rather than curing them (four of eight
+samples with reltol 1e-3). The rows rdy_supply and rdy_edges, met with the cell above, would then
+go unmeasured at ss_cold, so the redesign was not taken. What is left to do is a supply
+comparator whose second stage has a softer transfer, so that the trip is not a regenerative snap
+through the cold pnp, and a start-up time with more margin than 144 ns at ss_cold.
