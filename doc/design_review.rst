@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
 through it by arithmetic. A second review of the plan added four cases (R1 to R4), and a review of
-the first cut, its netlists and its whole run added findings 11 to 20. Each finding is kept below
-with the fix taken, the run that covers it, and its status in the current design.
+the first cut, its netlists and its whole run added findings 11 to 20, and a review of the drawn
+core, the model and their whole run added findings 21 to 28. Each finding is kept below with the
+fix taken, the run that covers it, and its status in the current design.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +194,88 @@ with the fix taken, the run that covers it, and its status in the current design
      - A 210 CPU-minute budget by part.
      - the README's per-bench times
      - Met: the whole check, with the extracted core, the core's configuration, the model, the flow and four faults, took 26.2 minutes on 8 cores and 163.7 CPU minutes by the shell's user time against 210 (whole run of commit d6deae8, README). The offset deck's aim of 2.5 minutes a run is still missed at tt and ss_cold (listed in signoff/pending as bench_cpu).
+   * - 21
+     - The search decided its top bit on an output that had not settled: the code rested at
+       000000 and stepped to 100000 with HALF, which also powered the comparator, and every step
+       undershot by about 5 % with a slow tail. ss_cold sample 5 ended at code 31 with 5.45 mV after
+       trim against 3.19 mV before.
+     - serious
+     - The code rests at 100000 while the search is held, the comparator is powered from RDY, and
+       the TIA's Miller zero moved from near 19 MHz to near 8 MHz (Rz 1.1 kohm, Cz 3.5 pF) onto the
+       feedback factor's pole, so each step settles by its decision. The offset deck reads the
+       pre-trim offset on the settled resting code and prints settle_mv.
+     - offset at every corner with trim_code; project rows offset_settle (at most 0.5 mV) and
+       offset_budget (at most 4.6 mV); the logic bench checks the resting code; comp alone over 8
+       samples; the saved-node step response in doc/notes/calibration.rst
+     - @R21@
+   * - 22
+     - The model's IIP3 was the Gm stage's alone, +14.7 to +14.9 dBm across the band against +9.45
+       to +9.80 dBm on the transistors, because its TIA output stage was linear.
+     - serious
+     - The model's op-amp output limits as the class-AB stage does, with its knee from a DC
+       transfer of the closed TIA and its headroom from the TIA's IF IM3 at the corner, both block
+       runs on the extracted core; the model bench prints iip3_100_dbm; cb_pole raises if its
+       iteration has not settled; both gains over the same window; vlo and gcm from block runs.
+     - model bench at every corner; make model-compare (doc/notes/model.rst); the datasheet's band
+       plot
+     - @R22@
+   * - 23
+     - RDY could fail to rise at a legal operating point: at ss, 125 C and 1.14 V the detector
+       tripped at 1.124 V and two of eight samples never raised RDY, and the switched hysteresis
+       stopped the simulator in three cases.
+     - serious
+     - A trip point on a bandgap against an rppd divider, with a continuous hysteresis, was
+       designed and simulated, and was not taken (doc/notes/flerm_bias.rst).
+     - slow_ramp at every corner with 8 samples; rows at ss_cold's process and supply at 125 C
+     - Open: the bandgap detector met every slow-ramp row at tt and ff_hot and at the hot crossing,
+       but stopped the simulator in its cold pnp at ss_cold in the nominal run and two of eight
+       samples, where the cell in the product meets rdy_supply and rdy_edges, so the cell in the
+       product is still the old one. Listed in signoff/pending (rdy_supply_mismatch, crossings,
+       slow_ramp_hot_low_rows).
+   * - 24
+     - The constant-gm core's current rises about 5 % per 100 mV, so NB and PB carry 0.925 and
+       0.885 of final when RDY rises.
+     - serious
+     - An OTA that holds the core's mirror drains equal (tried with the detector of 23).
+     - rdy_nb, rdy_pb at every corner
+     - Open: the OTA-held core gave 0.997 to 1.000 (NB) and 0.991 to 0.997 (PB) of final at RDY at
+       every corner (slow_ramp, schematic), but it came with the detector of 23 and was not taken.
+       Five attempts are recorded in doc/notes/flerm_bias.rst. Listed in signoff/pending.
+   * - 25
+     - CI used 164 to 219 CPU minutes on the same sources, at the edge of 120 minutes on two
+       cores, and the iip3aux bench repeated the iip3 bench's tt run.
+     - serious
+     - One iip3 command bench runs the two-tone deck at every corner and, at tt, again without
+       the auxiliary quad and Cb; the two-tone deck's step is free up to 200 ps (IIP3 within 0.09
+       dB of the fixed 50 ps step at every corner); the offset deck's post-trim window is 100 ns.
+     - the README's per-bench times from the whole run
+     - @R25@
+   * - 26
+     - The supply-flat bias and a new detector add delay to a RDY path that had 13 ns to spare
+       at ss_cold.
+     - serious
+     - A time budget under 130 ns at ss_cold for core, reference, detector and delay, with a
+       detector that trips near the final current.
+     - startup at every corner; rdy_nb, rdy_pb
+     - Open: the fast-starting redesign gave 120.8, 144.4 and 143.7 ns at tt, ss_cold and ff_hot
+       but was not taken (see 23). The cell in the product keeps its 137 ns at ss_cold. Listed in
+       signoff/pending as bias_startup_budget. The drawn bias block's own configuration
+       (startup_bias) belongs to the block configurations that come with the drawn blocks and is
+       not built yet.
+   * - 27
+     - The locked gain_lo row cannot see slow or skewed LO edges at 860 MHz.
+     - serious
+     - A project row on a short deck of the drawn LO drivers into the extracted core at 860 MHz:
+       edges at most 60 ps at the switch gates, crossing above VDD/2.
+     - the LO drivers' configuration
+     - Not built: it comes with the drawn LO drivers and their configuration, which are not drawn
+       yet. The model bench's block run of the LO drivers (vlo) is the only check on the edges now.
+   * - 28
+     - The comparator's offset row would have run at tt alone and passes four times the 2.0 mV
+       budget.
+     - serious
+     - The locked offset_comp row lists its three corners; a project row at 2.0 mV on the same runs.
+     - offset_comp and that row, in the comparator's configuration
+     - Covered in part: benches/comp.sp measures the comparator alone, 0.78, 0.96 and 0.81 mV
+       worst of 8 samples at tt, ss_cold and ff_hot (schematic, doc/notes/flerm_comp.rst). The
+       rows themselves belong to the drawn comparator's configuration, which is not built yet.
