@@ -86,10 +86,13 @@ model-compare: setup model extract
 	signoff sim signoff/flerm.toml model --corner tt,ss_cold,ff_hot -j 1 --out $(MODEL_COMPARE)
 	$(PYTHON) -m flerm.compare --out $(MODEL_COMPARE)/compare.csv $(addprefix $(MODEL_COMPARE)/spec/model/,tt ss_cold ff_hot)
 
-# from the last sign-off run, named for the plots and the table, e.g. RUN="signoff run of commit abc1234"
+# from the last sign-off run and model comparison, named for the plots and the table,
+# e.g. RUN="signoff run of commit abc1234"
+SIGNOFF_RUN ?= $(BUILD)/signoff
 datasheet: setup
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="signoff run of commit ..."'; exit 1; }
-	$(PYTHON) -m flerm.datasheet --run $(BUILD)/signoff/flerm --core-run $(BUILD)/signoff/flerm_core --label "$(RUN)" --out doc
+	@test -f $(MODEL_COMPARE)/compare.csv || { echo 'make datasheet needs make model-compare first'; exit 1; }
+	$(PYTHON) -m flerm.datasheet --run $(SIGNOFF_RUN)/flerm --core-run $(SIGNOFF_RUN)/flerm_core --compare $(MODEL_COMPARE)/compare.csv --label "$(RUN)" --out doc
 
 test: setup rtl model
 	$(PYTHON) -m pytest -q tests

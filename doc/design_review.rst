@@ -207,7 +207,7 @@ fix taken, the run that covers it, and its status in the current design.
      - offset at every corner with trim_code; project rows offset_settle (at most 0.5 mV) and
        offset_budget (at most 4.6 mV); the logic bench checks the resting code; comp alone over 8
        samples; the saved-node step response in doc/notes/calibration.rst
-     - @R21@
+     - Partly met: every search that left 100000 ended nearer zero, trimmed offsets 0.00 to 1.65 mV over the 24 runs (offset and offset_budget met), comparator alone 0.78 to 0.96 mV worst of 8 samples (schematic); settle_mv 0.04 to 0.31 mV at ss_cold and 0.36 to 0.47 at ff_hot but 0.77 to 0.85 at tt, because Cb grew to 37 pF for row 9's pole after the zero was tuned on 25 pF (whole run of commit 504ce7f, extracted core). Listed in signoff/pending as offset_settle.
    * - 22
      - The model's IIP3 was the Gm stage's alone, +14.7 to +14.9 dBm across the band against +9.45
        to +9.80 dBm on the transistors, because its TIA output stage was linear.
@@ -218,7 +218,7 @@ fix taken, the run that covers it, and its status in the current design.
        iteration has not settled; both gains over the same window; vlo and gcm from block runs.
      - model bench at every corner; make model-compare (doc/notes/model.rst); the datasheet's band
        plot
-     - @R22@
+     - Partly met: the model gives +9.21, +7.12 and +8.05 dBm at 100 MHz against +9.53, +6.86 and +7.69 dBm on the transistors, and +9.30 dBm at 48 MHz against +9.19, but +8.86 dBm at 860 MHz against +11.09 dBm, a 2.24 dB miss with the model low (make model-compare on commit 029b1ac, doc/notes/model.rst); model_gain 0.01 to 0.03 dB and cb_pole 22.2 to 42.0 MHz in the whole run of commit 504ce7f.
    * - 23
      - RDY could fail to rise at a legal operating point: at ss, 125 C and 1.14 V the detector
        tripped at 1.124 V and two of eight samples never raised RDY, and the switched hysteresis
@@ -249,7 +249,7 @@ fix taken, the run that covers it, and its status in the current design.
        the auxiliary quad and Cb; the two-tone deck's step is free up to 200 ps (IIP3 within 0.09
        dB of the fixed 50 ps step at every corner); the offset deck's post-trim window is 100 ns.
      - the README's per-bench times from the whole run
-     - @R25@
+     - Met: 30.7 minutes on 8 cores and 180.3 CPU minutes by the shell's user time against 200 (whole run of commit 504ce7f), with the per-bench shares in the README; the offset deck's aim of 2.5 minutes a run is still missed (bench_cpu in signoff/pending).
    * - 26
      - The supply-flat bias and a new detector add delay to a RDY path that had 13 ns to spare
        at ss_cold.

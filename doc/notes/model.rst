@@ -444,3 +444,30 @@ Failures met
   of the two-tone runs. The comparison with the transistors' gain at 100 MHz uses the gain deck's
   own 0.8 us on both sides, because the first cut read the model over 2 us and the transistors over
   0.8 us.
+
+After the later Miller zero and the larger Cb
+---------------------------------------------
+
+The TIA's Miller zero moved to near 8 MHz for the calibration's settling and Cb grew to 37 pF a
+side for the Cb pole (doc/notes/flerm_core.rst, doc/porting.rst). ``make model-compare`` was run
+once on the sources of commit 029b1ac (extracted core, other blocks schematic) and ran to its end:
+
+========  ========  ===========  ============  ===========  ============  =======
+Corner    RF (MHz)  Gain, model  Gain, trans.  IIP3, model  IIP3, trans.  Miss
+========  ========  ===========  ============  ===========  ============  =======
+tt        48        15.64 dB     15.63 dB      +9.30 dBm    +9.19 dBm     +0.11
+tt        100       15.62 dB     15.56 dB      +9.21 dBm    +9.53 dBm     -0.32
+tt        860       15.01 dB     14.75 dB      +8.86 dBm    +11.09 dBm    -2.24
+ss_cold   100       15.50 dB     15.47 dB      +7.12 dBm    +6.86 dBm     +0.26
+ff_hot    100       15.29 dB     15.20 dB      +8.05 dBm    +7.69 dBm     +0.36
+========  ========  ===========  ============  ===========  ============  =======
+
+Four of the five points are within 1 dB, and the comparison exits non-zero on the fifth. At 860 MHz
+at tt the model is 2.24 dB below the transistors, which is a miss. The transistors' IIP3 there rose
+from +9.67 to +11.09 dBm with the new Miller zero and Cb, while the model's fell from +9.00 to
++8.86 dBm, and the gains still agree within 0.26 dB. The model's output-stage headroom is set from
+the TIA's IF distortion, where the op-amp's loop gain is high, and does not see how the transistor
+TIA suppresses the 1717.5 MHz RF+LO residue at the summing nodes, which changed with the zero. This
+cause is a reading of the two changes, not a traced result. The model is therefore pessimistic at
+the top of the band, so the band rows on the model (+8.86 dBm at 860 MHz against +2 dBm) do not
+flatter the circuit there.

@@ -20,102 +20,100 @@ enable.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit d6deae8 on a fresh clone with an empty
-HOME (`.ci/run`, which calls `make check`), which ended SIGNOFF PASS for `signoff/flerm_core.toml`
-and SIGNOFF OPEN for `signoff/flerm.toml`. The transistor figures are the same to the last printed
-digit as in the run of commit 451d41f, because no circuit changed between the two. flerm_core is simulated from its extracted layout in every bench of the whole
-mixer, and the other blocks from their schematics, so every transistor row below is on the extracted
-core except the slow-ramp rows, whose bench holds flerm_bias and flerm_dac alone. The model rows come
-from the Verilog-A model with its parameters from block runs at the same corner on the same netlists,
-and the logic and flow rows from the search logic in Icarus and the stock OpenROAD flow. Rows marked
-open are listed with their reasons in `signoff/pending`.
-The release runs, `signoff run signoff/flerm_core.toml --release` and `signoff run
-signoff/flerm.toml --release`, were run once on the same clone of commit d6deae8 after that check
-(the commits after it change only documents, the datasheet's plots, `signoff/pending` and an unused import in `flerm/model.py`). The core's
-ended SIGNOFF PASS. The whole mixer's ended SIGNOFF FAIL, because a release admits no open row and
-three rows are open: rdy_nb and rdy_pb, missed at every corner with three attempts recorded in
-doc/notes/flerm_bias.rst, and rdy_supply_mismatch, which one of its eight samples does not measure.
-Every other row was met, and the four faults were caught again. No FLERM release is cut.
+The figures below come from the whole sign-off run of commit 504ce7f on a fresh clone with an empty
+HOME (`.ci/run`, which calls `make check`). It ended SIGNOFF PASS for `signoff/flerm_core.toml` and
+SIGNOFF OPEN for `signoff/flerm.toml`, whose open rows are listed with their reasons in
+`signoff/pending`. flerm_core is simulated from its extracted layout in every bench of the whole
+mixer, and flerm_bias, flerm_gm, flerm_lo, flerm_dac and flerm_comp from their schematics, so every
+transistor row is on the extracted core except the slow-ramp rows, whose bench holds flerm_bias and
+flerm_dac alone (schematic). The model rows come from the Verilog-A model with its parameters from
+block runs at the same corner on the same netlists, and the logic and flow rows from the search
+logic in Icarus and the stock OpenROAD flow. signoff's own table says "on the schematic" for every
+row of a configuration of kind models, whatever netlist ran. No release run was made, and no FLERM
+release is cut while rows are open.
 
 The datasheet, `doc/datasheet.rst`, gives the same run's least, typical and greatest figure of every
-row and its main curves, made by `make datasheet` from that run.
+row and its main curves, made by `make datasheet` from that run and from `make model-compare`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| gain | gain.gain_db | at least 14 dB | 15.67 | 15.62 | 15.35 | met |
-| iip3 | iip3.iip3_dbm | at least +4 dBm | +9.80 | +6.89 | +7.85 | met |
-| iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.80 | | | met |
-| iip3_aux | iip3aux.iip3_gain_db | at least 3 dB | 8.37 | | | met |
-| iip3_48, iip3_200, iip3_500, iip3_860 | model.iip3_*_dbm | at least +2 dBm | +14.68, +14.76, +14.77, +14.89 | | | met (model); the transistors give +9.45 and +9.67 dBm at 48 and 860 MHz (doc/notes/model.rst) |
-| flatness | model.flat_db | 1.5 dB, stretch | 0.70 | | | met (model) |
-| nf | nf.nf_db (estimate) | at most 15 dB | 13.02 | 12.65 | 14.17 | met |
-| offset | offset.offset_mv, worst of 8 samples | at most 8 mV | 3.94 | 5.45 | 1.56 | met |
-| power | power.power_mw | at most 18 mW | 15.76 | | | met |
-| dac_range | dac.range_mv | at least 60 mV | 72.9 | 77.9 | 68.5 | met |
-| main_tt, main | whole.gain_db | at least 14 dB | 15.66 | 15.62 | 15.34 | met, within 0.01 dB of gain |
-| tia_pm | stab.tia_pm_deg | at least 60 deg | 83.8 | 72.8 | 86.8 | met |
-| tia_cm_pm | stab.tia_cm_pm_deg | at least 45 deg | 52.9 | 51.1 | 56.1 | met |
-| gm_cm_pm | stab.gm_cm_pm_deg | at least 45 deg | 104.1 | 100.9 | 111.0 | met |
-| startup | startup.settle_ns | at most 150 ns | 103.4 | 137.0 | 82.4 | met, set by RDY at every corner |
+| gain | gain.gain_db | at least 14 dB | 15.64 | 15.59 | 15.33 | met |
+| iip3 | iip3.iip3_dbm | at least +4 dBm | +9.53 | +6.86 | +7.69 | met |
+| iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.53 |  |  | met |
+| iip3_aux | iip3.iip3_gain_db | at least 3 dB | 5.46 |  |  | met |
+| nf | nf.nf_db (estimate) | at most 15 dB | 13.33 | 13.28 | 14.42 | met |
+| offset | offset.offset_mv, 8 samples | at most 8 mV | 0.00 to 1.48 | 0.32 to 1.65 | 0.32 to 1.22 | met |
+| offset_budget | offset.offset_mv, 8 samples | at most 4.6 mV (project) | 0.00 to 1.48 | 0.32 to 1.65 | 0.32 to 1.22 | met |
+| offset_settle | offset.settle_mv, 8 samples | at most 0.5 mV (project) | 0.77 to 0.85 | 0.04 to 0.31 | 0.36 to 0.47 | open at tt (signoff/pending) |
+| power | power.power_mw | at most 18 mW | 15.79 |  |  | met |
+| dac_range | dac.range_mv | at least 60 mV | 72.9 | 78.0 | 68.5 | met |
+| main | whole.gain_db | at least 14 dB | 15.64 | 15.58 | 15.32 | met |
+| tia_pm | stab.tia_pm_deg | at least 60 deg | 96.3 | 86.1 | 95.2 | met |
+| tia_cm_pm | stab.tia_cm_pm_deg | at least 45 deg | 51.8 | 48.6 | 57.4 | met |
+| gm_cm_pm | stab.gm_cm_pm_deg | at least 45 deg | 104.1 | 100.8 | 111.0 | met |
+| startup | startup.settle_ns | at most 150 ns | 103.4 | 137.4 | 82.5 | met |
 | rdy_supply | slow_ramp.vdd_at_rdy | 1.00 to 1.10 V | 1.046 | 1.034 | 1.055 | met |
-| rdy_supply_mismatch | slow_ramp.vdd_at_rdy, 8 samples | 1.00 to 1.10 V | 1.016 to 1.075 (7 of 8) | | | open: one sample stops at the detector's snap |
+| rdy_supply_mismatch | slow_ramp.vdd_at_rdy, 8 samples | 1.00 to 1.10 V | 1.016 to 1.075 (7 of 8) |  |  | open: sample 4 stops at the detector's snap |
 | rdy_edges | slow_ramp.rdy_edges | exactly 1 | 1 | 1 | 1 | met |
 | rdy_dac | slow_ramp.dac_ratio_at_rdy | 0.99 to 1.01 | 0.996 | 0.996 | 0.992 | met |
-| rdy_nb, rdy_pb | slow_ramp.nb_ratio_at_rdy, pb_ratio_at_rdy | 0.99 to 1.01 | 0.925, 0.885 | 0.930, 0.890 | 0.925, 0.892 | open: the constant-gm core is not cascoded, three attempts recorded |
-| logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | 0, 0 | | | met (Icarus, RTL and the flow's final netlist) |
-| model_gain | model.gain_err_db | at most 0.5 dB | 0.04 | 0.00 | 0.08 | met (model against the extracted core) |
-| cb_pole | model.cb_pole_mhz | at most 48 MHz | 32.6 | 22.4 | 43.3 | met (block runs, extracted core) |
-| flow_violations, flow_slack_slow, flow_slack_fast | flow.* | 0, at least 0 ns | 0, +0.428 ns, +0.150 ns | | | met (routed search logic) |
-| tia_pm_core (flerm_core.toml) | stab.tia_pm_deg | at least 60 deg | 83.1 | 83.0 | 77.4 | met, with DRC at zero and an LVS match |
+| rdy_nb | slow_ramp.nb_ratio_at_rdy | 0.99 to 1.01 | 0.925 | 0.930 | 0.925 | open, five attempts recorded |
+| rdy_pb | slow_ramp.pb_ratio_at_rdy | 0.99 to 1.01 | 0.885 | 0.890 | 0.892 | open, five attempts recorded |
+| iip3_48 | model.iip3_48_dbm | at least +2 dBm | +9.30 |  |  | met (model) |
+| iip3_200 | model.iip3_200_dbm | at least +2 dBm | +9.06 |  |  | met (model) |
+| iip3_500 | model.iip3_500_dbm | at least +2 dBm | +8.93 |  |  | met (model) |
+| iip3_860 | model.iip3_860_dbm | at least +2 dBm | +8.86 |  |  | met (model) |
+| flatness | model.flat_db | 1.5 dB, stretch | 0.67 |  |  | met (model) |
+| model_gain | model.gain_err_db | at most 0.5 dB | 0.01 | 0.02 | 0.03 | met (model against the extracted core) |
+| cb_pole | model.cb_pole_mhz | at most 48 MHz | 32.3 | 22.2 | 42.0 | met (block runs, extracted core) |
+| logic_bench | logic.failures | 0 | 0 |  |  | met (Icarus, RTL and routed netlist) |
+| logic_reset | logic.unknown_after_reset | 0 | 0 |  |  | met |
+| flow_violations | flow.violations | 0 | 0 |  |  | met |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 ns | +0.402 |  |  | met |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 ns | +0.141 |  |  | met |
+| tia_pm_core (flerm_core.toml) | stab.tia_pm_deg | at least 60 deg | 96.0 | 96.3 | 89.0 | met, with DRC at zero and an LVS match |
 
 The NF is an estimate from `.noise` with the LO held in each phase, as the deck's equation states,
-because ngspice has no periodic noise analysis. IIP3 at ss_cold leaves 0.085 V across the TIA output
-devices. The offset before trim, printed by the same bench, is at most 7.6 mV over the 24 samples.
-Two samples end further from zero than they started (tt sample 6, 1.0 mV before trim and 3.94 mV after, and ss_cold sample 5). The worst trimmed offset, 5.45 mV at ss_cold sample 5, is a search that moved away from zero: the
-offset was 3.19 mV before trim and the code ended at 31, one step below mid-scale, so the first
-decision went the wrong way in that sample while the five after it all pointed back up. The same sample gave 5.4462 mV with the deck's largest
-step at 0.1 ns instead of 0.5 ns, so the step size is not the cause. The mismatch samples are not the
-same draws as in earlier runs, whose worst was 3.30 mV, and no separate mismatch run of the
-comparator has been made.
+because ngspice has no periodic noise analysis. The offset before trim, printed by the same bench on
+the settled resting code, is at most 6.96 mV over the 24 samples, and every search that left code
+100000 ended nearer zero than it started. The settling row is open at tt: Cb grew from 25 to 37 pF a
+side to keep the Cb pole below 48 MHz at ff_hot (62.3 MHz with 25 pF) after the TIA's Miller zero
+moved for the calibration, and the larger Cb moved the feedback factor's pole away from that zero
+again (doc/notes/calibration.rst, doc/porting.rst). The trimmed offsets still meet the 4.6 mV budget.
 
-The model's IIP3 is the Gm stage's alone, because its TIA output stage is linear, so it reads about
-5 dB above the transistors across the band; its gain agrees with the transistors within 0.15 dB at 48,
-100 and 860 MHz at tt, and its held-phase transfer at 197.5 MHz within 0.23 dB at tt and ff_hot and
-0.92 dB at ss_cold (1.20 dB without the auxiliary quad). The comparison at 48 and 860 MHz is in
-doc/notes/model.rst.
+The model's IIP3 at 100 MHz is +9.21, +7.12 and +8.05 dBm at tt, ss_cold and ff_hot against +9.53,
++6.86 and +7.69 dBm on the transistors, and +9.30 and +8.86 dBm at 48 and 860 MHz at tt against
++9.19 and +11.09 dBm (`make model-compare` on commit 029b1ac, doc/notes/model.rst). The point at 860
+MHz misses the 1 dB aim by 2.24 dB, with the model below the transistors.
 
 The four planted faults (a Miller capacitor on the other side's output, a quad switch's gate on the
 wrong LO track, an inverted keep decision in the search logic, and the Gm loads' source resistors
-left at one unit) are caught by stab, LVS, the logic bench and the model's iip3_48 (-0.21 dBm with
-the fault).
+left at one unit) are caught by stab, LVS, the logic bench and the model's iip3_48, in the same run.
 
-The whole check took 26.2 minutes on 8 cores, 163.7 CPU minutes by the shell's user time, against a
-budget of 210. It includes the flow (about 2 CPU minutes in `make all`) and the faults (165 s for the
-three of `signoff/flerm.toml`). The time of each bench's runs, taken from the run folders' file times
-(each run is one single-threaded ngspice process, eight at a time, and the model bench runs two at a
-time), was:
+The whole check took 30.7 minutes on 8 cores and 180.3 CPU minutes by the shell's user time, against
+the budget of 200. `make model-compare` shared the machine for the first 14 minutes of the run
+(two single-threaded simulations), which slowed the benches that ran then. The share of each bench,
+taken from the run folders' file times (each run is one single-threaded ngspice process, eight at a
+time, and the iip3 bench's tt run holds two simulations one after the other), was:
 
-| Bench | Runs | Minutes each | Minutes in all | Aim a run |
-|---|---|---|---|---|
-| offset | 24 | 2.4 to 3.2 | 65.4 | 2.5 |
-| iip3 | 3 | 8.5 to 9.6 | 27.1 | 10 |
-| iip3aux | 1 | 17.9 | 17.9 | 20 |
-| whole | 3 | 3.7 to 4.2 | 11.8 | 4 |
-| gain | 3 | 2.8 to 2.9 | 8.6 | 4 |
-| model | 3 | 2.7 to 3.1 (about 3.4 CPU minutes) | 8.6 | 6 |
-| power | 1 | 5.0 | 5.0 | 5 |
-| nf | 3 | 1.4 to 1.6 | 4.6 | 1 |
-| startup | 3 | 1.2 to 1.3 | 3.8 | 2 |
-| dac | 3 | 0.8 to 0.9 | 2.7 | 1 |
-| slow_ramp | 11 | 0.04 to 0.07 | 0.6 | 1 |
-| stab | 3 | 0.2 | 0.5 | 1 |
-| logic | 1 | under 0.1 | 0.0 | 1 |
-| flow | 1 | under 0.1 (the flow itself, about 2 CPU minutes, runs in `make all`) | 0.0 | 8 |
+| Bench | Runs | Minutes each | Minutes in all |
+|---|---|---|---|
+| offset | 24 | 2.9 to 3.9 | 78.5 |
+| iip3 | 3 | 8.4 to 17.7 (tt with and without the auxiliary quad) | 35.9 |
+| whole | 3 | 4.8 to 5.4 | 15.2 |
+| gain | 3 | 3.7 to 4.0 | 11.6 |
+| model | 3 | 3.7 to 3.9 | 11.5 |
+| nf | 3 | 1.9 to 5.0 | 10.2 |
+| power | 1 | 6.6 | 6.6 |
+| startup | 3 | 1.7 | 5.1 |
+| dac | 3 | 1.6 to 1.8 | 5.0 |
+| stab | 3 | 0.2 to 0.6 | 0.9 |
+| slow_ramp | 11 | 0.05 to 0.11 | 0.8 |
+| logic, flow | 1 each | under 0.1 (the flow itself runs in `make all`) | 0.0 |
 
-No other runs shared the machine. The decks' steps, spans and tolerances, and what each was checked
-against, are in doc/notes/benches.rst. The offset deck is still over its aim at tt and ss_cold, where
-the calibration ends later, and the whole deck is at its aim; both are listed in signoff/pending as
-bench_cpu.
+The rest of the 180 minutes is `make all` (venv, tables, model, layout, extraction and the flow),
+the pytest cases, the core's configuration and the three faults of `signoff/flerm.toml` (240 s).
+The decks' steps, spans and tolerances, and what each was checked against, are in
+doc/notes/benches.rst.
 
 ## Pins
 
@@ -137,7 +135,7 @@ The RF input must be quiet from EN rising until DONE: 800 ns from the first cloc
 
 ## Calibration
 
-The search is held in reset while EN and RDY are not both high. Counting rising edges of CLK from the
+The search is held in reset while EN and RDY are not both high, and the code rests at 100000, its first trial, while it is held. The comparator is powered from RDY. Counting rising edges of CLK from the
 first one that sees EN and RDY high (edge 0), the reset synchroniser releases at edge 1, the search
 sets code 100000 and asserts HALF at edge 2, the comparator decides on each falling edge from 2 to 7,
 and bits 5 to 0 are kept or cleared at edges 3 to 8. At edge 8 the code is final, HALF falls and DONE
@@ -156,7 +154,8 @@ A fresh machine needs the tools named below on its PATH and `PDK_ROOT` pointing 
 | `make logic-bench` | runs the self-checking bench of the search logic in Icarus, on the RTL and on the flow's final netlist with the kit's cell models |
 | `make model` | compiles the Verilog-A model `model/flerm.va` with OpenVAF into `build/model/flerm.osdi` (part of `make all`) |
 | `make flow` | runs the kit's stock OpenROAD flow on the search logic into `build/flow` (part of `make all`) |
-| `make model-compare` | runs the model bench at tt and compares the model's gain and IIP3 with the transistors' at 48 and 860 MHz, outside CI |
+| `make model-compare` | runs the model bench at the three corners and compares the model's gain and IIP3 with the transistors' at 48, 100 and 860 MHz at tt and at 100 MHz at ss_cold and ff_hot, writing `build/model_compare/compare.csv`, outside CI |
+| `make gm-standin` | writes `benches/gm_standin.inc`, the Gm output network of the core's stability bench, from an .ac of flerm_gm at tt, outside CI |
 | `make layout` | draws the core from the kit's PCells into `build/gds/flerm_core.gds` (part of `make all`) |
 | `make extract` | extracts the drawn core with `signoff extract` and merges its transistor fingers into `build/extracted/flerm_core_merged.spice`, the netlist that every bench of the whole mixer simulates (part of `make all`) |
 | `make layout-picture` | renders the core layout into `doc/flerm_core_layout.png` |
