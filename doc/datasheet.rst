@@ -189,9 +189,9 @@ RDY high as edge 0, the search runs as follows.
    * - CLK edge
      - Action
    * - rising 0 and 1
-     - The reset synchroniser releases. The analog chain settles at code 000000.
+     - The reset synchroniser releases. The analog chain settles at the resting code 100000.
    * - rising 2
-     - Code 100000 is set and HALF is asserted.
+     - HALF is asserted on code 100000, the first trial.
    * - falling 2 to 7
      - The comparator decides on OUTP against OUTN, 50 ns after the DAC moved.
    * - rising 3 to 8
@@ -201,13 +201,14 @@ RDY high as edge 0, the search runs as follows.
      - The code is final. HALF falls and DONE is asserted.
 
 HALF, the search's busy signal inside the IP, is high while the search runs and steers the DAC's
-half-LSB cell, so the search rounds the offset instead of truncating it. The comparator draws
-current only during the search. DONE stays asserted and the code is held until EN or RDY falls.
+half-LSB cell, so the search rounds the offset instead of truncating it. The comparator is powered
+while RDY is high, so its preamplifier has settled before the first decision. DONE stays asserted
+and the code is held until EN or RDY falls.
 
 The RF input must be quiet from edge 0 until DONE, 800 ns at 10 MHz. A system that times the quiet
 interval from EN rising must add the time that RDY takes to rise after EN and up to one clock period
 before edge 0. The output is not trimmed before DONE, and while the search is held in reset the
-code is 000000, an end of the DAC's range.
+code rests at 100000, mid-scale.
 
 Power-up and enable
 -------------------
@@ -224,8 +225,8 @@ offset of the running mixer, and a trim taken with the LO stopped is wrong becau
 join the summing nodes through the switches. If the LO starts after EN has risen, EN must be cycled
 low and high again once the LO runs, to repeat the calibration.
 
-EN low powers the IP down, turns the comparator off and resets the search, which clears the code
-and DONE. If RDY falls while EN is high, for example on a supply dip, the search is reset in the
+EN low powers the IP down, turns the comparator off and resets the search, which returns the code
+to 100000 and clears DONE. If RDY falls while EN is high, for example on a supply dip, the search is reset in the
 same way and runs again once RDY is back.
 
 Layout

@@ -56,7 +56,7 @@ The pair's transconductance rose from 1.4 to 12.3 mS, so the Miller network was 
 17.5 pF (xccp, xccn), Rz of 510 ohm (xrzp, xrzn) and Cz of 5.8 pF across it (xczp, xczn). The
 margin without the auxiliary quad, where the feedback factor stays high above 50 MHz, set most of
 the choices. The figures below are stab runs at ss_cold on the schematic, with and without the
-auxiliary quad (the latter on a scratch copy with the xaux and xcb lines taken out, as the iip3aux
+auxiliary quad (the latter on a scratch copy with the xaux and xcb lines taken out, as the iip3
 bench does):
 
 - The wide pair adds drain capacitance at the first-stage output, so a nulling resistor in the kohm
