@@ -84,8 +84,9 @@ xcmoutp OAP fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 
 * miller compensation
-* 1.1 kohm with 17.5 pf puts the zero near 8 mhz, on the feedback factor's pole from cb and cc,
-* so a dac step settles without the slow tail that a zero near 20 mhz left
+* 1.1 kohm with 17.5 pf puts the zero near 8 mhz, where the feedback factor's pole from cb and cc
+* sat with 25 pf of cb, so a dac step settled without the slow tail that a zero near 20 mhz left
+* the 37 pf cb moved that pole, and the zero is not retuned for it yet
 * 3.5 pf across it ends the phase boost near 40 mhz, so the loop also holds without the aux quad
 xrzp gp zp VSS rppd w=2u l=8.325u
 xrzn gn zn VSS rppd w=2u l=8.325u

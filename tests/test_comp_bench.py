@@ -1,6 +1,3 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -32,33 +29,18 @@ def known_deck(threshold, stuck=False):
     return "\n".join(["comparator bench with a known comparator", circuit, *kept, ".end", ""])
 
 
-def run(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed:\n{done.stdout}\n{done.stderr}")
-    figures = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
-    for name in ("threshold_mv", "offset_mv", "range_mv"):
-        if name not in figures:
-            pytest.fail(f"no {name} in the output:\n{done.stdout}")
-    return {name: float(value) for name, value in figures.items() if name.endswith("_mv")}
-
-
 @pytest.mark.parametrize("threshold_mv", [2.5, -5.3, 0.4])
-def test_known_threshold_with_its_sign(tmp_path, threshold_mv):
-    printed = run(known_deck(threshold_mv * 1e-3), tmp_path)
+def test_known_threshold_with_its_sign(tmp_path, threshold_mv, spice):
+    printed = spice(known_deck(threshold_mv * 1e-3), tmp_path, ("threshold_mv", "offset_mv", "range_mv"))
     assert printed["threshold_mv"] == pytest.approx(threshold_mv, abs=0.05)
     assert printed["offset_mv"] == pytest.approx(abs(threshold_mv), abs=0.05)
 
 
-def test_range_of_the_search(tmp_path):
-    printed = run(known_deck(0.0), tmp_path)
+def test_range_of_the_search(tmp_path, spice):
+    printed = spice(known_deck(0.0), tmp_path, ("threshold_mv", "offset_mv", "range_mv"))
     assert printed["range_mv"] == pytest.approx(16 * (1 - 0.5 ** 10), abs=1e-3)
 
 
-def test_comparator_stuck_high_reads_out_of_range(tmp_path):
-    printed = run(known_deck(0.0, stuck=True), tmp_path)
+def test_comparator_stuck_high_reads_out_of_range(tmp_path, spice):
+    printed = spice(known_deck(0.0, stuck=True), tmp_path, ("threshold_mv", "offset_mv", "range_mv"))
     assert printed["offset_mv"] > 15

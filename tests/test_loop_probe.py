@@ -1,7 +1,4 @@
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -66,23 +63,8 @@ def expected_margin(gain, pole1, pole2):
     return 180 + math.degrees(np.angle(loop(unity)))
 
 
-def run(deck, folder, names=tuple(LOOPS)):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed:\n{done.stdout}\n{done.stderr}")
-    figures = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        pytest.fail(f"no {', '.join(missing)} in the output:\n{done.stdout}")
-    return {name: float(figures[name]) for name in names}
-
-
-def test_margins_of_known_loops(tmp_path):
-    printed = run(known_deck(1), tmp_path)
+def test_margins_of_known_loops(tmp_path, spice):
+    printed = spice(known_deck(1), tmp_path, tuple(LOOPS))
     for name, poles in LOOPS.items():
         assert printed[name] == pytest.approx(expected_margin(*poles), abs=1.0), name
 
@@ -92,19 +74,19 @@ def test_known_loops_differ():
     assert max(margins) - min(margins) > 5
 
 
-def test_feedback_of_the_wrong_sign_fails(tmp_path):
-    printed = run(known_deck(-1), tmp_path)
+def test_feedback_of_the_wrong_sign_fails(tmp_path, spice):
+    printed = spice(known_deck(-1), tmp_path, tuple(LOOPS))
     for name, poles in LOOPS.items():
         assert printed[name] < 0, name
         assert expected_margin(*poles) > 60
 
 
 # the core's own bench probes the differential loop alone
-def test_core_bench_margin_of_a_known_loop(tmp_path):
-    printed = run(known_deck(1, STAB_CORE), tmp_path, ["tia_pm_deg"])
+def test_core_bench_margin_of_a_known_loop(tmp_path, spice):
+    printed = spice(known_deck(1, STAB_CORE), tmp_path, ["tia_pm_deg"])
     assert printed["tia_pm_deg"] == pytest.approx(expected_margin(*LOOPS["tia_pm_deg"]), abs=1.0)
 
 
-def test_core_bench_feedback_of_the_wrong_sign_fails(tmp_path):
-    printed = run(known_deck(-1, STAB_CORE), tmp_path, ["tia_pm_deg"])
+def test_core_bench_feedback_of_the_wrong_sign_fails(tmp_path, spice):
+    printed = spice(known_deck(-1, STAB_CORE), tmp_path, ["tia_pm_deg"])
     assert printed["tia_pm_deg"] < 0
