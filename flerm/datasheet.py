@@ -223,15 +223,20 @@ def read_bench(folder, names):
     return found
 
 
-def read_band(path):
+def csv_lines(path, header):
+    """The numbered lines of a csv file after its header, which must be the one given."""
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     with open(path, newline="") as handle:
         lines = list(csv.reader(handle))
-    if not lines or lines[0] != BAND_HEADER:
-        raise DatasheetError(f"{path}:1: header is not {','.join(BAND_HEADER)}")
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{path}:1: header is not {','.join(header)}")
+    return enumerate(lines[1:], start=2)
+
+
+def read_band(path):
     gain, iip3 = [], []
-    for line_number, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in csv_lines(path, BAND_HEADER):
         try:
             if len(fields) != 3:
                 raise ValueError
@@ -285,14 +290,8 @@ def save(figure, path, label):
 
 def read_compare(path):
     """The transistor points of the model comparison at tt, as (frequency, gain, IIP3)."""
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != COMPARE_HEADER:
-        raise DatasheetError(f"{path}:1: header is not {','.join(COMPARE_HEADER)}")
     points = []
-    for line_number, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in csv_lines(path, COMPARE_HEADER):
         try:
             if len(fields) != len(COMPARE_HEADER):
                 raise ValueError

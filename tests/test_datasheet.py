@@ -30,6 +30,12 @@ def rows(tmp_path_factory):
     return out, table_rows((out / "datasheet_rows.rst").read_text())
 
 
+def extra_figures(out):
+    text = (out / "datasheet_rows.rst").read_text()
+    return table_rows(text[text.index("Figures printed beside the rows"):],
+                      ["Figure", "Description", "Unit", "Min", "Typ", "Max", "Source"])
+
+
 def failure(tmp_path, capsys, change):
     run = tmp_path / "run"
     shutil.copytree(RUN, run)
@@ -124,9 +130,7 @@ def test_missing_model_figure_fails(tmp_path, capsys):
 
 def test_printed_figures_beside_the_rows(rows):
     out, _ = rows
-    text = (out / "datasheet_rows.rst").read_text()
-    extras = table_rows(text[text.index("Figures printed beside the rows"):],
-                        ["Figure", "Description", "Unit", "Min", "Typ", "Max", "Source"])
+    extras = extra_figures(out)
     offset = extras["offset_pre_mv"]
     assert (offset["Min"], offset["Typ"], offset["Max"], offset["Source"]) == ("1.1", "4.2", "4.2", "extracted core")
     gain = extras["gain_model_db"]
@@ -154,9 +158,7 @@ def test_band_short_of_860_fails(tmp_path, capsys):
 
 def test_iip3_at_100_mhz_at_every_corner(rows):
     out, _ = rows
-    text = (out / "datasheet_rows.rst").read_text()
-    extras = table_rows(text[text.index("Figures printed beside the rows"):],
-                        ["Figure", "Description", "Unit", "Min", "Typ", "Max", "Source"])
+    extras = extra_figures(out)
     iip3 = extras["iip3_100_dbm"]
     assert (iip3["Min"], iip3["Typ"], iip3["Max"], iip3["Source"]) == ("6.5", "8.8", "8.8", "model")
 
