@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from flerm import measure
 from flerm.measure import MeasureError
@@ -79,23 +80,59 @@ def gm_surface(vg, vd, i, span):
     return {name: float(coefficients[term]) for name, term in names.items()}
 
 
-def one_pole(frequency, gain, low, high):
-    """A0 and fp of A0 / (1 + j f / fp) fitted to a complex gain: 1/A is linear in f, fitted
-    over low <= f <= high with each point weighted by |A| so that the error is relative."""
-    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+def two_stage_response(frequency, stage, network):
+    """The TIA op-amp's first-stage output and its output over the summing nodes' voltage, both
+    differential, with the loop closed by Rf and Cf and the output loaded by the baseband load.
+    stage holds gfirst, rfirst, cfirst, asecond and rsecond, network rz, cz, cmiller, rf, cf,
+    cload (per side) and rload (across the outputs)."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    miller = 1 / (network["rz"] / (1 + s * network["rz"] * network["cz"]) + 1 / (s * network["cmiller"]))
+    first = 1 / stage["rfirst"] + s * stage["cfirst"]
+    feedback = 1 / network["rf"] + s * network["cf"]
+    load = s * network["cload"] + 2 / network["rload"]
+    # nodal equations of one side for the first-stage output and the output, per volt at the input
+    a11, a12 = first + miller, -miller
+    a21, a22 = stage["asecond"] / stage["rsecond"] - miller, 1 / stage["rsecond"] + miller + load + feedback
+    determinant = a11 * a22 - a12 * a21
+    vfirst = (stage["gfirst"] * a22 - a12 * feedback) / determinant
+    vout = (a11 * feedback - a21 * stage["gfirst"]) / determinant
+    return vfirst, vout
+
+
+STAGE_NAMES = ("gfirst", "rfirst", "cfirst", "asecond", "rsecond")
+
+
+def two_stage(frequency, gain, first, network, low, high):
+    """gfirst, rfirst, cfirst, asecond and rsecond of the two-stage op-amp, fitted to the closed
+    TIA's gain -V(out) / V(sum) and first-stage ratio V(first) / V(sum) between low and high, each
+    point weighted as a relative error. The Miller network and the loads are the netlist's own."""
+    frequency, gain, first = (np.asarray(values) for values in (frequency, gain, first))
     inside = (frequency >= low) & (frequency <= high)
-    if inside.sum() < 4:
-        raise FitError(f"fewer than four points between {low:.3g} and {high:.3g} Hz")
-    f, a = frequency[inside], gain[inside]
-    inverse = 1 / a
-    weight = np.abs(a)
-    # 1/A = x0 + j x1 f, both real
-    rows = np.vstack([np.concatenate([weight, 0 * f]), np.concatenate([0 * f, weight * f])]).T
-    target = np.concatenate([weight * inverse.real, weight * inverse.imag])
-    (x0, x1), *_ = np.linalg.lstsq(rows, target, rcond=None)
-    if x0 <= 0 or x1 <= 0:
-        raise FitError("the gain is not a one-pole low-pass over the fit range")
-    return float(1 / x0), float(x0 / x1)
+    if inside.sum() < 8:
+        raise FitError(f"fewer than eight points between {low:.3g} and {high:.3g} Hz")
+    f, total, ratio = frequency[inside].astype(float), gain[inside], first[inside]
+    if not (np.iscomplexobj(total) and np.iscomplexobj(ratio)) or np.any(total == 0) or np.any(ratio == 0):
+        raise FitError("the op-amp listing is not a complex response")
+
+    def residual(logs):
+        vfirst, vout = two_stage_response(f, dict(zip(STAGE_NAMES, np.exp(logs))), network)
+        error = np.concatenate([vfirst / ratio - 1, -vout / total - 1])
+        return np.concatenate([error.real, error.imag])
+
+    # the input pair's gm and the first stage's DC gain, a stage of gain ten behind 1 kohm
+    dc = abs(total[0])
+    start = np.log([1e-2, max(dc / 10, 1.0) / 1e-2, 1e-12, 10.0, 1e3])
+    result = least_squares(residual, start, x_scale=1.0)
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not result.success or rms > 0.1:
+        raise FitError(f"the two-stage op-amp does not fit the listing ({rms:.3g} rms relative error)")
+    return dict(zip(STAGE_NAMES, map(float, np.exp(result.x))), rms=rms)
+
+
+def output_divider(stage, network):
+    """The part of the output stage's own drive that reaches the outputs at DC."""
+    _, vout = two_stage_response(1e-3, stage, network)
+    return float(abs(vout) / (stage["gfirst"] * stage["rfirst"] * stage["asecond"]))
 
 
 def slope(x, y):

@@ -18,8 +18,10 @@ HELD = ROOT / "benches" / "dut_held.inc"
 
 # the gate swing of two -15 dBm tones peaks near 0.15 V
 GM_SPAN = 0.2
-# the op-amp's pole is fitted where the summing node's impedance sets the current split
-POLE_LOW, POLE_HIGH = 1e5, 3e8
+# the op-amp is fitted where the summing node's impedance sets the current split
+OPAMP_LOW, OPAMP_HIGH = 1e5, 3e8
+# the fixture's baseband load, capacitance per side and resistance across the outputs
+LOAD_CAPACITANCE, LOAD_RESISTANCE = 2e-12, 10e3
 # differential current into the summing nodes, enough to drive the outputs into their rails
 TIA_SWEEP = 1.4e-3
 # drain common mode moved about its operating point
@@ -152,6 +154,9 @@ PASSIVES = {
     "rf": ("flerm_core", "outp", "sump", "rppd"),
     "cf": ("flerm_core", "outp", "sump", "cap_cmim"),
     "rs": ("flerm_core", "sump", "vss", "rppd"),
+    "rz": ("flerm_core", "gp", "zp", "rppd"),
+    "cz": ("flerm_core", "gp", "zp", "cap_cmim"),
+    "cmiller": ("flerm_core", "zp", "oap", "cap_cmim"),
     "cb": ("flerm_core", "ap", "sump", "cap_cmim"),
     "cc": ("flerm_gm", "dp", "xp", "cap_cmim"),
     "cin": ("flerm_gm", "gp", "rfp", "cap_cmim"),
@@ -263,8 +268,8 @@ print cd
 
 def core_block(folder, header, netlist):
     """With the LO held: the switch resistance and output offset from an .op and .dc, the output
-    stage's limit from a .dc of the closed TIA, and the op-amp's gain from an .ac of its output
-    over its summing nodes. With both quads off: the stray at XP/XN."""
+    stage's limit from a .dc of the closed TIA, and the op-amp's gain and first-stage ratio from an
+    .ac over its summing nodes. With both quads off: the stray at XP/XN."""
     held = held_deck("core with the lo held", header, netlist, f"""
 ixd xdut.xn xdut.xp dc 0
 itia xdut.sumn xdut.sump dc 0
@@ -286,7 +291,8 @@ set numdgt=12
 wrdata core_limit.txt vin vout
 ac dec 20 1k 1g
 let gain = -(v(outp) - v(outn)) / (v(xdut.sump) - v(xdut.sumn))
-wrdata core_gain.txt gain
+let first = (v(xdut.xcore.gp) - v(xdut.xcore.gn)) / (v(xdut.sump) - v(xdut.sumn))
+wrdata core_gain.txt gain first
 .endc""")
     log = run(folder, "core_held", held)
     vos, xcm = printed(log, "vos"), printed(log, "xcm")
@@ -294,8 +300,7 @@ wrdata core_gain.txt gain
     ron = fit.slope(current, drop) / 2
     _, (vin, vout) = fit.read_listing(folder / "core_limit.txt", 2)
     limit = fit.output_limit(vin, vout)
-    frequency, (gain,) = fit.read_listing(folder / "core_gain.txt", 1)
-    a0, fp = fit.one_pole(frequency, gain, POLE_LOW, POLE_HIGH)
+    frequency, (gain, first) = fit.read_listing(folder / "core_gain.txt", 2)
 
     off = block_deck("core with both quads off", header, netlist, f"""
 ven en 0 {{vdd}}
@@ -312,8 +317,8 @@ let cx = imag(-i(vxp) / 0.5) / (2 * pi * 100e6)
 print cx
 .endc""")
     log = run(folder, "core_off", off)
-    return {"ron": ron, "vos": vos, "a0": a0, "fp": fp, "cx": printed(log, "cx"), "xcm": xcm,
-            "headroom": limit["headroom"], "knee": limit["knee"], "gain_grid": frequency, "gain": gain}
+    return {"ron": ron, "vos": vos, "cx": printed(log, "cx"), "xcm": xcm, "headroom": limit["headroom"],
+            "knee": limit["knee"], "gain_grid": frequency, "gain": gain, "first": first}
 
 
 def switch_block(folder, header, netlist, vdd, xcm):
@@ -373,7 +378,8 @@ def cb_pole(ron, cb, rf, cf, grid, gain, tolerance=1e-6, limit=50):
 
 
 MODEL_NAMES = ("cin", "rg", "cg", "g1", "g3", "go1", "go3", "g21", "g12", "gcm", "cd", "cc", "cx", "ron", "vlo",
-               "cb", "rf", "cf", "rs", "a0", "fp", "vos", "headroom", "knee")
+               "cb", "rf", "cf", "rs", "gfirst", "rfirst", "cfirst", "asecond", "rsecond", "rz", "cz", "cmiller", "vos",
+               "headroom", "knee")
 
 
 def model_card(parameters, aux=1):
@@ -475,7 +481,12 @@ def main():
                                0: transistor_xfer(blocks, header, no_aux, "xfer_aux0")}
             transistor_gain_db = gain_run.result()
 
-        parameters.update({name: core[name] for name in ("ron", "vos", "a0", "fp", "headroom", "knee")})
+        parameters.update({name: core[name] for name in ("ron", "vos", "knee")})
+        network = dict(parameters, cload=LOAD_CAPACITANCE, rload=LOAD_RESISTANCE)
+        stage = fit.two_stage(core["gain_grid"], core["gain"], core["first"], network, OPAMP_LOW, OPAMP_HIGH)
+        parameters.update({name: stage[name] for name in fit.STAGE_NAMES})
+        # the DC transfer limits at the outputs, the model's stage at its own drive before the divider
+        parameters["headroom"] = core["headroom"] / fit.output_divider(stage, network)
         parameters["cg"] = parameters["cin"] * (1 / parameters["gate_ratio"] - 1)
         parameters["cx"] = core["cx"] + parameters["cwire"]
         parameters["headroom_dc"] = parameters["headroom"]
@@ -507,11 +518,12 @@ def main():
             out.write(f"{name},{value:.6g}\n")
 
     gains = [gain for _, gain, _ in rows]
-    for name in ("g1", "g3", "go1", "go3", "g21", "g12", "gcm", "cd", "cg", "cx", "ron", "vlo", "a0", "fp", "vos",
-                 "headroom_dc", "headroom", "knee", "rf", "cf", "rs", "cb", "cc", "cin"):
+    for name in ("g1", "g3", "go1", "go3", "g21", "g12", "gcm", "cd", "cg", "cx", "ron", "vlo", *fit.STAGE_NAMES,
+                 "rz", "cz", "cmiller", "vos", "headroom_dc", "headroom", "knee", "rf", "cf", "rs", "cb", "cc", "cin"):
         print(f"param_{name} = {parameters[name]:.6g}")
     print(f"tia_im3_transistor_dbc = {im3_transistor:.4f}")
     print(f"tia_im3_model_dbc = {im3_model:.4f}")
+    print(f"opamp_fit_rms = {stage['rms']:.4f}")
     print(f"r0_ohm = {r0:.3f}")
     print(f"zin_ohm = {zin:.3f}")
     for frf in BAND:

@@ -4,7 +4,7 @@
 module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
     inout rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn;
     electrical rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn;
-    electrical gp, gn, dp, dn, ap, an, y;
+    electrical gp, gn, dp, dn, ap, an, firstp, firstn, millerp, millern;
 
     parameter real cin = 30e-12 from (0:inf);
     parameter real rg = 20e3 from (0:inf);
@@ -26,17 +26,33 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
     parameter real rf = 700 from (0:inf);
     parameter real cf = 5.7e-12 from [0:inf);
     parameter real rs = 1e12 from (0:inf);
-    parameter real a0 = 300 from (0:inf);
-    parameter real fp = 1e6 from (0:inf);
+    parameter real gfirst = 12.5e-3 from (0:inf);
+    parameter real rfirst = 2.4e3 from (0:inf);
+    parameter real cfirst = 1.5e-12 from [0:inf);
+    parameter real asecond = 19 from (0:inf);
+    parameter real rsecond = 1.3e3 from (0:inf);
+    parameter real rz = 1.1e3 from (0:inf);
+    parameter real cz = 3.5e-12 from [0:inf);
+    parameter real cmiller = 17.5e-12 from (0:inf);
     parameter real vos = 0;
     parameter real headroom = 1e3 from (0:inf);
     parameter real knee = 4 from [1:inf);
 
     // keeps dp/dn, xp/xn and ap/an from floating at DC
     localparam real gleak = 1e-9;
-    localparam real rout = 1;
+    localparam real rcommon = 1;
 
-    real vg, vd, vcm, s, ga, gb, vin, drive, swing, vod;
+    real vg, vd, vcm, s, ga, gb, vin, drivep, driven, vodp, vodn, outcommon;
+
+    analog function real limited;
+        input drive, level, sharpness;
+        real drive, level, sharpness, swing;
+        begin
+            // a 1 uV floor under the swing keeps the derivative of pow finite at zero drive
+            swing = sqrt(drive * drive + 1e-12);
+            limited = drive / pow(1 + pow(swing / level, sharpness), 1 / sharpness);
+        end
+    endfunction
 
     analog begin
         // input coupling and gate bias
@@ -81,17 +97,29 @@ module flerm_model(rfp, rfn, lo, lob, xp, xn, sump, sumn, outp, outn);
         I(ap, sump) <+ cb * ddt(V(ap, sump));
         I(an, sumn) <+ cb * ddt(V(an, sumn));
 
-        // tia op-amp, one pole
+        // tia first stage
         vin = V(sump, sumn) - vos;
-        I(y) <+ V(y) - vin + ddt(V(y)) / (2 * `M_PI * fp);
-        drive = -a0 * V(y);
+        I(firstp) <+ -gfirst * vin / 2 + V(firstp) / rfirst + cfirst * ddt(V(firstp));
+        I(firstn) <+ gfirst * vin / 2 + V(firstn) / rfirst + cfirst * ddt(V(firstn));
 
-        // class-ab output limit
-        // a 1 uV floor under the swing keeps the derivative of pow finite at zero drive
-        swing = sqrt(drive * drive + 1e-12);
-        vod = drive / pow(1 + pow(swing / headroom, knee), 1 / knee);
-        I(outp) <+ (V(outp) - vod / 2) / rout;
-        I(outn) <+ (V(outn) + vod / 2) / rout;
+        // miller compensation, rz with cz across it, then cmiller to the output
+        I(firstp, millerp) <+ V(firstp, millerp) / rz + cz * ddt(V(firstp, millerp));
+        I(firstn, millern) <+ V(firstn, millern) / rz + cz * ddt(V(firstn, millern));
+        I(millerp, outp) <+ cmiller * ddt(V(millerp, outp));
+        I(millern, outn) <+ cmiller * ddt(V(millern, outn));
+
+        // class-ab output stage, inverting, limited inside the miller loop
+        drivep = asecond * V(firstp);
+        driven = asecond * V(firstn);
+        vodp = limited(drivep, headroom / 2, knee);
+        vodn = limited(driven, headroom / 2, knee);
+        I(outp) <+ (V(outp) + vodp) / rsecond;
+        I(outn) <+ (V(outn) + vodn) / rsecond;
+
+        // the common-mode loop holds the outputs' mean at zero
+        outcommon = (V(outp) + V(outn)) / 2;
+        I(outp) <+ outcommon / rcommon;
+        I(outn) <+ outcommon / rcommon;
 
         // feedback and summing node sinks
         I(outp, sump) <+ V(outp, sump) / rf + cf * ddt(V(outp, sump));

@@ -26,18 +26,53 @@ def test_cubic_needs_the_span():
         fit.cubic(v, 7.7e-3 * v, 0.2)
 
 
-def test_one_pole_recovered():
-    f = np.logspace(3, 9, 61)
-    gain = 185 / (1 + 1j * f / 0.57e6)
-    a0, fp = fit.one_pole(f, gain, 1e4, 3e8)
-    assert a0 == pytest.approx(185, rel=0.01)
-    assert fp == pytest.approx(0.57e6, rel=0.01)
+NETWORK = {"rz": 1.1e3, "cz": 3.5e-12, "cmiller": 17.5e-12, "rf": 685.0, "cf": 5.75e-12, "cload": 2e-12,
+           "rload": 10e3}
+STAGE = {"gfirst": 12.5e-3, "rfirst": 2.4e3, "cfirst": 1.5e-12, "asecond": 19.3, "rsecond": 1.28e3}
 
 
-def test_one_pole_refuses_a_high_pass():
-    f = np.logspace(3, 9, 61)
+def op_amp_listing(stage, frequency=np.logspace(3, 9, 121)):
+    vfirst, vout = fit.two_stage_response(frequency, stage, NETWORK)
+    return frequency, -vout, vfirst
+
+
+def test_two_stage_recovered():
+    found = fit.two_stage(*op_amp_listing(STAGE), NETWORK, 1e5, 3e8)
+    for name, value in STAGE.items():
+        assert found[name] == pytest.approx(value, rel=0.01)
+
+
+def test_two_stage_sees_twice_the_second_stage():
+    single = fit.two_stage(*op_amp_listing(STAGE), NETWORK, 1e5, 3e8)
+    double = fit.two_stage(*op_amp_listing(dict(STAGE, asecond=2 * STAGE["asecond"])), NETWORK, 1e5, 3e8)
+    assert double["asecond"] / single["asecond"] == pytest.approx(2.0, rel=0.01)
+    assert double["gfirst"] / single["gfirst"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_two_stage_refuses_a_swapped_first_stage():
+    frequency, gain, first = op_amp_listing(STAGE)
+    with pytest.raises(fit.FitError, match="does not fit"):
+        fit.two_stage(frequency, gain, -first, NETWORK, 1e5, 3e8)
+
+
+def test_two_stage_of_the_typical_core():
+    frequency, (gain, first) = fit.read_listing("tests/cases/core_gain_tt.txt", 2)
+    found = fit.two_stage(frequency, gain, first, NETWORK, 1e5, 3e8)
+    # the input pair runs 0.73 mA a side at gm/id 16.8
+    assert 10e-3 < found["gfirst"] < 15e-3
+    assert 15 < found["asecond"] < 25
+    assert found["rms"] < 0.03
+    assert fit.output_divider(found, NETWORK) == pytest.approx(0.32, abs=0.02)
+
+
+def test_op_amp_listing_garbled_or_missing(tmp_path):
     with pytest.raises(fit.FitError):
-        fit.one_pole(f, 1j * f / 1e6 / (1 + 1j * f / 1e6), 1e4, 3e8)
+        fit.read_listing("tests/cases/garbled_gain.txt", 2)
+    with pytest.raises(fit.FitError):
+        fit.read_listing(tmp_path / "core_gain.txt", 2)
+    frequency, gain, first = op_amp_listing(STAGE)
+    with pytest.raises(fit.FitError, match="complex"):
+        fit.two_stage(frequency, gain.real, first, NETWORK, 1e5, 3e8)
 
 
 def test_listing_complex_and_real(tmp_path):

@@ -13,6 +13,10 @@ X4 ap SUMP cap_cmim l=64.5u w=64.5u
 X5 an SUMN cap_cmim l=64.5u w=64.5u
 Cw1 ap SUMP 9e-15
 X6 SUMP VSS VSS rppd l=18.55u w=6u
+X7 gp zp VSS rppd l=8.325u w=2u
+X8 gp zp cap_cmim l=48.3u w=48.3u
+X9 zp OAP cap_cmim l=54u w=54u
+X10 zp OAP cap_cmim l=54u w=54u
 .ends flerm_core
 .subckt flerm_gm VDD VSS RFP RFN XP XN CMS CMG NB PB PRE PQ
 xccp dp XP cap_cmim w=70u l=70u m=8
@@ -25,7 +29,9 @@ xcpxp XP VSS cparasitic c=100f
 
 def test_passives_take_each_group_once():
     deck = model.passives_deck("header.spice", NETLIST)
-    assert deck.count(" rppd ") == 4
+    assert deck.count(" rppd ") == 5
+    assert "xrz1 trz 0 0 rppd l=8.325u w=2u" in deck
+    assert "xcmiller1 tcmiller 0 cap_cmim" in deck and "xcmiller2 tcmiller 0 cap_cmim" in deck
     assert "xrs1 trs 0 0 rppd l=18.55u w=6u" in deck
     assert "xrf1 trf 0 0 rppd" in deck and "xrf2 trf 0 0 rppd" in deck
     assert "xcb1 tcb 0 cap_cmim" in deck and "xcb2" not in deck

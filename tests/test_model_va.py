@@ -15,11 +15,19 @@ OSDI = ROOT / "build" / "model" / "flerm.osdi"
 TYPICAL = {
     "cin": 30e-12, "rg": 20e3, "g1": 8e-3, "g3": -0.05, "go1": 1e-3, "go3": 0.0, "gcm": 1e-3,
     "cd": 2e-12, "cc": 59e-12, "cx": 0.5e-12, "ron": 20.0, "vlo": 0.15, "aux": 1.0, "cb": 25e-12,
-    "rf": 700.0, "cf": 5.7e-12, "a0": 300.0, "fp": 1e6, "vos": 0.0,
+    "rf": 700.0, "cf": 5.7e-12, "gfirst": 12.5e-3, "rfirst": 2.4e3, "cfirst": 1.5e-12, "asecond": 19.0,
+    "rsecond": 1.3e3, "rz": 1.1e3, "cz": 3.5e-12, "cmiller": 17.5e-12, "vos": 0.0,
 }
+STAGE = {name: TYPICAL[name] for name in fit.STAGE_NAMES}
+# the DC gain with the outputs unloaded
+A0 = TYPICAL["gfirst"] * TYPICAL["rfirst"] * TYPICAL["asecond"]
 
-# main quad alone into an ideal current-source Gm and a near-ideal op-amp
-LINEAR = dict(TYPICAL, g3=0.0, go1=0.0, go3=0.0, cd=0.0, cx=0.0, aux=0.0, a0=1e6)
+# a near-ideal op-amp: a 1 S first stage integrates on cmiller, about 3600 at the IF, and a stiff
+# output stage keeps its own pole far above that loop
+STIFF = {"gfirst": 1.0, "rfirst": 1e6, "rsecond": 1.0}
+
+# main quad alone into an ideal current-source Gm and the near-ideal op-amp
+LINEAR = dict(TYPICAL, g3=0.0, go1=0.0, go3=0.0, cd=0.0, cx=0.0, aux=0.0, **STIFF)
 
 FIF = 2.5e6
 SOURCE_OHM = 100.0
@@ -232,11 +240,13 @@ def test_two_tone_step_and_cpu_time(tmp_path, osdi):
 
 def test_band_with_and_without_aux(tmp_path, osdi):
     # go3 = 0 leaves the gate cubic as the one nonlinearity, and nothing feeds back to the gates,
-    # so IIP3 must read the cubic's own figure at every frequency, with the auxiliary quad or not
+    # so IIP3 must read the cubic's own figure at every frequency, with the auxiliary quad or not.
+    # The typical op-amp has a gain of only 20 to 40 over the IF products, so its transimpedance
+    # differs between them by up to 0.3 dB, and the near-ideal one is used instead.
     rows = []
     for frf in (48e6, 100e6, 200e6, 500e6, 860e6):
         for aux in (1.0, 0.0):
-            params = dict(TYPICAL, aux=aux)
+            params = dict(TYPICAL, aux=aux, **STIFF)
             gain = gain_run(tmp_path / "gain", osdi, params, frf)
             figures = two_tone_run(tmp_path / "iip3", osdi, params, frf)
             rows.append((frf, aux, gain, figures["iip3_dbm"], figures["cpu_s"]))
@@ -248,7 +258,8 @@ def test_band_with_and_without_aux(tmp_path, osdi):
 
 def test_offset_and_output_sign(tmp_path, osdi):
     # At DC the summing nodes see only Rf, Cc and Cb being open, so the TIA follows its own offset
-    # with gain a0 / (1 + a0). A current into SUMP must leave through Rf and pull OUTP down.
+    # with gain a0 / (1 + a0), the unloaded a0. A current into SUMP must leave through Rf and pull
+    # OUTP down.
     offset = dict(TYPICAL, vos=5e-3)
     body = "\n".join([
         "flerm_model offset and sign at DC",
@@ -274,7 +285,7 @@ def test_offset_and_output_sign(tmp_path, osdi):
         if "=" in line and line.strip().startswith("v(op"):
             name, value = line.split("=")
             values[name.strip()] = float(value)
-    a0 = TYPICAL["a0"]
+    a0 = A0
     print(f"\noutput offset {values['v(op1)-v(on1)'] * 1e3:.4f} mV for 5 mV at the input; "
           f"{values['v(op2)-v(on2)'] * 1e3:.4f} mV, OUTP {values['v(op2)'] * 1e3:.4f} mV, for 1 uA into SUMP")
     assert values["v(op1)-v(on1)"] == pytest.approx(5e-3 * a0 / (1 + a0), rel=1e-3)
@@ -298,8 +309,10 @@ def test_drain_cubic_shows_the_aux_benefit_above_the_cb_corner(tmp_path, osdi):
 
 
 def limit_transfer(folder, osdi, headroom, knee):
-    """The model's TIA alone at DC, a differential current swept into the summing nodes."""
-    params = dict(TYPICAL, headroom=headroom, knee=knee)
+    """The model's TIA alone at DC, a differential current swept into the summing nodes. The sinks
+    are in, as in the core, because once the output stage limits the current has no other way out
+    and the summing nodes run away, pulling the outputs back through Rf."""
+    params = dict(TYPICAL, headroom=headroom, knee=knee, rs=814.0)
     body = "\n".join([
         "flerm_model output limit at DC",
         model_card(params),
@@ -308,7 +321,7 @@ def limit_transfer(folder, osdi, headroom, knee):
         "itia sn sp dc 0",
         ".control",
         "set numdgt=15",
-        "dc itia -3m 3m 25u",
+        "dc itia -1.4m 1.4m 12u",
         "wrdata limit.txt v(sp)-v(sn) v(op)-v(on)",
         ".endc",
         ".end",
@@ -320,22 +333,25 @@ def limit_transfer(folder, osdi, headroom, knee):
 
 
 def test_output_limit_is_the_one_fitted(tmp_path, osdi):
-    # the same fit that reads the transistors' closed TIA must give back the model's own law
-    found = limit_transfer(tmp_path, osdi, 1.1, 3.5)
-    print(f"\nheadroom 1.1 V, knee 3.5 given; {found['headroom']:.4f} V, {found['knee']:.3f} read, "
-          f"gain {found['gain']:.2f}")
-    assert found["headroom"] == pytest.approx(1.1, rel=0.01)
+    # the same fit that reads the transistors' closed TIA must give back the model's own law, seen
+    # at the outputs through the divider of rsecond and Rf
+    found = limit_transfer(tmp_path, osdi, 3.2, 3.5)
+    network = {name: TYPICAL[name] for name in ("rz", "cz", "cmiller", "rf", "cf")}
+    divider = fit.output_divider(STAGE, dict(network, cload=0.0, rload=math.inf))
+    print(f"\nheadroom 3.2 V, knee 3.5 given; {found['headroom'] / divider:.4f} V, {found['knee']:.3f} read, "
+          f"gain {found['gain']:.2f} against {A0 * divider:.2f}")
+    assert found["headroom"] / divider == pytest.approx(3.2, rel=0.01)
     assert found["knee"] == pytest.approx(3.5, rel=0.02)
-    assert found["gain"] == pytest.approx(TYPICAL["a0"], rel=0.01)
+    assert found["gain"] == pytest.approx(A0 * divider, rel=0.01)
 
 
 def test_output_limit_sets_the_iip3(tmp_path, osdi):
     # with a linear Gm the output limit alone sets IIP3, and half the headroom lowers it further
     linear = dict(TYPICAL, g3=0.0, go3=0.0)
     plain = two_tone_run(tmp_path / "plain", osdi, linear)["iip3_dbm"]
-    wide = two_tone_run(tmp_path / "wide", osdi, dict(linear, headroom=1.1, knee=3.5))["iip3_dbm"]
-    narrow = two_tone_run(tmp_path / "narrow", osdi, dict(linear, headroom=0.55, knee=3.5))["iip3_dbm"]
-    print(f"\nIIP3 at 100 MHz: {plain:+.2f} dBm linear, {wide:+.2f} with 1.1 V headroom, "
-          f"{narrow:+.2f} with 0.55 V")
+    wide = two_tone_run(tmp_path / "wide", osdi, dict(linear, headroom=3.4, knee=3.5))["iip3_dbm"]
+    narrow = two_tone_run(tmp_path / "narrow", osdi, dict(linear, headroom=1.7, knee=3.5))["iip3_dbm"]
+    print(f"\nIIP3 at 100 MHz: {plain:+.2f} dBm linear, {wide:+.2f} with 3.4 V headroom, "
+          f"{narrow:+.2f} with 1.7 V")
     assert wide < plain - 1
     assert narrow < wide - 3
