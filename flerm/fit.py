@@ -273,3 +273,18 @@ def matched_scale(evaluate, target, first, ratio=1.05, tolerance=0.05, limit=8):
         x2 = x1 + max(-math.log(2), min(math.log(2), (target - y1) * (x1 - x0) / (y1 - y0)))
         points.append((x2, evaluate(math.exp(x2))))
     raise FitError(f"the scale has not met {target:.3g} in {limit} steps (last {points[-1][1]:.3g})")
+
+
+def matched_limit(evaluate, targets, headroom, knee, tolerance=0.05):
+    """Headroom and knee of the output limit at which evaluate(headroom, knee, level) meets
+    targets[level] at both levels: at each knee the headroom is matched at level 0 by secant
+    steps, and the knee is stepped the same way until level 1 is met as well."""
+    found = {"headroom": headroom}
+
+    def second(trial):
+        found["headroom"] = matched_scale(lambda value: evaluate(value, trial, 0), targets[0], found["headroom"],
+                                          tolerance=tolerance)
+        return evaluate(found["headroom"], trial, 1)
+
+    knee = matched_scale(second, targets[1], knee, tolerance=tolerance)
+    return found["headroom"], knee

@@ -32,8 +32,9 @@ XFER_MHZ = 197.5
 # the window of benches/gain.sp, which the transistor gain is read over
 GAIN_START, GAIN_LENGTH = 0.5e-6, 0.8e-6
 BAND_START, BAND_LENGTH = 0.5e-6, 2e-6
-# two IF tones of current into the summing nodes, each near the output tone of the iip3 bench
-TONE_CURRENT = 0.35e-3
+# two IF tones of current into the summing nodes at two levels, whose output tones bracket those
+# of the iip3 bench at every corner
+TONE_CURRENTS = (0.35e-3, 0.30e-3)
 TONE_MHZ = (2.5, 3.5)
 TONE_START, TONE_LENGTH = 0.5e-6, 2e-6
 # the part of the commutation counted as its transition, and the LO edges used: the falling one
@@ -90,8 +91,8 @@ def held_deck(title, header, netlist, body, **values):
                       *bench_lines(FIXTURE), *bench_lines(HELD), body, ".end", ""])
 
 
-def tone_lines(plus, minus):
-    return [f"itone{number} {minus} {plus} dc 0 sin(0 {TONE_CURRENT:.6g} {mhz}e6)"
+def tone_lines(plus, minus, current):
+    return [f"itone{number} {minus} {plus} dc 0 sin(0 {current:.6g} {mhz}e6)"
             for number, mhz in enumerate(TONE_MHZ, 1)] + [
         ".control", f"tran 1n {TONE_START + TONE_LENGTH:.6g} 0 2n", "set numdgt=15",
         "wrdata tones.txt v(outp)-v(outn)", ".endc"]
@@ -103,29 +104,37 @@ def tone_im3(folder):
 
 
 def transistor_tones(folder, header, netlist):
-    """IM3 of the closed TIA with the LO held, from two IF tones of current into its summing nodes."""
-    run(folder, "core_tones", held_deck("core with the lo held, two if tones", header, netlist,
-                                        "\n".join(tone_lines("xdut.sump", "xdut.sumn"))))
-    return tone_im3(folder)
+    """IM3 of the closed TIA with the LO held, from two IF tones of current into its summing nodes,
+    at each level of TONE_CURRENTS."""
+    found = []
+    for level, current in enumerate(TONE_CURRENTS):
+        place = folder / f"core_tones_{level}"
+        run(place, "run", held_deck("core with the lo held, two if tones", header, netlist,
+                                    "\n".join(tone_lines("xdut.sump", "xdut.sumn", current))))
+        found.append(tone_im3(place))
+    return found
 
 
-def model_tones(folder, parameters, vdd):
+def model_tones(folder, parameters, vdd, current):
     text = "\n".join([
         "flerm model, two if tones", f".param vdd={vdd}", fixture(prf1=-300, lostart=1, loswitch=1),
         *bench_lines(FIXTURE), "rbiasload ibias 0 1k", "rclkload clk 0 1meg",
         model_card(parameters), "nmix rfp rfn lop lon xp xn sump sumn outp outn flerm",
-        ".option reltol=1e-4 trtol=1", *tone_lines("sump", "sumn"), ".end", ""])
+        ".option reltol=1e-4 trtol=1", *tone_lines("sump", "sumn", current), ".end", ""])
     run(folder, "run", text, model=True)
     return tone_im3(folder)
 
 
-def tia_headroom(folder, parameters, vdd, target):
-    """The headroom at which the model's closed TIA gives the transistors' IF IM3, starting from the
-    DC fit. The knee stays the DC fit's."""
-    steps = iter(range(1, 100))
-    return fit.matched_scale(
-        lambda headroom: model_tones(folder / f"model_tones_{next(steps)}", dict(parameters, headroom=headroom), vdd),
-        target, parameters["headroom"])
+def tia_limit(folder, parameters, vdd, targets):
+    """The headroom and knee at which the model's closed TIA gives the transistors' IF IM3 at both
+    tone levels, starting from the DC fit."""
+    steps = iter(range(1, 1000))
+
+    def im3(headroom, knee, level):
+        trial = dict(parameters, headroom=headroom, knee=knee)
+        return model_tones(folder / f"model_trial_{next(steps)}", trial, vdd, TONE_CURRENTS[level])
+
+    return fit.matched_limit(im3, targets, parameters["headroom"], parameters["knee"])
 
 
 def block_deck(title, header, netlist, body):
@@ -489,9 +498,10 @@ def main():
         parameters["headroom"] = core["headroom"] / fit.output_divider(stage, network)
         parameters["cg"] = parameters["cin"] * (1 / parameters["gate_ratio"] - 1)
         parameters["cx"] = core["cx"] + parameters["cwire"]
-        parameters["headroom_dc"] = parameters["headroom"]
-        parameters["headroom"] = tia_headroom(blocks, parameters, vdd, im3_transistor)
-        im3_model = model_tones(blocks / "model_tones", parameters, vdd)
+        parameters["headroom_dc"], parameters["knee_dc"] = parameters["headroom"], parameters["knee"]
+        parameters["headroom"], parameters["knee"] = tia_limit(blocks, parameters, vdd, im3_transistor)
+        im3_model = [model_tones(blocks / f"model_tones_{level}", parameters, vdd, current)
+                     for level, current in enumerate(TONE_CURRENTS)]
         pole, r0, zin = cb_pole(parameters["ron"], parameters["cb"], parameters["rf"], parameters["cf"],
                                 core["gain_grid"], core["gain"])
 
@@ -519,10 +529,12 @@ def main():
 
     gains = [gain for _, gain, _ in rows]
     for name in ("g1", "g3", "go1", "go3", "g21", "g12", "gcm", "cd", "cg", "cx", "ron", "vlo", *fit.STAGE_NAMES,
-                 "rz", "cz", "cmiller", "vos", "headroom_dc", "headroom", "knee", "rf", "cf", "rs", "cb", "cc", "cin"):
+                 "rz", "cz", "cmiller", "vos", "headroom_dc", "headroom", "knee_dc", "knee", "rf", "cf", "rs", "cb", "cc",
+                 "cin"):
         print(f"param_{name} = {parameters[name]:.6g}")
-    print(f"tia_im3_transistor_dbc = {im3_transistor:.4f}")
-    print(f"tia_im3_model_dbc = {im3_model:.4f}")
+    for level in range(len(TONE_CURRENTS)):
+        print(f"tia_im3_{level}_transistor_dbc = {im3_transistor[level]:.4f}")
+        print(f"tia_im3_{level}_model_dbc = {im3_model[level]:.4f}")
     print(f"opamp_fit_rms = {stage['rms']:.4f}")
     print(f"r0_ohm = {r0:.3f}")
     print(f"zin_ohm = {zin:.3f}")

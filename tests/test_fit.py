@@ -220,3 +220,35 @@ def test_gm_surface_needs_the_drain_levels():
     kept = np.abs(vd) < 0.12
     with pytest.raises(fit.FitError, match="drain"):
         fit.gm_surface(vg[kept], vd[kept], i[kept], 0.2)
+
+
+def limit_im3(headroom, knee, amplitude):
+    """IM3 in dBc of two tones of equal amplitude through the output limit alone."""
+    time = np.arange(0, 2.5e-6, 1e-9)
+    drive = amplitude * (np.sin(2 * np.pi * 2.5e6 * time) + np.sin(2 * np.pi * 3.5e6 * time))
+    return fit.im3_dbc(time, fit.limited(drive, headroom, knee), 2.5e6, 3.5e6, 0.5e-6, 2e-6)
+
+
+LEVELS = (0.5, 0.43)
+
+
+def test_matched_limit_recovered():
+    targets = [limit_im3(1.1, 3.5, level) for level in LEVELS]
+    headroom, knee = fit.matched_limit(lambda h, k, level: limit_im3(h, k, LEVELS[level]), targets, 1.0, 3.0,
+                                       tolerance=0.01)
+    assert headroom == pytest.approx(1.1, rel=0.01)
+    assert knee == pytest.approx(3.5, rel=0.02)
+
+
+def test_matched_limit_sees_twice_the_headroom():
+    targets = [limit_im3(2.2, 3.5, 2 * level) for level in LEVELS]
+    headroom, knee = fit.matched_limit(lambda h, k, level: limit_im3(h, k, 2 * LEVELS[level]), targets, 1.0, 3.0,
+                                       tolerance=0.01)
+    assert headroom == pytest.approx(2.2, rel=0.01)
+    assert knee == pytest.approx(3.5, rel=0.02)
+
+
+def test_matched_limit_refuses_a_level_that_does_not_move():
+    # a second level that no knee can change is never met
+    with pytest.raises(fit.FitError):
+        fit.matched_limit(lambda h, k, level: limit_im3(h, 3.5, LEVELS[level]), [-40.0, -30.0], 1.0, 3.0)
