@@ -6,7 +6,8 @@ OpenVAF into ``build/model/flerm.osdi`` with ``make model``. It follows the circ
 and every node voltage is small-signal about zero, because the supply is not modelled. The ports
 are, in order, ``rfp rfn lo lob xp xn sump sumn outp outn``, and ground is the reference. The
 internal nodes are the gates ``gp``/``gn``, the Gm drains ``dp``/``dn``, the auxiliary quad outputs
-``ap``/``an`` and the op-amp pole node ``y``. Only ``ddt`` and algebra are used, because OpenVAF
+``ap``/``an``, the op-amp's first-stage outputs ``firstp``/``firstn`` and the Miller midpoints
+``millerp``/``millern``. Only ``ddt`` and algebra are used, because OpenVAF
 compiles the event and delay functions but gets them wrong.
 
 Equations
@@ -40,15 +41,20 @@ auxiliary     xp-an, xn-ap (x aux)     xp-ap, xn-an (x aux)
 ``dn``, ``xp``, ``xn``, ``ap`` and ``an`` keeps those nodes defined at DC, where ``cc`` and ``cb``
 are open.
 
-TIA. With vin = V(sump, sumn) - vos, node ``y`` has a unit conductance and a capacitance
-1 / (2 pi fp), so V(y) (1 + jf / fp) = vin. The drive u = -a0 V(y) passes through the output
-stage's limit
+TIA. The op-amp has two stages, as the circuit does. With vin = V(sump, sumn) - vos, the first
+stage drives -gfirst vin / 2 into ``firstp`` and +gfirst vin / 2 into ``firstn``, each loaded by
+``rfirst`` in parallel with ``cfirst``. Each first-stage output reaches its output through the
+Miller network, ``rz`` in parallel with ``cz`` and then ``cmiller``. The output stage inverts: its
+drive u = asecond V(firstp) on the ``outp`` side (and likewise on ``outn``) passes through the limit
 
-    vod = u / (1 + |u / headroom|^knee)^(1 / knee)
+    vod = u / (1 + |u / (headroom / 2)|^knee)^(1 / knee)
 
-which keeps the small-signal gain a0, bends at ``headroom`` with a sharpness set by ``knee`` and
-never exceeds ``headroom``. Each output is a Norton source of 1 ohm towards vod / 2 on ``outp`` and
--vod / 2 on ``outn``, so the output common mode is zero and a rise of ``sump`` pulls ``outp`` down.
+and ``outp`` is a Norton source of ``rsecond`` towards -vod. The limit keeps the small-signal gain,
+bends at ``headroom`` (differential, at the drive) with a sharpness set by ``knee`` and never
+exceeds it. Because it sits inside the Miller loop, the local feedback through ``cmiller`` takes
+part of its distortion out whatever the load on the summing nodes. A conductance of 1 S from each
+output to ground, driven by the outputs' mean, holds the output common mode at zero as the
+common-mode loop does, and adds nothing differential. A rise of ``sump`` pulls ``outp`` down.
 ``rf`` in parallel with ``cf`` joins ``outp`` to ``sump`` and ``outn`` to ``sumn``, and ``rs``
 sinks each summing node to ground. The sinks lower the loop's feedback factor most where the
 switched load at the summing nodes is light, which is at the low end of the band.
@@ -83,10 +89,16 @@ cb         25e-12      Cb per side, ap / an to sump / sumn (F)
 rf         700         feedback resistor per side (ohm)
 cf         5.7e-12     feedback capacitor per side (F)
 rs         1e12        summing node sink per side, to ground (ohm)
-a0         300         op-amp differential gain
-fp         1e6         op-amp pole frequency (Hz)
+gfirst     12.5e-3     first-stage transconductance, current per side per input voltage x 2 (S)
+rfirst     2.4e3       first-stage output resistance per side (ohm)
+cfirst     1.5e-12     first-stage output capacitance per side (F)
+asecond    19          output stage's gain, unloaded
+rsecond    1.3e3       output stage's output resistance per side (ohm)
+rz         1.1e3       Miller zero resistor per side (ohm)
+cz         3.5e-12     capacitor across rz per side (F)
+cmiller    17.5e-12    Miller capacitor per side (F)
 vos        0           op-amp input offset (V)
-headroom   1e3         differential output swing at which the output stage limits (V)
+headroom   1e3         differential drive at which the output stage limits (V)
 knee       4           sharpness of the output limit
 =========  ==========  ================================================================
 
@@ -133,17 +145,23 @@ cg                          the pin-to-gate ratio at 100 MHz with XP/XN held, cg
 ron                         whole analog chain with the LO held high, a DC current pushed into XP
                             and out of XN, half the slope of V(XP,XN) - V(SUMP,SUMN)
 vos                         the same run's ``.op``, V(OUTP,OUTN)
-a0, fp                      the same run's ``.ac`` of -V(OUTP,OUTN) / V(SUMP,SUMN) with a
-                            differential current into the summing nodes, fitted as a one-pole
-                            low-pass between 100 kHz and 300 MHz with relative weights
-knee                        the same run's ``.dc`` of a differential current of +/-1.4 mA into
-                            the summing nodes, which drives the outputs into their rails; the
-                            output limit's law fitted to V(OUTP,OUTN) against the drive
-                            V(SUMP,SUMN) scaled by the small-signal gain, down to 1/1.6 of it
-headroom                    starts from the same fit, then is set so that the model's closed TIA
-                            gives the transistors' IM3 with two IF tones of 0.35 mA at 2.5 and
-                            3.5 MHz into the summing nodes, LO held (transient, 2 us window
-                            after 0.5 us), by secant steps to within 0.05 dB
+gfirst, rfirst, cfirst,     the same run's ``.ac`` with a differential current into the summing
+asecond, rsecond            nodes: the gain -V(OUTP,OUTN) / V(SUMP,SUMN) and the first-stage
+                            ratio V(GP,GN) / V(SUMP,SUMN) of flerm_core, both fitted between
+                            100 kHz and 300 MHz with relative weights by the nodal equations of
+                            one side, with the netlist's rz, cz, cmiller, rf and cf and the
+                            fixture's load (2 pF a side, 10 kohm across)
+headroom, knee              start from the same run's ``.dc`` of a differential current of
+                            +/-1.4 mA into the summing nodes, which drives the outputs into
+                            their rails: the output limit's law fitted to V(OUTP,OUTN) against
+                            the drive V(SUMP,SUMN) scaled by the small-signal gain, down to 1/1.6
+                            of it, and the headroom divided by the part of the drive that
+                            reaches the outputs at DC; then both are set so that the model's
+                            closed TIA gives the transistors' IM3 with two IF tones at 2.5 and
+                            3.5 MHz into the summing nodes at 0.35 mA and at 0.30 mA, LO held
+                            (transient, 2 us window after 0.5 us): the headroom by secant steps at
+                            0.35 mA for each knee, the knee by secant steps at 0.30 mA, both to
+                            within 0.05 dB
 vlo                         a ``.dc`` of the core with one switch gate swept gives the switch
                             conductance g(Vg); a transient of flerm_lo into the core from the
                             bench's LO gives the gate voltages, and so the split
@@ -153,20 +171,24 @@ vlo                         a ``.dc`` of the core with one switch gate swept giv
 cx                          the core, bias, LO drivers and DAC with both quads off and XP/XN driven,
                             ``.ac`` at 100 MHz, plus the Gm stage's own wire load on XP
 cin, rg, cc, cb, rf, cf,    each group of devices between its two nets in the netlist, copied
-rs                          into a deck of its own and measured by ``.ac`` at 1 MHz at the corner
+rs, rz, cz, cmiller         into a deck of its own and measured by ``.ac`` at 1 MHz at the corner
 ==========================  =================================================================
 
-The op-amp of the TIA is not a one-pole amplifier: its gain magnitude times frequency rises from
-81 MHz at 1 MHz to 310 MHz at 100 MHz (tt), because of the compensation zero. The fit over that
-range gives the gain within 0.1 dB of the transistors at every corner. A fit to the DC gain and the
--3 dB point alone (185 and 0.57 MHz at tt) would put |A| at 1.05 at 100 MHz against the simulated
-3.1, and the summing node's impedance at RF about twice too high.
+The op-amp's gain falls from 185 at DC through a pole near 0.5 MHz, levels off between 10 and
+30 MHz at about 10 to 15 because of the Miller zero near 8 MHz, and falls again past the pole
+that cz sets near 40 MHz (tt). Above about 500 MHz the outputs follow the summing nodes in phase
+through Cf and the output stage's own resistance. The two-stage fit follows all of it: at tt it
+gives the gain and the first-stage ratio within 1.5 % rms from 100 kHz to 300 MHz, with gfirst at
+12.5 mS, close to the input pair's 12.3 mS, and the model's summing-node impedance with the LO
+held within 5 % of the transistors' up to 100 MHz and within 15 % at 1.7 GHz.
 
-The headroom is set at the IF rather than taken from the DC transfer alone, because the output
-stage sits inside the Miller loop, which the one-pole op-amp does not have. At tt the DC fit gives
-1.067 V, with which the model's closed TIA, still without its sinks, read 2.4 dB more IM3 than the
-transistors' (-48.4 against -50.8 dBc, hand runs of the same decks) and the mixer's IIP3 0.9 dB
-low at 100 MHz. The IF match moves the headroom by -3.6 % (ss_cold) to +12 % (ff_hot).
+The output limit's law comes from the DC transfer, and its headroom and knee are then set at the
+IF, where the mixer uses the stage. One tone level fixes the headroom alone, and two fix the
+steepness as well, which matters where the stage has least room. At ss_cold, where the output
+stage has least room, the transistors' IM3 falls from -36.7 to -46.9 dBc between 0.35 and
+0.30 mA, and a single match at 0.35 mA with the DC fit's knee of 4.95 left the model 15 dB lower at
+the smaller level and the mixer's IIP3 1.67 dB high at 100 MHz (hand runs on the parameters of
+commit 029b1ac).
 
 cb_pole_mhz is the frequency where |R0| = 1 / (2 pi f Cb), with R0 = 2 (ron + Zin) and
 Zin = Zf / (1 + A) from the simulated op-amp gain A. It is found by damped steps (the geometric mean
@@ -298,21 +320,25 @@ Checks
 ------
 
 ``.venv/bin/python3 -m pytest -s -q tests/test_model_va.py`` (ngspice-45, OpenVAF-reloaded) runs
-the checks below in about 50 s of CPU time. The decks are written by the test into its temporary
+the checks below in about 65 s of CPU time. The decks are written by the test into its temporary
 folder, and every tone run goes through ``benches/fixture.inc``. The figures were printed by that
-command on the sources of commit 2fcd5fc. The output limit, the sinks and the cross terms default
+command on the sources of commit e604edf. The output limit, the sinks and the cross terms default
 to off, so every check but the last leaves them out.
 
-Linear gain. With g3 = go3 = go1 = 0, cd = cx = 0, aux = 0 and a0 = 1e6, the Gm is an ideal
-current source whose whole branch current reaches the summing nodes. A square commutation puts
+A near-ideal op-amp is used where a check needs the TIA out of the way: gfirst = 1 S and
+rfirst = 1 Mohm, so the first stage integrates on cmiller with a gain of about 3600 at the IF, and
+rsecond = 1 ohm, which keeps the output stage's own pole far above that loop.
+
+Linear gain. With g3 = go3 = go1 = 0, cd = cx = 0, aux = 0 and the near-ideal op-amp, the Gm is an
+ideal current source whose whole branch current reaches the summing nodes. A square commutation puts
 2/pi of it at the IF into each summing node, and it leaves through Rf on both sides, so
 
     G = (4/pi) g1 |Zf(fIF)| |jw cin rg / (1 + jw cin rg)|,  Zf = rf / (1 + jw rf cf)
 
 With the typical g1, rf, cf, cin and rg at 100 MHz this is 17.0449 dB, and the model gives
-17.0449 dB at -30 dBm (LO at 97.5 MHz, five IF periods after 0.5 us). The test allows 0.02 dB,
-because the tanh edge lasts about 12 ps of the LO period, the op-amp gain leaves 1e-5 of error and
-the pin resampling about 3e-3 dB.
+17.0441 dB at -30 dBm (LO at 97.5 MHz, five IF periods after 0.5 us). The test allows 0.02 dB,
+because the tanh edge lasts about 12 ps of the LO period, the op-amp gain leaves about 5e-4 of
+error and the pin resampling about 3e-3 dB.
 
 IIP3 of the Gm cubic. On the same linear set, two -15 dBm tones at 100 and 101 MHz give the
 figures below (2 us window after 0.5 us). The textbook value sqrt(4/3 |g1/g3|) at the gates is
@@ -324,8 +350,8 @@ within 0.1 dB and to the textbook within 1 dB.
 =========  ===========  ========  ================  ============================
 g3         Model        Textbook  With compression  Drop when g3 doubles
 =========  ===========  ========  ================  ============================
--0.05      -0.127 dBm   +0.291    -0.112            3.456 dB (3.455 expected)
-+0.05      +0.641 dBm   +0.291    +0.660            2.672 dB (2.670 expected)
+-0.05      -0.120 dBm   +0.291    -0.112            3.453 dB (3.455 expected)
++0.05      +0.642 dBm   +0.291    +0.660            2.673 dB (2.670 expected)
 =========  ===========  ========  ================  ============================
 
 The drop differs from 3 dB by the change of compression, and the test allows 0.5 dB from 3 dB.
@@ -337,8 +363,8 @@ on the typical set:
 =============  ================  ===================
 Frequency      aux = 1           aux = 0
 =============  ================  ===================
-197.5 MHz      -5.59 dB          -1.92 dB
-2.5 MHz        -11.45 dB         -11.46 dB
+197.5 MHz      -5.03 dB          -1.72 dB
+2.5 MHz        -5.01 dB          -5.03 dB
 =============  ================  ===================
 
 With the LO high the auxiliary quad ties XN to SUMP through Cb, so the drive cancels at SUMP where
@@ -351,25 +377,29 @@ Step and CPU time. Two-tone runs on the typical set, with 2.5 us simulated:
 ========  ==========================  ==========================
 RF        1/20 of the LO period       1/40 of the LO period
 ========  ==========================  ==========================
-100 MHz   -0.1637 dBm, 0.39 s CPU     -0.1640 dBm, 0.37 s CPU
-860 MHz   -0.1371 dBm, 2.67 s CPU     -0.1368 dBm, 2.36 s CPU
+100 MHz   -0.1446 dBm, 0.58 s CPU     -0.1295 dBm, 0.56 s CPU
+860 MHz   -0.3547 dBm, 3.59 s CPU     -0.3471 dBm, 3.48 s CPU
 ========  ==========================  ==========================
 
 At 860 MHz most time steps fall after the 100 ps LO edges, which are breakpoints, so the largest
 step hardly sets the cost. The test requires less than 0.1 dB between the two steps and less than
 10 s of CPU time.
 
-Band. The typical set with the LO 2.5 MHz below the RF. Gain is from a single -30 dBm tone and
-IIP3 from two -15 dBm tones.
+The typical op-amp has a gain of only 20 to 40 at the IF products, so its transimpedance differs
+between 1.5 and 4.5 MHz and the two-tone figures above sit up to 0.25 dB below the cubic's own
+figure at 860 MHz.
+
+Band. The typical set with the near-ideal op-amp and the LO 2.5 MHz below the RF. Gain is from a
+single -30 dBm tone and IIP3 from two -15 dBm tones.
 
 ========  ==========  ==========  ============  ============
 RF        Gain aux 1  Gain aux 0  IIP3 aux 1    IIP3 aux 0
 ========  ==========  ==========  ============  ============
-48 MHz    16.330 dB   16.515 dB   -0.162 dBm    -0.141 dBm
-100 MHz   16.310 dB   16.651 dB   -0.164 dBm    -0.136 dBm
-200 MHz   16.202 dB   16.638 dB   -0.165 dBm    -0.147 dBm
-500 MHz   15.861 dB   16.304 dB   -0.153 dBm    -0.154 dBm
-860 MHz   15.432 dB   15.858 dB   -0.137 dBm    -0.160 dBm
+48 MHz    16.360 dB   16.378 dB   -0.128 dBm    -0.129 dBm
+100 MHz   16.353 dB   16.414 dB   -0.136 dBm    -0.123 dBm
+200 MHz   16.264 dB   16.416 dB   -0.137 dBm    -0.130 dBm
+500 MHz   15.984 dB   16.347 dB   -0.148 dBm    -0.129 dBm
+860 MHz   15.632 dB   16.173 dB   -0.151 dBm    -0.169 dBm
 ========  ==========  ==========  ============  ============
 
 With go3 = 0 the gate cubic is the only nonlinearity and nothing feeds back to the gates, so IIP3
@@ -377,29 +407,32 @@ is the cubic's own figure (-0.112 dBm) at every frequency, with the auxiliary qu
 test holds it there within 0.3 dB.
 
 Drain cubic. With g3 = 0 and go3 = 0.05 on the typical set, the auxiliary quad raises IIP3 where Cb
-conducts and not below its corner: +1.42 against +2.18 dBm at 48 MHz, +13.40 against +7.87 dBm at
-200 MHz and +17.81 against +14.27 dBm at 860 MHz (with against without). The test requires at
+conducts and not below its corner: +1.20 against +3.60 dBm at 48 MHz, +10.51 against +1.41 dBm at
+200 MHz and +13.95 against +8.03 dBm at 860 MHz (with against without). The test requires at
 least 2 dB of benefit at 200 and 860 MHz.
 
-Offset and sign. An ``.op`` run with vos = 5 mV gives 4.9836 mV at the output, the follower's
-a0 / (1 + a0), because Cc and Cb leave the summing nodes nothing but Rf at DC. 1 uA into SUMP gives
--0.6977 mV across the outputs, with OUTP at -0.3483 mV.
+Offset and sign. An ``.op`` run with vos = 5 mV gives 4.9914 mV at the output, the follower's
+a0 / (1 + a0) with the unloaded a0 = gfirst rfirst asecond = 570, because Cc and Cb leave the
+summing nodes nothing but Rf at DC. 1 uA into SUMP gives -0.6965 mV across the outputs, with OUTP
+at -0.3477 mV.
 
-Output limit. A ``.dc`` of the model's TIA alone, with headroom = 1.1 V and knee = 3.5 and a
-differential current into the summing nodes, read by the same fit as the transistors' transfer,
-gives back 1.0977 V, a knee of 3.510 and a gain of 299.58 against the model's a0 of 300. The test
-allows 1 % on the headroom and the gain and 2 % on the knee. With the Gm linear (g3 = go3 = 0), two
--15 dBm tones at 100 MHz give +26.95 dBm without the limit, +7.57 dBm with it and -10.64 dBm with
-half the headroom (0.55 V). The test requires the limit to lower IIP3 by more than 1 dB and half
+Output limit. A ``.dc`` of the model's TIA alone, with headroom = 3.2 V and knee = 3.5, the
+summing node sinks of the core (814 ohm) and a differential current of +/-1.4 mA into the summing
+nodes, read by the same fit as the transistors' transfer, gives back 3.1893 V once divided by the
+output divider rf / (rf + rsecond), a knee of 3.520 and a gain of 198.85 against the 198.85 of
+a0 times that divider. Without the sinks the summing nodes run away once the stage limits and pull
+the outputs back through Rf, so the fit cannot read the law. The test allows 1 % on the headroom and
+the gain and 2 % on the knee. With the Gm linear (g3 = go3 = 0), two -15 dBm tones at 100 MHz give
++24.96 dBm without the limit, +5.96 dBm with a headroom of 3.4 V and -14.51 dBm with half of it. The test requires the limit to lower IIP3 by more than 1 dB and half
 the headroom to lower it by 3 dB more.
 
 Not modelled
 ------------
 
-The op-amp has one pole and no slew limit, and its output stage is a static limit whose headroom
-stands in for the Miller loop's effect at the IF. The switches have no charge injection or
-nonlinear on resistance, the summing nodes have no input capacitance of the op-amp, and noise is
-not modelled.
+The op-amp has no slew limit, its input pair is linear and its output stage is a static limit
+inside the Miller loop, so the pair's own compression is folded into the limit by the IF match.
+The switches have no charge injection or nonlinear on resistance, the summing nodes have no input
+capacitance of the op-amp, and noise is not modelled.
 
 Failures met
 ------------
@@ -438,12 +471,21 @@ Failures met
   transfer differed by 0.5 dB. A run with g3 = 0 showed a floor of -60 to -80 dBc in every IF bin.
   ``method=gear`` did not lower it and read the gain up to 0.2 dB low at 20 points a period.
   ``reltol=1e-4`` with ``trtol=1`` brought the floor below -82 dBc on the typical set and the
-  step change to 0.003 dB. The linear set (a0 = 1e6) keeps a floor near -68 dBc at 860 MHz, so
+  step change to 0.003 dB. The linear set (near-ideal op-amp) keeps a floor near -68 dBc at 860 MHz, so
   its IIP3 checks run at 100 MHz.
 - A gain window of 0.8 us holds 38.4 periods of 48 MHz, so the band's gain runs use the 2 us window
   of the two-tone runs. The comparison with the transistors' gain at 100 MHz uses the gain deck's
   own 0.8 us on both sides, because the first cut read the model over 2 us and the transistors over
   0.8 us.
+- After the later Miller zero the one-pole op-amp read 2.24 dB low at 860 MHz at tt. Its gain at
+  the IF was three times the transistors', and its output limit sat outside the Miller loop, so its
+  IF distortion grew with the load that the switches put on the summing nodes at a high LO, where
+  the transistors' does not. The op-amp now has two stages with the limit inside the Miller loop
+  (see the last section).
+- Matching the two-stage model's headroom at one IF tone level with the DC fit's knee gave +8.53
+  against +6.86 dBm at 100 MHz at ss_cold (hand runs), because the knee of 4.95 made the model's IM3
+  fall 15 dB where the transistors' falls 10 dB between the two levels. The knee is now matched at
+  a second level.
 
 After the later Miller zero and the larger Cb
 ---------------------------------------------
@@ -465,9 +507,120 @@ ff_hot    100       15.29 dB     15.20 dB      +8.05 dBm    +7.69 dBm     +0.36
 Four of the five points are within 1 dB, and the comparison exits non-zero on the fifth. At 860 MHz
 at tt the model is 2.24 dB below the transistors, which is a miss. The transistors' IIP3 there rose
 from +9.67 to +11.09 dBm with the new Miller zero and Cb, while the model's fell from +9.00 to
-+8.86 dBm, and the gains still agree within 0.26 dB. The model's output-stage headroom is set from
-the TIA's IF distortion, where the op-amp's loop gain is high, and does not see how the transistor
-TIA suppresses the 1717.5 MHz RF+LO residue at the summing nodes, which changed with the zero. This
-cause is a reading of the two changes, not a traced result. The model is therefore pessimistic at
-the top of the band, so the band rows on the model (+8.86 dBm at 860 MHz against +2 dBm) do not
-flatter the circuit there.
++8.86 dBm, and the gains still agree within 0.26 dB. The model was pessimistic at the top of the
+band, so its band rows (+8.86 dBm at 860 MHz against +2 dBm) did not flatter the circuit there.
+The cause was traced to the model's op-amp, and the next section has the trace and the mend.
+
+The two-stage op-amp
+--------------------
+
+To trace the 860 MHz miss, the iip3 deck that ``compare.py`` wrote for the comparison above (tt,
+sources of commit 029b1ac, extracted core) was run again by hand at 100 and 860 MHz with the
+summing nodes, XP/XN, AP/AN, the first-stage outputs GP/GN and the Gm drains saved, on one thread
+(8 and 50 CPU minutes). Both runs gave the comparison's IIP3 again, +9.53 and +11.09 dBm. The
+model deck ran on the parameters of the same comparison. Each entry is the differential tone (IF
+at the summing nodes and the outputs, RF at XP/XN) with the worse IM3 product relative to the
+tones, or the RF+LO product (197.5 or 1717.5 MHz).
+
+==========================  ==================  ==================  ==================  ==================
+Node                        100 MHz, trans.     100 MHz, model      860 MHz, trans.     860 MHz, model
+==========================  ==================  ==================  ==================  ==================
+summing nodes, IF           13.5 mV, -35.3 dBc  4.6 mV, -22.3 dBc   12.0 mV, -42.0 dBc  4.1 mV, -26.6 dBc
+summing nodes, RF+LO        3.5 mV              3.4 mV              0.49 mV             0.37 mV
+XP/XN, RF                   17.8 mV, -42.4 dBc  14.3 mV, -36.1 dBc  17.8 mV, -49.9 dBc  13.5 mV, -41.4 dBc
+outputs, IF                 475 mV, -49.1 dBc   479 mV, -48.4 dBc   427 mV, -52.2 dBc   443 mV, -47.7 dBc
+outputs, RF+LO              8.5 mV              6.0 mV              0.31 mV             0.10 mV
+==========================  ==================  ==================  ==================  ==================
+
+The RF+LO residue does not set the 860 MHz figure. There it is 0.5 mV at the summing nodes on both
+sides, seven times less than at 100 MHz, where the model matched. What differs at both
+frequencies is the summing nodes' IF swing, a third of the transistors'. The one-pole fit put the
+op-amp's gain at 118 at 2.5 MHz against the transistors' 36 (``.ac`` of the held core), because
+the Miller zero near 8 MHz gives the gain a shelf between 10 and 30 MHz that a single pole fitted
+from 100 kHz to 300 MHz averages out.
+
+That error moves the 860 MHz figure because the load on the summing nodes at the IF grows with the
+LO frequency. Through the switches the summing nodes see the XP/XN network near the LO frequency,
+where cd, cx and Cb are smaller impedances at 857.5 MHz than at 97.5 MHz, and the heavier load
+lowers the TIA loop's feedback factor. The bench's IF tone deck with the LO held (0.35 mA at 2.5
+and 3.5 MHz) shows how each side answers a heavier load, here 200 ohm across the summing nodes
+(hand runs at tt, output tone and IM3):
+
+=================  ==================  ==================
+TIA                As built            200 ohm across
+=================  ==================  ==================
+transistors        488 mV, -49.4 dBc   434 mV, -51.4 dBc
+one-pole model     477 mV, -49.4 dBc   455 mV, -45.5 dBc
+two-stage model    487 mV, -49.4 dBc   434 mV, -50.9 dBc
+=================  ==================  ==================
+
+In the transistors the IM3 falls with the output swing, because the local Miller loop takes the
+output stage's distortion out, and the summing nodes' load does not touch that loop. The one-pole
+model had its limit after the op-amp, so only the outer loop corrected it, and the heavier load
+took that loop's gain away. Its IM3 rose by 3.8 dB where the transistors' fell by 2.0 dB, and in
+the mixer at 860 MHz this read as 2.24 dB of IIP3.
+
+The op-amp is now two stages, with the Miller network read from the netlist, the stages fitted to
+the held core's gain and first-stage ratio and the output limit inside the Miller loop (see the
+equations and the bench). The limit's headroom and knee are matched at the IF at two tone levels.
+With the same parameters as the bench at tt the nodes above agree at 860 MHz: the summing nodes
+carry 11.9 mV at -41.7 dBc, XP/XN 17.1 mV at -50.3 dBc, and the outputs 428 mV at -50.8 dBc with
+0.34 mV of RF+LO. ``tests/cases/core_gain_tt.txt`` is the ``core_gain.txt`` that ``core_block``
+of ``flerm/model.py`` wrote at tt on the netlist of that comparison, and ``tests/test_fit.py``
+fits it.
+
+Figures of ``signoff sim signoff/flerm.toml model --corner CORNER -j 1 --out build/sim/model_CORNER``
+on the sources of commit e604edf (extracted core, other blocks schematic):
+
+======================  ==========  ==========  ==========
+Figure                  tt          ss_cold     ff_hot
+======================  ==========  ==========  ==========
+gfirst (mS)             12.51       10.31       14.97
+rfirst (kohm)           2.41        3.43        1.29
+cfirst (pF)             1.48        1.32        1.77
+asecond                 19.20       22.11       17.07
+rsecond (kohm)          1.27        2.63        0.72
+op-amp fit, rms         1.5 %       2.1 %       1.1 %
+headroom, DC fit (V)    3.32        5.09        2.42
+headroom (V)            3.59        6.07        2.51
+knee, DC fit            3.54        4.95        2.63
+knee                    3.45        3.46        2.70
+TIA IF IM3 (dBc)        -49.4       -36.7       -50.2
+  at 0.30 mA            -56.5       -46.9       -55.7
+cb_pole_mhz             32.3        22.2        42.0
+iip3_48_dbm             +8.87       +6.72       +7.24
+iip3_100_dbm            +9.51       +7.15       +7.89
+iip3_200_dbm            +9.67       +7.44       +8.08
+iip3_500_dbm            +9.98       +8.15       +8.16
+iip3_860_dbm            +10.40      +8.82       +8.40
+flat_db                 1.00        1.49        0.88
+gain_err_db             0.04        0.06        0.04
+xfer_err_db             0.20        0.20        0.21
+xfer_noaux_err_db       0.05        0.01        0.07
+======================  ==========  ==========  ==========
+
+Each corner took 5.8 to 7.2 CPU minutes (3.8 to 4.0 minutes on two threads). The rows iip3_48,
+iip3_200, iip3_500, iip3_860, model_gain and cb_pole are met at all three corners, and flatness,
+which is read at tt, is met at 1.00 dB. The held-phase transfer at ss_cold, 1.0 to 1.4 dB off with
+the one-pole op-amp, is now within 0.2 dB. The model's gain now falls by 0.97 dB from 48 to 860 MHz at
+tt, where the transistors' falls by 0.87 dB, so the flatness is larger than the one-pole model's
+0.67 dB (the gain at 860 MHz was 0.26 dB high with it).
+
+Against the transistors' runs of the comparison above (commit 029b1ac, the same netlists, reused
+from its run folders and not run again), with the model's figures of the bench runs above, which
+are ``model_tran`` runs on the same two tones:
+
+========  ========  ===========  ============  ===========  ============  =======
+Corner    RF (MHz)  Gain, model  Gain, trans.  IIP3, model  IIP3, trans.  Miss
+========  ========  ===========  ============  ===========  ============  =======
+tt        48        15.68 dB     15.63 dB      +8.87 dBm    +9.19 dBm     -0.31
+tt        100       15.64 dB     15.56 dB      +9.51 dBm    +9.53 dBm     -0.02
+tt        860       14.71 dB     14.75 dB      +10.40 dBm   +11.09 dBm    -0.69
+ss_cold   100       15.57 dB     15.47 dB      +7.15 dBm    +6.86 dBm     +0.29
+ff_hot    100       15.29 dB     15.20 dB      +7.89 dBm    +7.69 dBm     +0.20
+========  ========  ===========  ============  ===========  ============  =======
+
+Every point is within 1 dB and every gain within 0.10 dB. The model's IIP3 now rises by 1.53 dB
+from 48 to 860 MHz at tt, where the transistors' rises by 1.91 dB, and the worst point is 860 MHz
+at 0.69 dB low. ``make model-compare`` as a whole was not run on these sources, and the core's
+compensation may still change, so the comparison must be run again once it is settled.
