@@ -184,11 +184,10 @@ held within 5 % of the transistors' up to 100 MHz and within 15 % at 1.7 GHz.
 
 The output limit's law comes from the DC transfer, and its headroom and knee are then set at the
 IF, where the mixer uses the stage. One tone level fixes the headroom alone, and two fix the
-steepness as well, which matters where the stage has least room. At ss_cold, where the output
-stage has least room, the transistors' IM3 falls from -36.7 to -46.9 dBc between 0.35 and
-0.30 mA, and a single match at 0.35 mA with the DC fit's knee of 4.95 left the model 15 dB lower at
-the smaller level and the mixer's IIP3 1.67 dB high at 100 MHz (hand runs on the parameters of
-commit 029b1ac).
+steepness as well, which matters where the stage has least room. At ss_cold the transistors' IM3
+falls from -36.7 to -46.9 dBc between 0.35 and 0.30 mA, and a single match at 0.35 mA with the DC
+fit's knee of 4.95 left the model 15 dB lower at the smaller level and the mixer's IIP3 1.67 dB
+high at 100 MHz (hand runs on the netlist of commit 029b1ac).
 
 cb_pole_mhz is the frequency where |R0| = 1 / (2 pi f Cb), with R0 = 2 (ron + Zin) and
 Zin = Zf / (1 + A) from the simulated op-amp gain A. It is found by damped steps (the geometric mean
@@ -423,8 +422,9 @@ output divider rf / (rf + rsecond), a knee of 3.520 and a gain of 198.85 against
 a0 times that divider. Without the sinks the summing nodes run away once the stage limits and pull
 the outputs back through Rf, so the fit cannot read the law. The test allows 1 % on the headroom and
 the gain and 2 % on the knee. With the Gm linear (g3 = go3 = 0), two -15 dBm tones at 100 MHz give
-+24.96 dBm without the limit, +5.96 dBm with a headroom of 3.4 V and -14.51 dBm with half of it. The test requires the limit to lower IIP3 by more than 1 dB and half
-the headroom to lower it by 3 dB more.
++24.96 dBm without the limit, +5.96 dBm with a headroom of 3.4 V and -14.51 dBm with half of it.
+The test requires the limit to lower IIP3 by more than 1 dB and half the headroom to lower it by
+3 dB more.
 
 Not modelled
 ------------
@@ -471,8 +471,8 @@ Failures met
   transfer differed by 0.5 dB. A run with g3 = 0 showed a floor of -60 to -80 dBc in every IF bin.
   ``method=gear`` did not lower it and read the gain up to 0.2 dB low at 20 points a period.
   ``reltol=1e-4`` with ``trtol=1`` brought the floor below -82 dBc on the typical set and the
-  step change to 0.003 dB. The linear set (near-ideal op-amp) keeps a floor near -68 dBc at 860 MHz, so
-  its IIP3 checks run at 100 MHz.
+  step change to 0.003 dB. The linear set of that time, with a one-pole op-amp of a0 = 1e6, kept a
+  floor near -68 dBc at 860 MHz, so its IIP3 checks run at 100 MHz.
 - A gain window of 0.8 us holds 38.4 periods of 48 MHz, so the band's gain runs use the 2 us window
   of the two-tone runs. The comparison with the transistors' gain at 100 MHz uses the gain deck's
   own 0.8 us on both sides, because the first cut read the model over 2 us and the transistors over
