@@ -8,6 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from flerm import fit, kit, measure
 from flerm.iip3 import without_aux
 
@@ -293,11 +295,17 @@ print xcm
 dc ixd -40u 40u 10u
 let drop = (v(xdut.xp) - v(xdut.xn)) - (v(xdut.sump) - v(xdut.sumn))
 wrdata core_drop.txt drop
-dc itia -{TIA_SWEEP} {TIA_SWEEP} {TIA_SWEEP / 100}
+set numdgt=12
+* each half starts from the operating point, because a sweep that starts deep in the limit
+* found no operating point at its second step at tt and ss_cold
+dc itia 0 -{TIA_SWEEP} -{TIA_SWEEP / 100}
 let vin = v(xdut.sump) - v(xdut.sumn)
 let vout = v(outp) - v(outn)
-set numdgt=12
-wrdata core_limit.txt vin vout
+wrdata core_limit_low.txt vin vout
+dc itia 0 {TIA_SWEEP} {TIA_SWEEP / 100}
+let vin = v(xdut.sump) - v(xdut.sumn)
+let vout = v(outp) - v(outn)
+wrdata core_limit_high.txt vin vout
 ac dec 20 1k 1g
 let gain = -(v(outp) - v(outn)) / (v(xdut.sump) - v(xdut.sumn))
 let first = (v(xdut.xcore.gp) - v(xdut.xcore.gn)) / (v(xdut.sump) - v(xdut.sumn))
@@ -307,7 +315,10 @@ wrdata core_gain.txt gain first
     vos, xcm = printed(log, "vos"), printed(log, "xcm")
     current, (drop,) = fit.read_listing(folder / "core_drop.txt", 1)
     ron = fit.slope(current, drop) / 2
-    _, (vin, vout) = fit.read_listing(folder / "core_limit.txt", 2)
+    _, (vin_low, vout_low) = fit.read_listing(folder / "core_limit_low.txt", 2)
+    _, (vin_high, vout_high) = fit.read_listing(folder / "core_limit_high.txt", 2)
+    vin = np.concatenate([vin_low[::-1], vin_high[1:]])
+    vout = np.concatenate([vout_low[::-1], vout_high[1:]])
     limit = fit.output_limit(vin, vout)
     frequency, (gain, first) = fit.read_listing(folder / "core_gain.txt", 2)
 
