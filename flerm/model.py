@@ -286,6 +286,9 @@ ixd xdut.xn xdut.xp dc 0
 itia xdut.sumn xdut.sump dc 0
 isp 0 xdut.sump dc 0 ac 0.5
 isn 0 xdut.sumn dc 0 ac -0.5
+* 200 iterations a dc point, because with the default 50 the sweeps lost their operating point at
+* ss_cold and tt with the retuned core
+.option itl2=200
 .control
 op
 let vos = v(outp) - v(outn)
@@ -297,7 +300,7 @@ let drop = (v(xdut.xp) - v(xdut.xn)) - (v(xdut.sump) - v(xdut.sumn))
 wrdata core_drop.txt drop
 set numdgt=12
 * each half starts from the operating point, because a sweep that starts deep in the limit
-* found no operating point at its second step at tt and ss_cold
+* found no operating point at its second step at tt
 dc itia 0 -{TIA_SWEEP} -{TIA_SWEEP / 100}
 let vin = v(xdut.sump) - v(xdut.sumn)
 let vout = v(outp) - v(outn)
