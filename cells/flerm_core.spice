@@ -84,14 +84,13 @@ xcmoutp OAP fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 
 * miller compensation
-* 1.1 kohm with 17.5 pf puts the zero near 8 mhz, where the feedback factor's pole from cb and cc
-* sat with 25 pf of cb, so a dac step settled without the slow tail that a zero near 20 mhz left
-* the 37 pf cb moved that pole, and the zero is not retuned for it yet
-* 3.5 pf across it ends the phase boost near 40 mhz, so the loop also holds without the aux quad
-xrzp gp zp VSS rppd w=2u l=8.325u
-xrzn gn zn VSS rppd w=2u l=8.325u
-xczp gp zp cap_cmim w=48.3u l=48.3u
-xczn gn zn cap_cmim w=48.3u l=48.3u
+* 1.55 kohm with 17.5 pf puts the zero near 5.6 mhz, on the feedback factor's pole with 37 pf of cb,
+* so a dac step settles without the slow overshoot that 1.1 kohm left
+* 3.1 pf across it ends the phase boost near 33 mhz, where 3.5 pf rang at ss_cold and 2.9 pf left a tail
+xrzp gp zp VSS rppd w=2u l=11.72u
+xrzn gn zn VSS rppd w=2u l=11.72u
+xczp gp zp cap_cmim w=45.45u l=45.45u
+xczn gn zn cap_cmim w=45.45u l=45.45u
 * four units a side, under the kit's largest mim
 xccp_0 zp OAP cap_cmim w=54u l=54u
 xccp_1 zp OAP cap_cmim w=54u l=54u
