@@ -336,3 +336,193 @@ run. The plot is written by ``flerm/search_plot.py`` from the ``search.txt`` of 
 
 ``.venv/bin/python3 -m flerm.search_plot "first cut=RUN1" "resting code 100000, new
 compensation=RUN2" --out doc/calibration_search.png``
+
+Compensation for 37 pF of Cb
+----------------------------
+
+Cb grew from 25 to 37 pF a side so that the cb_pole row holds at ff_hot (doc/notes/model.rst).
+With the compensation above unchanged, the whole sign-off run of commit 6b42919 gave ``settle_mv``
+of 0.77 to 0.85 mV at tt, 0.04 to 0.31 mV at ss_cold and 0.36 to 0.47 mV at ff_hot (extracted
+core), so offset_settle failed at tt only. The step deck of the section above, run at each corner
+on the schematic core without mismatch, reproduces these figures. Its 16-LSB step moves by 0.84,
+0.10 and 0.47 mV between 50 and 100 ns at tt, ss_cold and ff_hot.
+
+The larger Cb lowered the feedback factor's pole below the Miller zero again, so every step
+overshoots and returns with the zero's time constant (about 21 ns at tt and 27 ns at ss_cold). The
+table gives the 16-LSB step of that run, as the level over the LO period that ends at each time
+minus the final level:
+
+==============  ========  ========  ========
+After the step  tt        ss_cold   ff_hot
+==============  ========  ========  ========
+40 ns           +0.38 mV  -1.57 mV  +0.45 mV
+50 ns           +1.00 mV  +0.75 mV  +0.50 mV
+60 ns           +0.91 mV  +1.47 mV  +0.35 mV
+70 ns           +0.66 mV  +1.47 mV  +0.21 mV
+80 ns           +0.43 mV  +1.20 mV  +0.12 mV
+100 ns          +0.16 mV  +0.62 mV  +0.04 mV
+==============  ========  ========  ========
+
+At tt the overshoot peaks at the decision, 50 ns after the step, and has almost decayed by the end
+of the clock period, so nearly all of it falls in the interval that ``settle_mv`` reads. At
+ss_cold the loop crosses unity lower (12.9 MHz on the schematic) and the overshoot peaks 10 to
+20 ns after the decision, so the output at the decision and at the end of the period differ by
+only 0.10 mV. The decision there is still 0.73 mV off, which ``settle_mv`` does not show. At
+ff_hot the overshoot is half as large and already falling at the decision.
+
+The zero was therefore moved down again, and each candidate was run at the three corners with the
+same deck (``signoff sim`` of a scratch configuration with the library's schematic folder as a
+variable, Cb at six 64.5 um units a side). The errors below are signed. A positive error at 50 ns
+lies beyond the final level, and a positive change from 50 to 100 ns is in the step's direction.
+Rz is given at tt (rppd, 2 um wide) and Cc is the Miller capacitor a side (four MIM units).
+
+===============  ====  =====  ========  =========  ==========  =========  ==========
+Rz               Cz    Cc     Corner    32 LSB     32 LSB      16 LSB     16 LSB
+kohm (um)        pF    pF               at 50 ns   50-100 ns   at 50 ns   50-100 ns
+===============  ====  =====  ========  =========  ==========  =========  ==========
+1.11 (8.325)     3.5   17.5   tt        +2.00      -1.68       +1.00      -0.84
+1.11 (8.325)     3.5   17.5   ss_cold   +1.40      -0.14       +0.73      -0.10
+1.11 (8.325)     3.5   17.5   ff_hot    +1.01      -0.94       +0.51      -0.47
+1.25 (9.43)      3.5   17.5   tt        +1.32      -1.07       +0.66      -0.54
+1.39 (10.52)     3.5   17.5   tt        +0.76      -0.62       +0.38      -0.31
+1.39 (10.52)     2.9   17.5   tt        +0.69      -0.50       +0.34      -0.25
+1.53 (11.6)      3.5   17.5   tt        +0.32      -0.28       +0.16      -0.14
+1.53 (11.6)      3.5   17.5   ss_cold   +0.52      -0.21       +0.26      -0.11
+1.53 (11.6)      3.5   17.5   ff_hot    -0.25      +0.21       -0.12      +0.10
+1.53 (11.6)      3.2   17.5   tt        +0.28      -0.22       +0.14      -0.11
+1.53 (11.6)      3.2   17.5   ss_cold   +0.24      +0.11       +0.13      +0.05
+1.53 (11.6)      3.2   17.5   ff_hot    -0.22      +0.19       -0.11      +0.09
+1.53 (11.6)      3.1   17.5   tt        +0.27      -0.20       +0.13      -0.10
+1.53 (11.6)      3.1   17.5   ss_cold   +0.15      +0.22       +0.08      +0.10
+1.53 (11.6)      3.1   17.5   ff_hot    -0.21      +0.18       -0.11      +0.09
+1.53 (11.6)      2.9   17.5   tt        +0.24      -0.16       +0.12      -0.08
+1.53 (11.6)      2.9   17.5   ss_cold   -0.02      +0.42       -0.00      +0.20
+1.53 (11.6)      2.9   17.5   ff_hot    -0.20      +0.17       -0.10      +0.09
+1.55 (11.72)     3.1   17.5   tt        +0.22      -0.17       +0.11      -0.08
+1.55 (11.72)     3.1   17.5   ss_cold   +0.12      +0.22       +0.07      +0.10
+1.55 (11.72)     3.1   17.5   ff_hot    -0.25      +0.21       -0.12      +0.11
+1.56 (11.83)     3.1   17.5   tt        +0.18      -0.14       +0.09      -0.07
+1.56 (11.83)     3.1   17.5   ss_cold   +0.10      +0.21       +0.06      +0.10
+1.56 (11.83)     3.1   17.5   ff_hot    -0.28      +0.23       -0.14      +0.12
+1.63 (12.33)     4.2   17.5   tt        +0.16      -0.22       +0.08      -0.11
+1.63 (12.33)     4.2   17.5   ss_cold   +1.13      -1.08       +0.57      -0.54
+1.63 (12.33)     4.2   17.5   ff_hot    -0.50      +0.40       -0.25      +0.20
+1.63 (12.33)     2.9   17.5   tt        -0.01      +0.02       -0.00      +0.01
+1.63 (12.33)     2.9   17.5   ss_cold   -0.16      +0.39       -0.07      +0.19
+1.63 (12.33)     2.9   17.5   ff_hot    -0.39      +0.33       -0.19      +0.16
+1.63 (12.33)     2.5   17.5   tt        -0.06      +0.09       -0.03      +0.05
+1.63 (12.33)     2.5   17.5   ss_cold   -0.51      +0.80       -0.25      +0.39
+1.63 (12.33)     2.5   17.5   ff_hot    -0.36      +0.31       -0.18      +0.16
+1.68 (12.7)      3.5   17.5   tt        -0.05      -0.01       -0.03      -0.00
+1.68 (12.7)      3.5   17.5   ss_cold   +0.34      -0.27       +0.17      -0.14
+1.68 (12.7)      3.5   17.5   ff_hot    -0.52      +0.42       -0.26      +0.21
+1.82 (13.78)     3.5   17.5   tt        -0.35      +0.20       -0.18      +0.10
+1.33 (10.0)      2.9   21.6   ss_cold   -1.78      +2.22       -0.87      +1.09
+1.33 (10.0)      2.9   21.6   ff_hot    -0.54      +0.48       -0.27      +0.24
+1.44 (10.88)     2.9   21.6   ff_hot    -0.82      +0.69       -0.41      +0.34
+1.82 (13.78)     2.9   15.3   ss_cold   +0.52      -0.34       +0.26      -0.17
+1.82 (13.78)     2.9   15.3   ff_hot    -0.30      +0.25       -0.15      +0.12
+1.82 (13.78)     2.5   15.3   tt        +0.12      -0.08       +0.06      -0.04
+1.82 (13.78)     2.5   15.3   ss_cold   +0.19      +0.05       +0.10      +0.02
+1.82 (13.78)     2.5   15.3   ff_hot    -0.26      +0.22       -0.13      +0.11
+2.00 (15.24)     3.5   13.1   tt        +0.21      -0.21       +0.10      -0.10
+2.00 (15.24)     3.5   13.1   ss_cold   +1.57      -1.47       +0.77      -0.72
+2.00 (15.24)     3.5   13.1   ff_hot    -0.27      +0.22       -0.13      +0.11
+2.00 (15.24)     2.9   13.1   ss_cold   +1.08      -0.91       +0.54      -0.45
+2.00 (15.24)     2.9   13.1   ff_hot    -0.18      +0.15       -0.09      +0.08
+2.00 (15.24)     2.5   13.1   ss_cold   +0.80      -0.57       +0.40      -0.28
+2.00 (15.24)     2.5   13.1   ff_hot    -0.13      +0.11       -0.06      +0.06
+===============  ====  =====  ========  =========  ==========  =========  ==========
+
+Raising Rz alone brings tt into line, and 1.68 kohm with 3.5 pF settles within 0.05 mV there. The
+corners then part. With 3.5 pF ss_cold still overshoots by 0.34 mV at 50 ns while ff_hot already
+falls 0.52 mV short and creeps up to its final level, so ss_cold needs a lower zero than ff_hot and no Rz
+with 3.5 pF holds the 32-LSB step within 0.3 mV at both. Cz sets the damping at ss_cold, where the
+loop crosses lowest. 4.2 pF rang (1.13 mV beyond the final level at 50 ns), and 2.5 to 2.9 pF
+slowed the step so that it reached its final level near the decision and overshot after it, moving
+0.4 to 0.8 mV until the end of the period. Between the two, 3.1 pF keeps both small. Cc was tried
+both ways with Rz scaled to keep the zero. 21.6 pF slowed ss_cold further (1.78 mV short at 50 ns),
+and with 1.44 kohm that corner failed its operating point. 13.1 pF narrowed the ff_hot tail but
+overshot by 0.8 to 1.6 mV at ss_cold. The best of the smaller Cc values, 15.3 pF with 1.82 kohm
+and 2.5 pF, reached 0.26 mV at worst, no better than keeping Cc.
+
+Rz is now 11.72 um of rppd (1.55 kohm at tt) and Cz 45.45 um square (3.1 pF), with Cc at 17.5 pF
+and Cb at 37 pF as before. The zero sits near 5.6 MHz, and Cz ends the phase boost near 33 MHz.
+On the schematic deck both steps are within 0.25 mV of their final level at 50 ns and move by at
+most 0.22 mV from 50 to 100 ns at every corner. The worst figure is the 32-LSB step at ff_hot,
+0.25 mV short at the decision.
+
+The same Rz raises the op-amp's gain above the zero again. On the scratch copy without the
+auxiliary quad and Cb, stab on the schematic gives 48.8 degrees at tt (54.0 with the old values)
+and 41.7 degrees at ss_cold. No row reads that margin.
+
+The checks below ran on commit 4953464 with the extracted core (``make layout extract`` first) and
+the other blocks from their schematics. The core's own configuration (``signoff run
+signoff/flerm_core.toml --out build/signoff/core_check``) ends SIGNOFF PASS with DRC, LVS and
+tia_pm_core of 91.9, 97.2 and 88.4 degrees at tt, ss_cold and ff_hot. The loops (``signoff sim
+signoff/flerm.toml stab --corner CORNER -j 1``) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tia_pm_deg
+     - 91.7
+     - 94.4
+     - 91.8
+   * - tia_cm_pm_deg
+     - 50.3
+     - 46.7
+     - 56.8
+   * - gm_cm_pm_deg
+     - 104.1
+     - 100.8
+     - 111.0
+   * - unity-gain frequency of the differential loop
+     - 26.5 MHz
+     - 15.1 MHz
+     - 33.5 MHz
+
+The common-mode loop lost another 1.9 degrees at ss_cold and keeps 1.7 degrees above its row.
+
+The higher gain above the zero also lowers the TIA's input impedance, which is part of R0. ``signoff
+sim signoff/flerm.toml model --corner ff_hot -j 1`` gives R0 of 99.1 ohm (Zin 36.3 ohm) and a Cb
+pole of 47.56 MHz, against 42.0 MHz with the old values and the 48 MHz row. ff_hot is the corner
+with the lowest R0, and tt and ss_cold were not rerun.
+
+The offset bench (``signoff sim signoff/flerm.toml offset --corner CORNER --samples 8 -j 2``, one
+corner after the other) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_pre_mv
+     - trim_code
+     - offset_mv
+     - settle_mv
+   * - tt
+     - 0.36 to 3.78
+     - 31 to 33
+     - 0.043 to 1.812
+     - 0.054 to 0.087
+   * - ss_cold
+     - 0.19 to 3.30
+     - 31 to 33
+     - 0.063 to 2.695
+     - 0.040 to 0.213
+   * - ff_hot
+     - 0.12 to 4.53
+     - 30 to 33
+     - 0.077 to 1.184
+     - 0.110 to 0.194
+
+offset_settle (0.5 mV), offset_budget (4.6 mV) and the locked offset row (8 mV) are met in all 24
+runs. The runs took 3.0 to 3.5 CPU minutes each. Sample 4 ended further from zero than it started
+at tt (0.52 to 1.81 mV) and at ss_cold (0.19 to 2.69 mV), both at code 33. In both its last
+decision kept bit 0 on an output of -0.65 mV (tt) and -1.43 mV (ss_cold) with HALF high, and the
+output at each decision and at the end of its clock period agree within 0.2 mV, so the comparator's
+offset in that sample, not the settling, placed the code.
