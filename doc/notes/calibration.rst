@@ -450,7 +450,8 @@ Rz is now 11.72 um of rppd (1.55 kohm at tt) and Cz 45.45 um square (3.1 pF), wi
 and Cb at 37 pF as before. The zero sits near 5.6 MHz, and Cz ends the phase boost near 33 MHz.
 On the schematic deck both steps are within 0.25 mV of their final level at 50 ns and move by at
 most 0.22 mV from 50 to 100 ns at every corner. The worst figure is the 32-LSB step at ff_hot,
-0.25 mV short at the decision.
+0.25 mV short at the decision. The same deck on the extracted core (commit 4953464) reads within
+0.03 mV of the schematic at every corner, with 0.26 mV at ff_hot as its worst figure.
 
 The same Rz raises the op-amp's gain above the zero again. On the scratch copy without the
 auxiliary quad and Cb, stab on the schematic gives 48.8 degrees at tt (54.0 with the old values)
@@ -526,3 +527,10 @@ at tt (0.52 to 1.81 mV) and at ss_cold (0.19 to 2.69 mV), both at code 33. In bo
 decision kept bit 0 on an output of -0.65 mV (tt) and -1.43 mV (ss_cold) with HALF high, and the
 output at each decision and at the end of its clock period agree within 0.2 mV, so the comparator's
 offset in that sample, not the settling, placed the code.
+
+At tt, ``signoff sim signoff/flerm.toml iip3 --corner tt -j 1`` gives +9.81 dBm with the auxiliary
+quad and +5.49 dBm without it, so iip3_aux reads 4.32 dB against 5.46 dB in the README's whole run
+(+9.53 dBm with the auxiliary quad). The netlist without the auxiliary quad gains most, because its
+loop gain rose with Rz and suppresses more of the RF+LO residue at the summing nodes. ``signoff sim
+signoff/flerm.toml gain --corner tt -j 1`` gives 15.56 dB (15.64 dB in the README). Neither bench
+was run at ss_cold or ff_hot.
