@@ -186,8 +186,9 @@ the auxiliary path. A larger Rz moves the zero down onto the feedback factor's p
 Cz keeps the phase boost up to the loop's new crossover. Too small a Cz left a second undershoot
 after the decision: with 1.02 kohm and 2.9 pF the 16-LSB step was 0.10 mV off at 50 ns but up to
 0.60 mV off between 50 and 100 ns, against 0.23 mV at most with the chosen values. Both the zero
-and the pole are products of rppd and cap_cmim, so they move together over the corners. Rz is now
-8.325 um of rppd (about 1.1 kohm) and Cz 48.3 um square (3.5 pF), which puts the zero near 8 MHz.
+and the pole are products of rppd and cap_cmim, so they move together over the corners. Rz became
+8.325 um of rppd (about 1.1 kohm) and Cz 48.3 um square (3.5 pF), which put the zero near 8 MHz
+with 25 pF of Cb (see Compensation for 37 pF of Cb below for the present values).
 
 The same Rz raises the op-amp's gain above the zero to about gm1 Rz, and without the auxiliary
 quad, where the feedback factor stays high, the loop crosses near 250 MHz. On the scratch copy
@@ -436,8 +437,8 @@ kohm (um)        pF    pF               at 50 ns   50-100 ns   at 50 ns   50-100
 
 Raising Rz alone brings tt into line, and 1.68 kohm with 3.5 pF settles within 0.05 mV there. The
 corners then part. With 3.5 pF ss_cold still overshoots by 0.34 mV at 50 ns while ff_hot already
-falls 0.52 mV short and creeps up to its final level, so ss_cold needs a lower zero than ff_hot and no Rz
-with 3.5 pF holds the 32-LSB step within 0.3 mV at both. Cz sets the damping at ss_cold, where the
+falls 0.52 mV short and creeps to its final level. ss_cold therefore needs a lower zero than
+ff_hot, and no Rz with 3.5 pF holds the 32-LSB step within 0.3 mV at both. Cz sets the damping at ss_cold, where the
 loop crosses lowest. 4.2 pF rang (1.13 mV beyond the final level at 50 ns), and 2.5 to 2.9 pF
 slowed the step so that it reached its final level near the decision and overshot after it, moving
 0.4 to 0.8 mV until the end of the period. Between the two, 3.1 pF keeps both small. Cc was tried
@@ -524,13 +525,14 @@ corner after the other) gives:
 offset_settle (0.5 mV), offset_budget (4.6 mV) and the locked offset row (8 mV) are met in all 24
 runs. The runs took 3.0 to 3.5 CPU minutes each. Sample 4 ended further from zero than it started
 at tt (0.52 to 1.81 mV) and at ss_cold (0.19 to 2.69 mV), both at code 33. In both its last
-decision kept bit 0 on an output of -0.65 mV (tt) and -1.43 mV (ss_cold) with HALF high, and the
-output at each decision and at the end of its clock period agree within 0.2 mV, so the comparator's
-offset in that sample, not the settling, placed the code.
+decision kept bit 0 on an output of -0.65 mV (tt) and -1.43 mV (ss_cold) with HALF high, where a
+settled output below zero clears the bit. The output at each decision and at the end of its clock
+period agree within 0.2 mV, so the comparator's offset in that sample, not the settling, placed the
+code.
 
 At tt, ``signoff sim signoff/flerm.toml iip3 --corner tt -j 1`` gives +9.81 dBm with the auxiliary
-quad and +5.49 dBm without it, so iip3_aux reads 4.32 dB against 5.46 dB in the README's whole run
-(+9.53 dBm with the auxiliary quad). The netlist without the auxiliary quad gains most, because its
+quad and +5.49 dBm without it, so iip3_aux reads 4.32 dB against 5.46 dB in the whole run of commit
+504ce7f (+9.53 dBm with the auxiliary quad). The netlist without the auxiliary quad gains most, because its
 loop gain rose with Rz and suppresses more of the RF+LO residue at the summing nodes. ``signoff sim
-signoff/flerm.toml gain --corner tt -j 1`` gives 15.56 dB (15.64 dB in the README). Neither bench
+signoff/flerm.toml gain --corner tt -j 1`` gives 15.56 dB (15.64 dB in that run). Neither bench
 was run at ss_cold or ff_hot.
