@@ -86,7 +86,8 @@ xcmoutn OAN fb VDD VDD sg13_lv_pmos w=75u l=0.25u ng=15
 * miller compensation
 * 1.55 kohm with 17.5 pf puts the zero near 5.6 mhz, on the feedback factor's pole with 37 pf of cb,
 * so a dac step settles without the slow overshoot that 1.1 kohm left
-* 3.1 pf across it ends the phase boost near 33 mhz, where 3.5 pf rang at ss_cold and 2.9 pf left a tail
+* 3.1 pf across it ends the phase boost near 33 mhz
+* 3.5 pf overshot at ss_cold, and 2.9 pf settled late there
 xrzp gp zp VSS rppd w=2u l=11.72u
 xrzn gn zn VSS rppd w=2u l=11.72u
 xczp gp zp cap_cmim w=45.45u l=45.45u
