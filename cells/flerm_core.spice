@@ -13,8 +13,9 @@ xaux1 XP LOB AP VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux2 XN LOB AN VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux3 XP LO AN VSS sg13_lv_nmos w=84u l=0.13u ng=14
 xaux4 XN LO AP VSS sg13_lv_nmos w=84u l=0.13u ng=14
-* 37 pf, because the tia's input impedance fell with the later miller zero and r0 is 113 ohm at
-* ff_hot, where 25 pf put the aux path corner at 62 mhz
+* 37 pf, because the tia's input impedance falls with the lower miller zero
+* r0 is 99 ohm at ff_hot, which puts the aux path corner at 47.6 mhz, where 25 pf gave 62 mhz
+* with a zero near 8 mhz
 * six units a side, under the kit's largest mim
 xcbp_0 AP SUMP cap_cmim w=64.5u l=64.5u
 xcbp_1 AP SUMP cap_cmim w=64.5u l=64.5u
