@@ -36,8 +36,9 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
        179 and 204 ohm and a pole of 34.0, 32.3 and 34.7 MHz at tt, ss_cold and ff_hot. The later
        Miller zero of the TIA (see below) raised the op-amp's gain near 50 MHz, so Zin fell and
        the model bench's block runs gave R0 of 113 ohm and a pole of 62.3 MHz at ff_hot with
-       25 pF. Six units give 42.0 MHz there (model bench, extracted core). A single 129 um plate
-       breaks the kit's largest MIM area (rule MIM.g), so each side is split into units.
+       25 pF. Six units gave 42.0 MHz there, and 47.6 MHz (R0 of 99.1 ohm) once the zero moved
+       down to near 5.6 MHz (model bench, extracted core). A single 129 um plate breaks the kit's
+       largest MIM area (rule MIM.g), so each side is split into units.
    * - Cc
      - (none given)
      - 59 pF per side
@@ -49,12 +50,13 @@ below moved, each for the reason given. Sizes are those of the schematics in ``c
      - 0.95 of the pin voltage reaches the gates; 10 pF gave 0.87.
    * - Miller capacitor of the TIA
      - (none given)
-     - 17.5 pF per side, four 54 um MIM units, with 1.1 kohm and 3.5 pF in its zero network (first
-       513 ohm and 5.8 pF)
+     - 17.5 pF per side, four 54 um MIM units, with 1.55 kohm and 3.1 pF in its zero network (first
+       513 ohm and 5.8 pF, then 1.1 kohm and 3.5 pF)
      - The first stage carries 1.5 mA for the noise budget, so its transconductance and the
        compensation grew with it (doc/notes/flerm_core.rst). Split in four for the same MIM rule.
        The zero moved from near 19 MHz to near 8 MHz, below the feedback factor's pole, so that a
-       trim step settles within a quarter LSB by the next decision (doc/notes/calibration.rst).
+       trim step settles within a quarter LSB by the next decision, and to near 5.6 MHz when Cb
+       grew to 37 pF and lowered that pole again (doc/notes/calibration.rst).
    * - TIA input pair
      - (none given)
      - 1260 um, l 0.5 um, 126 fingers per side
