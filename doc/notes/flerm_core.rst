@@ -117,7 +117,7 @@ degrees at ss_cold. The core's own configuration gives tia_pm_core of 88.5 to 92
 Cb then grew to 37 pF a side, which lowered the feedback factor's pole below that zero again, and
 the zero moved down to near 5.6 MHz with Rz of 1.55 kohm (l 11.72 um) and Cz of 3.1 pF (45.45 um
 plates). With those values (extracted core, commit 4953464) the differential loop has 91.7, 94.4
-and 91.8 degrees and its CM loop 50.3, 46.7 and 57.4 degrees at tt, ss_cold and ff_hot, so the CM
+and 91.8 degrees and its CM loop 50.3, 46.7 and 56.8 degrees at tt, ss_cold and ff_hot, so the CM
 loop keeps 1.7 degrees above its row at ss_cold, and tia_pm_core reads 91.9, 97.2 and 88.4
 degrees. The variants and the step responses are in doc/notes/calibration.rst.
 
