@@ -225,12 +225,26 @@ xmr4 RDY enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * 0.5 uA from ibias holds rdy low below 0.2 V of supply, where the nor's leakage lifted it at ss
 xmrhold RDY IBIAS VSS VSS sg13_lv_nmos w=0.2u l=2u
 
-* gm gate precharge while en is high and rdy is low
-* nor2, pmos doubled for the series stack
-xmq1 qup RDY VDD VDD sg13_lv_pmos w=2u l=0.13u
-xmq2 PRE enb qup VDD sg13_lv_pmos w=2u l=0.13u
+* precharge timer, 10 uA from ibias into 1.4 pF once the level detector reads ok
+* the precharge ends on this timer and not at rdy, because on a slow supply ramp its end at the
+* supply detector's trip stopped the simulator in 2 to 7 of 17 runs at ss_cold
+xmpt pt pr VDD VDD sg13_lv_pmos w=8u l=1u
+xmptn pt okb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xcpt pt VSS cap_cmim w=30u l=30u
+* minimum inverters
+xmpt1p ptb pt VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmpt1n ptb pt VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmpt2p ptd ptb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmpt2n ptd ptb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* gm gate precharge while en is high, rdy is low and the timer runs
+* nor3, pmos tripled for the series stack
+xmq1 qup RDY VDD VDD sg13_lv_pmos w=3u l=0.13u
+xmq2 qup2 enb qup VDD sg13_lv_pmos w=3u l=0.13u
+xmq5 PRE ptd qup2 VDD sg13_lv_pmos w=3u l=0.13u
 xmq3 PRE RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmq4 PRE enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmq6 PRE ptd VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * gate line of the precharge source, 32 units at 320 uA while pre is high
 * pb itself slowed to 100 ns at ss_cold with the precharge source's 11 pF on it
@@ -241,7 +255,9 @@ xmqoff PQ PRE VDD VDD sg13_lv_pmos w=2u l=0.13u
 * minimum inverter
 xmqip preb PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmqin preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xmqtn qn PRE nc VSS sg13_lv_nmos w=2u l=0.13u
-xmqtp qn preb nc VDD sg13_lv_pmos w=2u l=0.13u
+* qn is a diode fed by a copy of the core current, so the end of the precharge does not load nc
+xmqcp qs pg VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+xmqcs qn preb qs VDD sg13_lv_pmos w=4u l=0.13u
+xmqcd qn qn VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 xmqgoff qn preb VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends flerm_bias
