@@ -202,7 +202,7 @@ xms2p sokb sok VDD VDD sg13_lv_pmos w=1u l=0.13u
 xms2n sokb sok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xcsokb sokb VSS cparasitic c=100f
 
-* ready delay, 10 uA from ibias into 1.4 pF
+* ready delay, 10 uA from ibias into 1.05 pF
 * the delay also covers the gm gate precharge on a supply ramp, where the detector trips 15 ns before the ramp ends
 xmdly dly pr VDD VDD sg13_lv_pmos w=8u l=1u
 xmdlyn dly okb VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -211,7 +211,7 @@ xmdlyv dly vldb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmdlyh dly hdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmdlyb dly sdn VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmdlyk dly bso VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcdly dly VSS cap_cmim w=30u l=30u
+xcdly dly VSS cap_cmim w=26u l=26u
 * minimum inverter
 xmd1p dlyb dly VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmd1n dlyb dly VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -225,12 +225,13 @@ xmr4 RDY enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * 0.5 uA from ibias holds rdy low below 0.2 V of supply, where the nor's leakage lifted it at ss
 xmrhold RDY IBIAS VSS VSS sg13_lv_nmos w=0.2u l=2u
 
-* precharge timer, 10 uA from ibias into 1.4 pF once the level detector reads ok
-* the precharge ends on this timer and not at rdy, because on a slow supply ramp its end at the
-* supply detector's trip stopped the simulator in 2 to 7 of 17 runs at ss_cold
+* precharge timer, 10 uA from ibias into 2.1 pF once the level and coarse supply detectors read ok
+* twice the ready delay, so that after en or a fast ramp the precharge still ends at rdy
+* on a slow ramp it ends near 0.9 V instead, because its end at the supply detector's trip stopped the simulator
 xmpt pt pr VDD VDD sg13_lv_pmos w=8u l=1u
 xmptn pt okb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcpt pt VSS cap_cmim w=30u l=30u
+xmptv pt vldb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xcpt pt VSS cap_cmim w=37u l=37u
 * minimum inverters
 xmpt1p ptb pt VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmpt1n ptb pt VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -256,8 +257,10 @@ xmqoff PQ PRE VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmqip preb PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmqin preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * qn is a diode fed by a copy of the core current, so the end of the precharge does not load nc
+* the precharge's end then ran through at every slow-ramp sample, against 3 of 8 stops with qn switched onto nc
 xmqcp qs pg VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-xmqcs qn preb qs VDD sg13_lv_pmos w=4u l=0.13u
+xmqcn qs PRE qn VSS sg13_lv_nmos w=4u l=0.13u
+xmqcs qs preb qn VDD sg13_lv_pmos w=4u l=0.13u
 xmqcd qn qn VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 xmqgoff qn preb VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends flerm_bias
