@@ -136,6 +136,8 @@ xmsud pgb IBIAS sds VSS sg13_lv_nmos w=0.16u l=20u
 * the copy must pass about 70 % of the final current, because at ba equal to bb with the pnps off the loop has no gain
 xmbsp bsn pgb VDD VDD sg13_lv_pmos w=16u l=1u ng=2
 xmbsn bsn IBIAS sds VSS sg13_lv_nmos w=1.4u l=1u
+* holds bsn high while en is low, because floating at 0.63 V it drew 10 uA through the inverter below
+xmbsoff bsn EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * minimum inverter
 xmbip bso bsn VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmbin bso bsn VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -41,6 +41,9 @@ block from its schematic. ``make crossings`` (``python -m flerm.crossings``) wri
      - 27 C
      - wcs
 
+Every figure below comes from the first flerm_bias cell. The crossings have not been run with the
+OTA-held core and bandgap supply detector now in ``cells/flerm_bias.spice`` (doc/notes/flerm_bias.rst).
+
 The benches cover the blocks as follows: slow_ramp for flerm_bias and flerm_dac's reference, startup
 for the bias and the Gm stage's precharge, stab for the TIA and the Gm stage's loops, dac for the
 trim range, gain for flerm_lo with the signal path, and whole for flerm_comp and the search.

@@ -423,18 +423,20 @@ The ready delay (10 uA into 1.05 pF) starts once the level detector, the coarse 
 detectors, the bandgap and the supply detector all read good and the kick has ended. The precharge
 timer (10 uA into 2.1 pF) starts once the level and coarse supply detectors read good. After EN, or
 on the 200 ns ramp of the startup bench, the timer is still running when RDY rises, so the precharge
-ends at RDY. On a slow ramp the coarse detector releases the timer near 0.87 V, and the precharge
-ends there, about 170 mV below the supply detector's trip. The precharge source's gate line qn is a
-diode fed by a copy of the core current through a transmission gate, and no longer a switch onto
-nc, so its end does not load the core.
+ends at RDY. On a slow ramp the coarse detector releases the timer near 0.87 V at ss_cold, and the
+precharge ends there, about 170 mV below the supply detector's trip. The precharge source's gate
+line qn is a diode fed by a copy of the core current through a transmission gate, and is no longer
+switched onto nc, so the precharge's end does not load the core.
 
-Start-up after EN at ss_cold (enable case of the startup bench, hand-run deck): the level detector
-reads good 17.5 ns after EN, the kick ends at 25 ns, the bandgap's safeguard releases at 40 ns, the
-supply detector trips at 51.5 ns, and RDY follows 69 ns later at 120.4 ns. The core's nodes are
+Start-up after EN at ss_cold (enable case of the startup bench, hand-run deck, before xmbsoff below
+was added): the level detector reads good 17.5 ns after EN, the kick ends at 25 ns, the bandgap's
+safeguard releases at 40 ns, the supply detector trips at 51.5 ns, and RDY follows 69 ns later at
+120.4 ns, within the plan's 130 ns for core, reference, detector and delay. The core's nodes are
 within 1 mV of final from about 40 ns on. The settling time of the startup bench is then set by the
 TIA's output common mode, which overshoots by 16 % at about 100 ns and rings back within 1 % only at
-142 ns, with or without RDY's edge in that window. With the ready delay at 1.4 pF, RDY rose at
-142 ns and the settling time was 144.8 ns.
+142 ns. RDY's edge, which powers the comparator, moves that by about 2 ns: with the ready delay at
+1.4 pF and an earlier version of the precharge, RDY rose at 142 ns and the settling time was 144.8 ns
+against 147.1 ns with 1.05 pF.
 
 Simulator stop at the supply detector's trip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -515,14 +517,14 @@ rows rdy_supply_hot_low and rdy_edges_hot_low read at ss_cold.
      - dac, nb, pb ratio at RDY
    * - tt
      - 1.040 V
-     - 1.017 to 1.049 V
-     - 1.018 to 1.050 V
+     - 1.017 to 1.050 V
+     - 1.017 to 1.051 V
      - 1 in every run
      - 0.996, 0.999, 0.994
    * - ss_cold
      - 1.043 V
-     - 1.014 to 1.056 V
-     - 1.017 to 1.049 V
+     - 1.014 to 1.059 V
+     - 1.017 to 1.050 V
      - 1 in every run
      - 0.997, 0.999, 0.994
    * - ff_hot
@@ -532,11 +534,11 @@ rows rdy_supply_hot_low and rdy_edges_hot_low read at ss_cold.
      - 1 in every run
      - 0.992, 0.997, 0.991
 
-The rows read the ratios of the nominal runs only, and three samples fall outside 0.99 to 1.01.
-Sample 7 at ss_cold carries 0.990 and 0.977 of NB's and PB's final currents at RDY. In that sample
+The rows read the ratios of the nominal runs only, and two samples fall outside 0.99 to 1.01.
+Sample 7 at ss_cold carries 0.990 and 0.976 of NB's and PB's final currents at RDY. In that sample
 the level detector's output ok stays at 0.73 V, between the rails, until the supply passes about
 1.1 V, and NB steps by 1 % there, which has not been traced further. At ss_cold's process and supply
-at 125 C, samples 2 and 8 carry 0.987 and 0.989 of the DAC's final current at RDY.
+at 125 C, sample 2 carries 0.988 of the DAC's final current at RDY.
 
 Start-up, ``signoff sim signoff/flerm.toml startup --corner CORNER -j 1`` (extracted core, schematic
 of every other block), with RDY's rise read from the bench's enable.txt:
@@ -549,15 +551,15 @@ of every other block), with RDY's rise read from the bench's enable.txt:
      - RDY after EN
      - set by
    * - tt
-     - 116.4 (25.4, 116.4)
+     - 116.3 (25.4, 116.3)
      - 101.8 ns
      - Gm input bias
    * - ss_cold
-     - 142.5 (58.7, 142.5)
+     - 142.5 (58.2, 142.5)
      - 120.4 ns
      - output common mode
    * - ff_hot
-     - 142.5 (142.5, 122.4)
+     - 142.6 (142.6, 122.5)
      - 86.2 ns
      - Gm gate bias on the ramp, where RDY rises 25 ns before the supply is up
 
@@ -565,7 +567,12 @@ RDY rose once in each run. Before these changes the same bench gave 120.8, 144.4
 
 ``signoff sim signoff/flerm.toml whole --corner tt -j 1`` finished its calibration (done = 1, code
 31, 0.54 mV after the trim) and gave 15.63 dB. ``signoff sim signoff/flerm.toml power --corner tt
--j 1`` gave 15.96 mW and a power-down current (pd_ua) of 11.29 uA, against 0.86 uA for the first
-cell. Both use the extracted core and the schematic of every other block. An operating point of
-flerm_bias alone with EN low at tt shows 10.25 uA through the kick's inverter (xmbip, xmbin),
-because its input bsn floats at 0.63 V once sds is cut. The configuration has no row on pd_ua.
+-j 1`` gave 15.96 mW and a power-down current (pd_ua) of 1.04 uA. Both use the extracted core and
+the schematic of every other block.
+
+Before xmbsoff was added, the power bench gave 15.96 mW and a power-down current (pd_ua) of
+11.29 uA, against 0.86 uA for the first cell. An operating point of flerm_bias alone with EN low at
+tt showed 10.25 uA through the kick's inverter (xmbip, xmbin), because its input bsn floated at
+0.63 V once sds was cut. Holding bsn low instead left 4.9 uA, through xmbsn from sds into the
+pull-down, so bsn is held high, which leaves 26 nA in the cell. The startup figures above are with
+xmbsoff; without it they were 116.4, 142.5 and 142.5 ns. The configuration has no row on pd_ua.
