@@ -529,16 +529,17 @@ rows rdy_supply_hot_low and rdy_edges_hot_low read at ss_cold.
      - 0.997, 0.999, 0.994
    * - ff_hot
      - 1.038 V
-     - 1.018 to 1.050 V
+     - 1.017 to 1.051 V
      - the same runs
      - 1 in every run
      - 0.992, 0.997, 0.991
 
-The rows read the ratios of the nominal runs only, and two samples fall outside 0.99 to 1.01.
-Sample 7 at ss_cold carries 0.990 and 0.976 of NB's and PB's final currents at RDY. In that sample
-the level detector's output ok stays at 0.73 V, between the rails, until the supply passes about
-1.1 V, and NB steps by 1 % there, which has not been traced further. At ss_cold's process and supply
-at 125 C, sample 2 carries 0.988 of the DAC's final current at RDY.
+The rows read the ratios of the nominal runs only, and three samples fall outside 0.99 to 1.01.
+Sample 7 at ss_cold carries 0.9897 and 0.976 of NB's and PB's final currents at RDY. In a hand-run
+copy of that sample the level detector's output ok stays at 0.73 V, between the rails, until the
+supply passes about 1.1 V, and NB steps by 1 % there, which has not been traced further. At
+ss_cold's process and supply at 125 C, sample 2 carries 0.988 of the DAC's final current at RDY,
+and at ff_hot sample 2 carries 0.989 of PB's.
 
 Start-up, ``signoff sim signoff/flerm.toml startup --corner CORNER -j 1`` (extracted core, schematic
 of every other block), with RDY's rise read from the bench's enable.txt:
