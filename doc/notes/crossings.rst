@@ -41,8 +41,9 @@ block from its schematic. ``make crossings`` (``python -m flerm.crossings``) wri
      - 27 C
      - wcs
 
-Every figure below comes from the first flerm_bias cell. The crossings have not been run with the
-OTA-held core and bandgap supply detector now in ``cells/flerm_bias.spice`` (doc/notes/flerm_bias.rst).
+Every figure but those of the last section comes from the first flerm_bias cell. The last section
+is the slow ramp with the OTA-held core and bandgap supply detector now in ``cells/flerm_bias.spice``
+(doc/notes/flerm_bias.rst).
 
 The benches cover the blocks as follows: slow_ramp for flerm_bias and flerm_dac's reference, startup
 for the bias and the Gm stage's precharge, stab for the TIA and the Gm stage's loops, dac for the
@@ -205,3 +206,56 @@ and the Gm gates settle within 125 ns but RDY rises 230 ns after EN and 231 ns a
 ramp, because the supply detector trips at 1.124 V there and has only 16 mV of overdrive at the
 1.14 V supply. The detector's trip point is the mend.
 
+Slow ramp with the supply-flat bias
+-----------------------------------
+
+``python -m flerm.crossings --out build/crossings_v9 --jobs 2 --bench slow_ramp --corner ff_hot_low
+ss_hot_low ss_bcs ff_wcs`` with the OTA-held core and bandgap supply detector now in
+``cells/flerm_bias.spice`` (schematic of flerm_bias and flerm_dac). At each crossing it ran the
+nominal run and 8 mismatch samples, and the same 8 samples at 125 C, which at ss_hot_low and
+ff_hot_low are the crossing itself. The ss_cold row is ``signoff sim signoff/flerm.toml slow_ramp
+--corner ss_cold --samples 8`` on the same cell. The startup bench was not rerun at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vdd_at_rdy
+     - over 8 samples
+     - rdy_edges
+     - dac, nb, pb ratio at RDY
+   * - ss_cold
+     - 1.043 V
+     - 1.014 to 1.059 V
+     - 1 in every run
+     - 0.997, 0.999, 0.994
+   * - ff_hot_low
+     - 1.038 V
+     - 1.017 to 1.051 V
+     - 1 in every run
+     - 0.996, 0.998, 0.995
+   * - ss_hot_low
+     - 1.038 V
+     - 1.017 to 1.051 V
+     - 1 in every run
+     - 0.992, 0.999, 0.994
+   * - ss_bcs
+     - 0.815 V
+     - 0.781 to 0.863 V
+     - 2 in every run
+     - 0.857, 0.982, 0.938
+   * - ff_wcs
+     - 1.041 V
+     - 1.019 to 1.051 V in 6 samples, 2 stopped
+     - 1 where the run went through
+     - 0.997, 0.999, 0.995
+
+The same 8 samples at 125 C met the window at every crossing (1.013 to 1.054 V, one edge each).
+Two misses remain, listed in signoff/pending under crossings:
+
+* At ss with bcs passives and 27 C, RDY rises twice, first between 0.78 and 0.86 V, in the nominal
+  run and in every sample. A hand-run copy of the nominal deck with the cell as it came from the
+  bias branch, before the precharge timer, gives the same 0.815 V, so the fault is in the supply
+  detector and its safeguards, and has not been traced yet.
+* At ff with wcs passives and 27 C, samples 6 and 7 stop with 'timestep too small' at node ibias,
+  at 0.913 ms (1.095 V, after RDY) and at 0.831 ms (1.00 V). These stops were not traced.

@@ -577,3 +577,9 @@ tt showed 10.25 uA through the kick's inverter (xmbip, xmbin), because its input
 0.63 V once sds was cut. Holding bsn low instead left 4.9 uA, through xmbsn from sds into the
 pull-down, so bsn is held high, which leaves 26 nA in the cell. The startup figures above are with
 xmbsoff; without it they were 116.4, 142.5 and 142.5 ns. The configuration has no row on pd_ua.
+
+At the crossings (doc/notes/crossings.rst) the slow ramp meets every figure at ff_hot_low and
+ss_hot_low. At ss with bcs passives and 27 C, RDY rises twice, first at 0.815 V (0.78 to 0.86 V
+over 8 samples), and the cell as it came from the bias branch does the same. At ff with wcs
+passives and 27 C, two of eight samples stop with 'timestep too small' at node ibias. Neither has
+been traced, so the cell is not yet shown to hold RDY's window at every crossing.
