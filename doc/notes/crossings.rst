@@ -254,8 +254,63 @@ The same 8 samples at 125 C met the window at every crossing (1.013 to 1.054 V, 
 Two misses remain, listed in signoff/pending under crossings:
 
 * At ss with bcs passives and 27 C, RDY rises twice, first between 0.78 and 0.86 V, in the nominal
-  run and in every sample. A hand-run copy of the nominal deck with the cell as it came from the
-  bias branch, before the precharge timer, gives the same 0.815 V, so the fault is in the supply
-  detector and its safeguards, and has not been traced yet.
+  run and in every sample. A hand-run copy of the nominal deck with the first version of the cell,
+  before the precharge timer, gives the same 0.815 V, so the fault is in the supply detector and
+  its safeguards (traced below).
 * At ff with wcs passives and 27 C, samples 6 and 7 stop with 'timestep too small' at node ibias,
   at 0.913 ms (1.095 V, after RDY) and at 0.831 ms (1.00 V). These stops were not traced.
+
+The first rise at ss with bcs passives was traced on a hand-run copy of the crossing's nominal
+slow-ramp deck (cells of commit e23aa3a, bandgap, comparator and safeguard nodes written every
+0.25 us). The bandgap has no headroom there below about 1.0 V. Its reference is 0.389 V at a
+supply of 0.66 V, 0.513 V at 0.80 V and 0.672 V at 0.97 V, and reaches its final 0.697 V only near
+1.04 V. The tap (0.668 of the supply) is above that starved reference from the start, so the
+supply comparator reads a good supply. The two safeguards let it through:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - vref
+     - tap
+     - vok (coarse)
+     - ba, tv (headroom)
+     - vcmp
+     - RDY
+   * - 0.66 V
+     - 0.389 V
+     - 0.445 V
+     - 0.07 V
+     - 0.585, 0.563 V
+     - 0.21 V
+     - low, held by vok
+   * - 0.80 V
+     - 0.513 V
+     - 0.542 V
+     - 0.35 V
+     - 0.695, 0.686 V
+     - 0.34 V
+     - rises at 0.815 V
+   * - 0.90 V
+     - 0.606 V
+     - 0.604 V
+     - 0.77 V
+     - 0.717, 0.766 V
+     - 0.40 V
+     - falls, tap below vref
+   * - 1.04 V
+     - 0.696 V
+     - 0.703 V
+     - 0.96 V
+     - 0.728, 0.890 V
+     - 0.41 V
+     - rises again at 1.035 V
+
+The coarse detector passes mid-supply near 0.80 V, because the bcs resistor carries its 4 uA at a
+lower supply. The headroom comparator sees ba only 9 to 22 mV above tv below 0.8 V, and its
+output, starved by the same low supply, stays near 0.34 V, too low to turn its second stage off.
+The reference rises at about 0.9 V per volt of supply, faster than the tap, and crosses it at
+0.90 V, where RDY falls again. A guard that holds RDY until the reference has settled is needed,
+for example a coarse trip between 0.90 and 1.00 V at every crossing or a check of the bandgap's
+current sources against a replica whose drain is kept low. Neither has been built.
+

@@ -580,6 +580,8 @@ xmbsoff; without it they were 116.4, 142.5 and 142.5 ns. The configuration has n
 
 At the crossings (doc/notes/crossings.rst) the slow ramp meets every figure at ff_hot_low and
 ss_hot_low. At ss with bcs passives and 27 C, RDY rises twice, first at 0.815 V (0.78 to 0.86 V
-over 8 samples), and the cell as it came from the bias branch does the same. At ff with wcs
-passives and 27 C, two of eight samples stop with 'timestep too small' at node ibias. Neither has
-been traced, so the cell is not yet shown to hold RDY's window at every crossing.
+over 8 samples), and the first version of the cell without the precharge timer does the same. At ff with wcs
+passives and 27 C, two of eight samples stop with 'timestep too small' at node ibias. The first
+was traced to a bandgap without headroom below about 1.0 V there, whose starved reference passes
+for a good supply while both safeguards let RDY through (doc/notes/crossings.rst). The second has
+not been traced, so the cell is not yet shown to hold RDY's window at every crossing.
