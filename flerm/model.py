@@ -8,8 +8,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from flerm import fit, kit, measure
 from flerm.iip3 import without_aux
 
@@ -26,6 +24,8 @@ OPAMP_LOW, OPAMP_HIGH = 1e5, 3e8
 LOAD_CAPACITANCE, LOAD_RESISTANCE = 2e-12, 10e3
 # differential current into the summing nodes, enough to drive the outputs into their rails
 TIA_SWEEP = 1.4e-3
+# the current is ramped to one end and then across to the other, slowly against the TIA's loops
+TIA_RAMP_START, TIA_RAMP_END = 5e-6, 15e-6
 # drain common mode moved about its operating point
 CM_SWEEP = 0.02
 BAND = (48, 100, 200, 500, 860)
@@ -283,7 +283,7 @@ def core_block(folder, header, netlist):
     .ac over its summing nodes. With both quads off: the stray at XP/XN."""
     held = held_deck("core with the lo held", header, netlist, f"""
 ixd xdut.xn xdut.xp dc 0
-itia xdut.sumn xdut.sump dc 0
+itia xdut.sumn xdut.sump dc 0 pwl(0 0 {TIA_RAMP_START} -{TIA_SWEEP} {TIA_RAMP_END} {TIA_SWEEP})
 isp 0 xdut.sump dc 0 ac 0.5
 isn 0 xdut.sumn dc 0 ac -0.5
 * 200 iterations a dc point, because with the default 50 the sweeps lost their operating point at
@@ -298,17 +298,13 @@ print xcm
 dc ixd -40u 40u 10u
 let drop = (v(xdut.xp) - v(xdut.xn)) - (v(xdut.sump) - v(xdut.sumn))
 wrdata core_drop.txt drop
+* a slow ramp in time rather than a dc sweep, because with the bias's detectors in the deck the
+* sweep lost its operating point at every step deep in the limit at ss_cold
+tran 20n {TIA_RAMP_END} 0 20n
+let vin = v(xdut.sump) - v(xdut.sumn)
+let vout = v(outp) - v(outn)
 set numdgt=12
-* each half starts from the operating point, because a sweep that starts deep in the limit
-* found no operating point at its second step at tt
-dc itia 0 -{TIA_SWEEP} -{TIA_SWEEP / 100}
-let vin = v(xdut.sump) - v(xdut.sumn)
-let vout = v(outp) - v(outn)
-wrdata core_limit_low.txt vin vout
-dc itia 0 {TIA_SWEEP} {TIA_SWEEP / 100}
-let vin = v(xdut.sump) - v(xdut.sumn)
-let vout = v(outp) - v(outn)
-wrdata core_limit_high.txt vin vout
+wrdata core_limit.txt vin vout
 ac dec 20 1k 1g
 let gain = -(v(outp) - v(outn)) / (v(xdut.sump) - v(xdut.sumn))
 let first = (v(xdut.xcore.gp) - v(xdut.xcore.gn)) / (v(xdut.sump) - v(xdut.sumn))
@@ -318,10 +314,9 @@ wrdata core_gain.txt gain first
     vos, xcm = printed(log, "vos"), printed(log, "xcm")
     current, (drop,) = fit.read_listing(folder / "core_drop.txt", 1)
     ron = fit.slope(current, drop) / 2
-    _, (vin_low, vout_low) = fit.read_listing(folder / "core_limit_low.txt", 2)
-    _, (vin_high, vout_high) = fit.read_listing(folder / "core_limit_high.txt", 2)
-    vin = np.concatenate([vin_low[::-1], vin_high[1:]])
-    vout = np.concatenate([vout_low[::-1], vout_high[1:]])
+    time, (vin, vout) = fit.read_listing(folder / "core_limit.txt", 2)
+    across = time >= TIA_RAMP_START
+    vin, vout = vin[across], vout[across]
     limit = fit.output_limit(vin, vout)
     frequency, (gain, first) = fit.read_listing(folder / "core_gain.txt", 2)
 
