@@ -159,6 +159,19 @@ xmcoffv vok enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmvip vldb vok VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmvin vldb vok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* reference guard, holds rdy low below about 0.92 to 1.03 V, where the bandgap amplifier has no headroom at ss
+* a coarse trip like vok, but from a 1/2 pmos whose vsg carries most of the trip, so the bcs resistor moves it less
+* with the resistor carrying most of it, as in vok, the trip spread 150 mV over the corners
+xmgd gd gd VDD VDD sg13_lv_pmos w=1u l=2u
+xrgd gd gsw VSS rppd w=0.5u l=92u b=0
+xmgsw gsw EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmgm gok gd VDD VDD sg13_lv_pmos w=1u l=2u
+xmgs gok IBIAS VSS VSS sg13_lv_nmos w=0.8u l=1u
+xmgoff gok enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* minimum inverter
+xmgip gokb gok VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmgin gokb gok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * supply divider, tv at 0.85 and tap at 0.668 of the supply
 xrtop VDD tv VSS rppd w=0.5u l=87.6u b=0
 xrmid tv tap VSS rppd w=0.5u l=106.1u b=0
@@ -213,6 +226,7 @@ xmdlyv dly vldb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmdlyh dly hdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmdlyb dly sdn VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmdlyk dly bso VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmdlyg dly gokb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcdly dly VSS cap_cmim w=26u l=26u
 * minimum inverter
 xmd1p dlyb dly VDD VDD sg13_lv_pmos w=1u l=0.13u
