@@ -314,3 +314,63 @@ The reference rises at about 0.9 V per volt of supply, faster than the tap, and 
 for example a coarse trip between 0.90 and 1.00 V at every crossing or a check of the bandgap's
 current sources against a replica whose drain is kept low. Neither has been built.
 
+
+Slow ramp with the reference guard
+----------------------------------
+
+A reference guard now holds RDY low until the supply is near 0.95 V (flerm_bias notes, "Reference
+guard"). ``python -m flerm.crossings --jobs 2 --bench slow_ramp --corner ss_bcs --out
+build/crossings_guard1`` and ``--corner ff_hot_low ss_hot_low ff_wcs --out build/crossings_guard2``
+ran the nominal run, 8 mismatch samples and the same samples at 125 C at each crossing. The ss_cold
+row is ``signoff sim signoff/flerm.toml slow_ramp --corner ss_cold --samples 8 -j 2``. All are
+schematic of flerm_bias and flerm_dac.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vdd_at_rdy
+     - over 8 samples
+     - rdy_edges
+     - dac, nb, pb ratio at RDY
+   * - ss_cold
+     - 1.043 V
+     - 1.017 to 1.055 V
+     - 1 in every run
+     - 0.997, 0.999, 0.994
+   * - ff_hot_low
+     - 1.038 V
+     - 1.020 to 1.052 V
+     - 1 in every run
+     - 0.996, 0.999, 0.995
+   * - ss_hot_low
+     - 1.038 V
+     - 1.029 to 1.059 V
+     - 1 in every run
+     - 0.992, 0.999, 0.994
+   * - ss_bcs
+     - 1.035 V
+     - 1.010 to 1.048 V
+     - 1 in every run
+     - 0.994, 0.998, 0.992
+   * - ff_wcs
+     - 1.041 V
+     - 1.020 to 1.046 V in 5 samples, 3 stopped
+     - 1 where the run went through
+     - 0.997, 0.999, 0.995
+
+The same 8 samples at 125 C met the window at every crossing (1.016 to 1.059 V, one edge each). At
+ss_bcs RDY now rises once, at the supply comparator's trip, in the nominal run and every sample. At
+ss_hot_low the samples' RDY moved up by about 10 mV, because the guard trips near 1.025 V there and
+sets RDY in some samples.
+
+At ff with wcs passives and 27 C, samples 3, 6 and 7 stop with 'timestep too small' at the
+bandgap's pnps (xq1, xq2a), at 0.993, 0.914 and 0.833 ms (1.19, 1.10 and 1.00 V). Samples 6 and 7
+stopped at the same points before the guard. Sample 3 is new and was traced on a hand-run copy of
+its deck. Its level detector does not reach the rail: okn sits at 0.61 to 0.63 V from 1.0 V of
+supply on, so as the supply rises the inverter's threshold passes it, okb rises past 0.5 V near
+1.18 V, the ready delay is discharged and RDY falls at 1.19 V, which restarts the gate precharge.
+The stop comes during that fall. The same deck with the guard removed runs through with the same
+okn, but RDY falls there too, at the same supply. The bench counts rising edges only, so the fall
+was not reported before. The fault is in the level detector, not in the guard, and it is not mended
+(signoff/pending, crossings).
