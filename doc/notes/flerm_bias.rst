@@ -788,3 +788,7 @@ guard has settled before the supply detector trips. On the ramp RDY now waits fo
 the guard's trip, so at ff_hot it rises after the ramp has ended instead of 25 ns before, and the
 ramp case no longer sets the settling time there (142.6 ns before). The ramp case settles later at
 tt and ss_cold (38.6 and 62.7 ns against 25.4 and 58.2 ns) but stays below the enable case.
+
+``signoff sim signoff/flerm.toml power --corner tt -j 1`` (extracted core, schematic of every other
+block) gave 15.98 mW and a power-down current (pd_ua) of 1.04 uA, against 15.96 mW and 1.04 uA
+before the guard. The whole bench was not rerun.
