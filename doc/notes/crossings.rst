@@ -372,5 +372,10 @@ supply on, so as the supply rises the inverter's threshold passes it, okb rises 
 1.18 V, the ready delay is discharged and RDY falls at 1.19 V, which restarts the gate precharge.
 The stop comes during that fall. The same deck with the guard removed runs through with the same
 okn, but RDY falls there too, at the same supply. The bench counts rising edges only, so the fall
-was not reported before. The fault is in the level detector, not in the guard, and it is not mended
-(signoff/pending, crossings).
+was not reported before. The fault is in the level detector, not in the guard, and it is not mended.
+A second stage on okn that let every ff_wcs run through put sample 4 at ss_bcs at 0.996 V and was
+set aside (flerm_bias notes).
+
+At ss_bcs the lowest sample rises 9.5 mV above the window's floor of 1.00 V, and vdd_at_rdy spreads
+by 11 mV (one sigma) over the samples there. The guard trips near 0.955 V at that crossing, so the
+supply comparator is expected to set those samples.

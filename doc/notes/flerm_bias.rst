@@ -792,3 +792,21 @@ tt and ss_cold (38.6 and 62.7 ns against 25.4 and 58.2 ns) but stays below the e
 ``signoff sim signoff/flerm.toml power --corner tt -j 1`` (extracted core, schematic of every other
 block) gave 15.98 mW and a power-down current (pd_ua) of 1.04 uA, against 15.96 mW and 1.04 uA
 before the guard. The whole bench was not rerun.
+
+Level detector output, tried and set aside
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In sample 3 of the slow ramp at ff with wcs passives and 27 C the level detector's output okn stays
+at 0.61 to 0.63 V from 1.0 V of supply on. The minimum inverter that reads it has a threshold near
+half the supply, so near 1.18 V okb rises past 0.5 V, the ready delay is discharged and RDY falls
+at 1.19 V, with or without the reference guard (doc/notes/crossings.rst). The slow-ramp bench counts
+rising edges only, so it does not report that fall.
+
+In a trial the inverter's PMOS was replaced by a 1 uA copy from pr (0.8/1 um), with okb pulled high
+while EN is low, so that okb reads okn against an NMOS threshold instead of half the supply. With it
+``python -m flerm.crossings --jobs 2 --bench slow_ramp --corner ff_wcs --out build/crossings_okfix``
+ran all 17 runs through (1.014 to 1.065 V over 8 samples, one edge each, schematic), and the hand-run
+copy of sample 3 kept RDY high to the end. At ss with bcs passives, however, sample 4 then rose at
+0.996 V, below the window (``--corner ss_bcs --out build/crossings_okfix2``). The added devices change
+every sample's mismatch draw, and that sample was not traced. The change was not adopted, and the
+other benches were not run with it.
