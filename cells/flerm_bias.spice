@@ -159,7 +159,7 @@ xmcoffv vok enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmvip vldb vok VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmvin vldb vok VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* reference guard, holds rdy low below about 0.92 to 1.03 V, where the bandgap amplifier has no headroom at ss
+* reference guard, holds rdy low below about 0.90 to 1.03 V, where the bandgap amplifier has no headroom at ss
 * a coarse trip like vok, but from a 1/2 pmos whose vsg carries most of the trip, so the bcs resistor moves it less
 * with the resistor carrying most of it, as in vok, the trip spread 150 mV over the corners
 xmgd gd gd VDD VDD sg13_lv_pmos w=1u l=2u
