@@ -300,6 +300,8 @@ let drop = (v(xdut.xp) - v(xdut.xn)) - (v(xdut.sump) - v(xdut.sumn))
 wrdata core_drop.txt drop
 * a slow ramp in time rather than a dc sweep, because with the bias's detectors in the deck the
 * sweep lost its operating point at every step deep in the limit at ss_cold
+* the calibration clock is stopped, because its edges set most of the ramp's time steps
+alter @vclk[pulse] = [ 0 0 50n 1n 1n 49n 100n ]
 tran 20n {TIA_RAMP_END} 0 20n
 let vin = v(xdut.sump) - v(xdut.sumn)
 let vout = v(outp) - v(outn)
