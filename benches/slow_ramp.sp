@@ -23,6 +23,8 @@ let high = (v(rdy) gt 0.5 * v(vdd)) * (v(vdd) gt 0.1)
 let count = length(high)
 let rises = high[1,count-1] gt high[0,count-2]
 let rdy_edges = mean(rises) * (count - 1)
+let falls = high[0,count-2] gt high[1,count-1]
+let rdy_falls = mean(falls) * (count - 1)
 meas tran trdy when high=0.5 rise=1
 meas tran vdd_at_rdy find v(vdd) at=trdy
 let idac = i(vsn) - i(vsp)
@@ -35,6 +37,6 @@ meas tran ipb_final find i(vspb) at=1m
 let dac_ratio_at_rdy = idac_at_rdy / idac_final
 let nb_ratio_at_rdy = inb_at_rdy / inb_final
 let pb_ratio_at_rdy = ipb_at_rdy / ipb_final
-print vdd_at_rdy dac_ratio_at_rdy nb_ratio_at_rdy pb_ratio_at_rdy rdy_edges
+print vdd_at_rdy dac_ratio_at_rdy nb_ratio_at_rdy pb_ratio_at_rdy rdy_edges rdy_falls
 .endc
 .end

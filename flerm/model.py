@@ -84,13 +84,18 @@ def fixture(**values):
                                 for name, value in settings.items())
 
 
+# 200 iterations a dc point, because with the default 50 the dc sweeps lost their operating point
+# in the bias's bandgap and detectors at ss_cold
+DC_ITERATIONS = ".option itl2=200"
+
+
 def held_deck(title, header, netlist, body, **values):
     """The whole analog chain in the bench fixture with the RF silent and the LO held: high at DC,
     and for a transient low from the start, its edges put off past the run."""
     settings = dict(prf1=-300, lodc="{vdd}", lostart=1, loswitch=1)
     settings.update(values)
     return "\n".join([title, f".include {header}", f".include {netlist}", fixture(**settings),
-                      *bench_lines(FIXTURE), *bench_lines(HELD), body, ".end", ""])
+                      *bench_lines(FIXTURE), *bench_lines(HELD), DC_ITERATIONS, body, ".end", ""])
 
 
 def tone_lines(plus, minus, current):
@@ -142,7 +147,7 @@ def tia_limit(folder, parameters, vdd, targets):
 def block_deck(title, header, netlist, body):
     """Blocks of the netlist on the fixture's supply-free part: bias current, RF source, LO and load."""
     return "\n".join([title, f".include {header}", f".include {netlist}", fixture(prf1=-300),
-                      *bench_lines(FIXTURE), "vsup vdd 0 {vdd}", body, ".end", ""])
+                      *bench_lines(FIXTURE), "vsup vdd 0 {vdd}", DC_ITERATIONS, body, ".end", ""])
 
 
 def subckt_lines(netlist_text, name):
@@ -286,9 +291,6 @@ ixd xdut.xn xdut.xp dc 0
 itia xdut.sumn xdut.sump dc 0 pwl(0 0 {TIA_RAMP_START} -{TIA_SWEEP} {TIA_RAMP_END} {TIA_SWEEP})
 isp 0 xdut.sump dc 0 ac 0.5
 isn 0 xdut.sumn dc 0 ac -0.5
-* 200 iterations a dc point, because with the default 50 the sweeps lost their operating point at
-* ss_cold and tt with the retuned core
-.option itl2=200
 .control
 op
 let vos = v(outp) - v(outn)
