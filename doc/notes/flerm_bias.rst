@@ -1,10 +1,6 @@
 flerm_bias design notes
 =======================
 
-The cell in ``cells/flerm_bias.spice`` is the supply-flat redesign of the last section, with an
-OTA-held core and a bandgap supply detector. The sections before it record the first cell, whose
-core followed the supply, and the attempts made on it.
-
 Start-up
 --------
 
@@ -400,413 +396,90 @@ The power bench was not run with the cascoded core. With EN high the bias alone 
 the end of the slow ramp at tt (hand-run deck without the DAC, with the trip resistor 5 % shorter),
 against 314 uA for the cell. With EN low, every new branch was cut by EN, but pd_ua was not simulated.
 
-Supply-flat core and bandgap supply detector
---------------------------------------------
+Supply-flat core and bandgap supply detector (tried, not taken)
+----------------------------------------------------------------
 
-The cell in ``cells/flerm_bias.spice`` is now the redesign of the whole block, and the sections above
-are the history of the first cell. It has five parts:
+A redesign of the whole block was simulated and set aside, so the cell above is still the one in
+the product. It had four parts:
 
-- a constant-gm core whose mirror drains an OTA holds equal (10 to 40 uA tail from IBIAS, 100 kohm
+- a constant-gm core whose mirror drains an OTA held equal (10 to 40 uA tail from IBIAS, 100 kohm
   from its output to nc for the second pole, 57 to 70 degrees of loop margin at the three corners
   from a hand-run .ac with the loop broken), and a cascoded PB output;
 - a level detector made of a half-scale copy of the core with 20 % more degeneration, so that it
-  trips at a fixed fraction of the core's own current;
+  trips at a fixed fraction of the core's own current and ends the Gm precharge;
 - a supply detector that compares a 300 kohm rppd divider with a bandgap on the kit's pnp
   (pnpMPA), with its hysteresis from a 0.3 uA copy of the bandgap current steered in gradually by
   the comparator's own output, and safeguards that hold RDY low until the bandgap has started;
 - a start-up kick of 20 uA from IBIAS into the bandgap that ends once a copy of the bandgap
   current passes about 70 % of final (at 43 % it ended with the pnps off and the bandgap crept
-  for 400 ns);
-- a Gm gate precharge that ends at RDY or on its own timer, whichever comes first.
+  for 400 ns).
 
-The ready delay (10 uA into 1.05 pF) starts once the level detector, the coarse and headroom
-detectors, the reference guard, the bandgap and the supply detector all read good and the kick has
-ended. The precharge timer (10 uA into 2.1 pF) starts once the level and coarse supply detectors
-read good. After EN, or on the 200 ns ramp of the startup bench, the timer is still running when
-RDY rises, so the precharge ends at RDY. On a slow ramp the coarse detector releases the timer near 0.87 V at ss_cold, and the
-precharge ends there, about 170 mV below the supply detector's trip. The precharge source's gate
-line qn is a diode fed by a copy of the core current through a transmission gate, and is no longer
-switched onto nc, so the precharge's end does not load the core.
+On the slow ramp (``signoff sim signoff/flerm.toml slow_ramp --corner CORNER --samples 8``,
+schematic bias and DAC) the first version without the kick raised RDY once, between 1.026 and
+1.073 V, at every corner, in every sample and at ss_cold's process and supply at 125 C, and NB, PB
+and the DAC carried 0.994 to 1.000 of their final currents there (0.925 and 0.885 with the cell
+above). Its bandgap started from 40 nA, so after EN on a steady supply RDY first rose 3.1 us
+later at tt, three times, and the startup bench gave no figure.
 
-Start-up after EN at ss_cold (enable case of the startup bench, hand-run deck, before xmbsoff below
-was added): the level detector reads good 17.5 ns after EN, the kick ends at 25 ns, the bandgap's
-safeguard releases at 40 ns, the supply detector trips at 51.5 ns, and RDY follows 69 ns later at
-120.4 ns, within the plan's 130 ns for core, reference, detector and delay. The core's nodes are
-within 1 mV of final from about 40 ns on. The settling time of the startup bench is then set by the
-TIA's output common mode, which overshoots by 16 % at about 100 ns and rings back within 1 % only at
-142 ns. RDY's edge, which powers the comparator, moves that by about 2 ns: with the ready delay at
-1.4 pF and an earlier version of the precharge, RDY rose at 142 ns and the settling time was 144.8 ns
-against 147.1 ns with 1.05 pF.
+With the kick, four times the bandgap's branch current on smaller pnps and a faster core
+amplifier, start-up was met: 120.8, 144.4 and 143.7 ns at tt, ss_cold and ff_hot, with one RDY
+edge each, and the whole bench finished its calibration at tt (15.66 dB). But on the slow ramp
+some runs stopped with 'timestep too small' in the bandgap's pnp at the supply detector's trip
+(about 0.91 ms, 1.04 V): the nominal run at tt and one or two mismatch samples at each corner with
+the deck's reltol of 1e-3. A reltol of 1e-4 let every run at tt and ff_hot through, with all
+slow-ramp rows met (1.017 to 1.050 V, one edge, NB 0.997 to 0.999, PB 0.991 to 0.994, DAC 0.992 to
+0.996 of final), but at ss_cold the nominal run and two of eight samples still stopped in the pnp
+at -40 C, and a largest step of 0.1 us moved the stops rather than curing them (four of eight
+samples with reltol 1e-3). The rows rdy_supply and rdy_edges, met with the cell above, would then
+go unmeasured at ss_cold, so the redesign was not taken. What is left to do is a supply
+comparator whose second stage has a softer transfer, so that the trip is not a regenerative snap
+through the cold pnp, and a start-up time with more margin than 144 ns at ss_cold.
 
-Simulator stop at the supply detector's trip
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Precharge timer and reference guard (tried, not taken)
+------------------------------------------------------
 
-With the precharge ending at RDY, the slow ramp at ss_cold stopped with 'timestep too small' in 2
-of the 17 runs of ``signoff sim signoff/flerm.toml slow_ramp --corner ss_cold --samples 8`` (the
-nominal run, 8 samples at -40 C and 8 at 125 C). The stop was traced on hand-run copies of the decks
-that run wrote, with every node saved and ``set num_threads=1``. In both runs that stopped (sample 4
-at -40 C at 0.926 ms, node ibias, and sample 8 at 125 C at 0.911 ms, pnp xq1), the bandgap's nodes
-(ba, bb, be, pgb), the shared tail bts, sds and the kick moved by under 1 mV over the last 20 us.
-The comparator's output cmpo fell by a few mV per 250 ns step, sok crossed the inverter's threshold,
-and the stop came on the step after sokb began to fall, which releases the ready delay. The failing
-step was a long one (about 110 ns) that would have held the whole sequence of dly, RDY and the end
-of the gate precharge. Holding PRE high let all 17 runs through, and every local change at the trip
-only moved the stops between runs:
+The cell of the section above was carried further, and again set aside. The slow-ramp stop at
+ss_cold was traced to the end of the Gm gate precharge, which fell at RDY inside one long solver
+step (with PRE held high, 17 of 17 runs went through, and every change at the supply comparator's
+trip only moved the stops). Four changes followed:
 
-.. list-table::
-   :header-rows: 1
+- the precharge ended on its own timer (10 uA into 2.1 pF), started once the level and coarse
+  supply detectors read good, so that on a slow ramp it ended near 0.87 V, far below the trip;
+- the precharge gate line became its own diode, fed from a copy of the core current through a
+  transmission gate;
+- the ready delay went from 1.4 to 1.05 pF;
+- a reference guard, a second coarse trip of a PMOS diode over a 92 um rppd against 4 uA from
+  IBIAS, held RDY low until the bandgap's amplifier had headroom (trip 0.900 to 1.025 V over the
+  crossings in dc sweeps of the cell alone), because at ss with bcs passives the starved reference
+  sat below the tap from 0.66 V up and RDY first rose at 0.815 V.
 
-   * - Change (hand-run decks unless noted)
-     - Runs that stopped
-   * - none
-     - 2 of 17
-   * - hysteresis removed (xmh2's gate on VDD)
-     - both failing runs still stop, so the comparator's regeneration is not the cause
-   * - dly never released, dlyb held high, or PRE held high
-     - none of the two failing runs and their versions without hysteresis; with PRE held high, none of 17
-   * - a breakpoint 50 ns before the stop, which forces short steps there
-     - none of two
-   * - bandgap tails, kick and comparator sinks on a separate ibias diode fed by an ideal source (diagnostic only)
-     - 6 of 17
-   * - 1 pF on sokb, or the sokb inverter at l = 1 um
-     - 1 of the 2 failing runs, 4 of 17
-   * - cmpo 0.06 pF, sok and sokb 5 fF (faster trip)
-     - 7 of 17
-   * - cmpo 1 pF, sok 500 fF, sokb 300 fF (slower trip)
-     - 7 of 17
-   * - qn discharged through a 0.2/2 um device
-     - 3 of 17
-   * - 11 pF on PQ, the load of the Gm stage's precharge source
-     - 1 of 4
-   * - qn a diode fed by a copy of the core current, its drain switched by a PMOS
-     - none of 17, but the switch kicked pg and NB was 2 % low at RDY in 10 samples
-   * - as above with the copy always on, onto qn through a transmission gate, or steered to VSS
-     - 1 of 17, 2 of 17
-   * - ``maxord=1`` in the deck
-     - 3 of 17
-   * - precharge ended by a timer from the level detector, qn switched onto nc
-     - none at the trip, 1 of 17 at the precharge's new end (0.57 V)
-   * - timer from the level detector, qn from the PMOS-switched copy (``signoff sim``, three corners, 8 samples)
-     - none of 51, but the weak switch left qn 1.3 mV below nc at ff_hot, and start-up there took 178 ns, set by the Gm gates
-   * - timer from the level and coarse supply detectors, qn switched onto nc (``signoff sim``)
-     - 3 of 17, each at the precharge's end near 0.86 V
-   * - timer from the level and coarse supply detectors, qn from the copy through an NMOS switch
-     - not run on the slow ramp; start-up 166.5 ns at ss_cold and 195.4 ns at ff_hot on the startup bench's ramp, set by the Gm gates
-   * - timer as above, qn from the copy through a transmission gate (the cell)
-     - none of 17
+On the slow ramp (``signoff sim signoff/flerm.toml slow_ramp --corner CORNER --samples 8``,
+schematic bias and DAC) every run went through at tt, ss_cold and ff_hot, and every slow-ramp row
+was met, including the rows at ss_cold's process and supply at 125 C: RDY once, between 1.017 and
+1.059 V, and NB, PB and the DAC at 0.997 to 0.999, 0.991 to 0.994 and 0.992 to 0.997 of final.
+Start-up was 139.5, 116.4 and 122.2 ns at ss_cold, tt and ff_hot, the whole bench finished its
+calibration at tt (15.63 dB) and power was 15.98 mW at tt with 1.04 uA powered down (extracted
+core). At the crossings RDY rose once between 1.010 and 1.059 V at ss with bcs passives and at both
+hot low-supply crossings, but three of eight samples at ff with wcs passives stopped in the
+bandgap's pnps, and in one of them the level detector's output sat at about 0.62 V, between the
+rails, so that RDY fell again at 1.19 V.
 
-No solver option was needed: the deck keeps its reltol of 1e-3 and its largest step of 0.25 us, on
-top of the configuration's ``method=gear reltol=1e-4``.
+The whole sign-off run of commit e23aa3a (the cell before the guard, with the precharge timer)
+showed why it cannot be taken yet:
 
-Results
-~~~~~~~
+- the nf bench gave no figure at tt and ss_cold, where each run was still looking for its
+  operating point after its 10 minute time-out (about 45 failed gmin and source stepping attempts
+  each), against 1.9 to 5.0 minutes with the cell above;
+- the model bench's held-core sweep at ss_cold did not finish in 20 minutes, and after the sweep
+  became a ramp in time its switch sweep stopped at the bandgap's pnp until every block deck was
+  given 200 iterations a dc point;
+- offset sample 7 at tt never calibrated. RDY rose at 146 ns and fell again, and a hand rerun of
+  its deck with the detector's nodes written out showed the level detector's output okn swinging
+  between 0.6 and 1.0 V every 60 to 100 ns, across its inverter's threshold, as the precharge it
+  ends loaded the core and let go of it again;
+- the run took 309 CPU minutes against the budget of 200, most of them in those time-outs.
 
-Slow ramp, ``signoff sim signoff/flerm.toml slow_ramp --corner CORNER --samples 8 -j 1`` (or ``-j
-2``), schematic of flerm_bias and flerm_dac. Every run went through at each corner: the nominal
-run, 8 samples at the corner and 8 samples at the corner's process and supply at 125 C, which the
-rows rdy_supply_hot_low and rdy_edges_hot_low read at ss_cold.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - vdd_at_rdy
-     - over 8 samples
-     - at 125 C, 8 samples
-     - rdy_edges
-     - dac, nb, pb ratio at RDY
-   * - tt
-     - 1.040 V
-     - 1.017 to 1.050 V
-     - 1.017 to 1.051 V
-     - 1 in every run
-     - 0.996, 0.999, 0.994
-   * - ss_cold
-     - 1.043 V
-     - 1.014 to 1.059 V
-     - 1.017 to 1.050 V
-     - 1 in every run
-     - 0.997, 0.999, 0.994
-   * - ff_hot
-     - 1.038 V
-     - 1.017 to 1.051 V
-     - the same runs
-     - 1 in every run
-     - 0.992, 0.997, 0.991
-
-The rows read the ratios of the nominal runs only, and three samples fall outside 0.99 to 1.01.
-Sample 7 at ss_cold carries 0.9897 and 0.976 of NB's and PB's final currents at RDY. In a hand-run
-copy of that sample the level detector's output ok stays at 0.73 V, between the rails, until the
-supply passes about 1.1 V, and NB steps by 1 % there, which has not been traced further. At
-ss_cold's process and supply at 125 C, sample 2 carries 0.988 of the DAC's final current at RDY,
-and at ff_hot sample 2 carries 0.989 of PB's.
-
-Start-up, ``signoff sim signoff/flerm.toml startup --corner CORNER -j 1`` (extracted core, schematic
-of every other block), with RDY's rise read from the bench's enable.txt:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - settle_ns (ramp, enable)
-     - RDY after EN
-     - set by
-   * - tt
-     - 116.3 (25.4, 116.3)
-     - 101.8 ns
-     - Gm input bias
-   * - ss_cold
-     - 142.5 (58.2, 142.5)
-     - 120.4 ns
-     - output common mode
-   * - ff_hot
-     - 142.6 (142.6, 122.5)
-     - 86.2 ns
-     - Gm gate bias on the ramp, where RDY rises 25 ns before the supply is up
-
-RDY rose once in each run. Before these changes the same bench gave 120.8, 144.4 and 143.7 ns.
-
-``signoff sim signoff/flerm.toml whole --corner tt -j 1`` finished its calibration (done = 1, code
-31, 0.54 mV after the trim) and gave 15.63 dB. ``signoff sim signoff/flerm.toml power --corner tt
--j 1`` gave 15.96 mW and a power-down current (pd_ua) of 1.04 uA. Both use the extracted core and
-the schematic of every other block.
-
-Before xmbsoff was added, the power bench gave 15.96 mW and a power-down current (pd_ua) of
-11.29 uA, against 0.86 uA for the first cell. An operating point of flerm_bias alone with EN low at
-tt showed 10.25 uA through the kick's inverter (xmbip, xmbin), because its input bsn floated at
-0.63 V once sds was cut. Holding bsn low instead left 4.9 uA, through xmbsn from sds into the
-pull-down, so bsn is held high, which leaves 26 nA in the cell. The startup figures above are with
-xmbsoff; without it they were 116.4, 142.5 and 142.5 ns. The configuration has no row on pd_ua.
-
-At the crossings (doc/notes/crossings.rst) the slow ramp of this cell, before the reference guard
-below, met every figure at ff_hot_low and ss_hot_low. At ss with bcs passives and 27 C, RDY rose
-twice, first at 0.815 V (0.78 to 0.86 V over 8 samples), because the bandgap has no headroom below
-about 1.0 V there and its starved reference passed for a good supply while both safeguards let RDY
-through (doc/notes/crossings.rst). At ff with wcs passives and 27 C, two of eight samples stopped
-with 'timestep too small' at node ibias.
-
-Reference guard
-~~~~~~~~~~~~~~~
-
-At ss devices with bcs passives and 27 C the bandgap's amplifier runs out of headroom below about
-1.0 V. Its input pair sits at ba (0.69 to 0.73 V) under PMOS loads of about 0.5 V, so below that
-supply the pair leaves saturation and the loop no longer holds bb at ba (25 mV apart at 0.80 V,
-6 mV at 0.96 V, 1 mV at 1.02 V). The current sources are not the cause: their Vsg stays within
-22 mV of its final 0.51 V from 0.80 V up, and xmb3 keeps 0.29 V across it at 0.80 V, so vref is low
-because the whole branch current is low (0.509 V at 0.80 V against 0.697 V). The reference guard therefore
-reads the supply itself.
-
-The guard is a second coarse trip (xmgd to xmgs), built like the coarse detector vok: a PMOS diode
-with an rppd to VSS, mirrored against 4 uA from IBIAS. It trips near 0.95 V, and its inverted
-output gokb holds the ready delay at zero below that. The trip is the diode's Vsg plus the
-resistor's drop. In vok the resistor carries most of the trip, so the bcs resistor lowers it to
-0.80 V at ss. The guard's diode is a 1/2 um PMOS in strong inversion whose Vsg carries most of the
-trip, and at ss that Vsg is high, as is the bandgap's own need. With EN low the resistor is cut by
-xmgsw and gok is held low, so the guard adds no power-down current.
-
-DC sweeps of the supply with EN high (schematic, flerm_bias alone, 5 mV steps) gave these points.
-The last column is the supply range over which the tap sits above a vref not yet within 1 % of its
-final value, which the guard must cover.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices, passives, temperature
-     - Guard trip
-     - vref within 1 %
-     - Supply comparator trip
-     - Tap above an unsettled vref
-   * - tt, typical, 27 C
-     - 0.945 V
-     - 0.980 V
-     - 1.040 V
-     - none
-   * - ss, wcs, -40 C (ss_cold)
-     - 0.950 V
-     - 1.015 V
-     - 1.045 V
-     - 0.555 to 0.715 V
-   * - ff, bcs, 125 C (ff_hot, ff_hot_low)
-     - 0.920 V
-     - 0.975 V
-     - 1.040 V
-     - none
-   * - ss, bcs, 27 C (ss_bcs)
-     - 0.955 V
-     - 1.015 V
-     - 1.040 V
-     - 0.555 to 0.895 V
-   * - ff, wcs, 27 C (ff_wcs)
-     - 0.940 V
-     - 0.925 V
-     - 1.040 V
-     - none
-   * - ss, wcs, 125 C (ss_hot_low)
-     - 1.025 V
-     - 0.965 V
-     - 1.040 V
-     - none
-   * - tt, typical, 125 C
-     - 0.975 V
-     - 0.970 V
-     - 1.040 V
-     - none
-   * - ss, wcs, 27 C
-     - 0.990 V
-     - 0.975 V
-     - 1.040 V
-     - 0.555 to 0.565 V
-   * - ff, bcs, 27 C
-     - 0.900 V
-     - 0.975 V
-     - 1.040 V
-     - none
-   * - tt, typical, -40 C
-     - 0.910 V
-     - 1.025 V
-     - 1.040 V
-     - 0.555 to 0.935 V
-   * - ff, bcs, -40 C
-     - 0.870 V
-     - 1.025 V
-     - 1.045 V
-     - 0.555 to 0.970 V
-   * - ss, bcs, -40 C
-     - 0.915 V
-     - 1.060 V
-     - none below 1.2 V
-     - 0.555 to 1.055 V
-
-The guard trips below the supply comparator at every case and, at ss_bcs, 60 mV above the last
-supply at which the tap passes an unsettled vref. Its highest trip, 1.025 V at ss with wcs
-passives and 125 C, is 115 mV below the lowest supply of 1.14 V, so it cannot hold RDY low on a good
-supply. The three cases at -40 C with bcs or typical passives are not among the crossings. In the
-sweep RDY still rises at the supply comparator (1.040 V) at tt, but at ff and ss with bcs passives
-it rises at 0.965 and 0.945 V, and at ss the bandgap needs about 1.06 V to settle. A trip
-that rises at cold would cover them but would also rise at ss_cold, where it must stay below about
-1.0 V, so those cases need a bandgap with more headroom rather than a guard.
-
-Guard sizes tried, from the same sweeps over the cases of the table:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Diode and mirror, resistor
-     - Trip over the cases
-     - At ss, bcs, 27 C
-   * - 4/1 um, 230 um (the coarse detector's devices)
-     - 0.855 to 1.005 V
-     - 0.915 V, 20 mV above the unsettled range
-   * - 4/1 um, 280 um
-     - 0.955 to 1.115 V
-     - 1.005 V, but above 1.10 V at ff and ss with wcs passives
-   * - 2/2 um, 140 um
-     - 0.870 to 0.985 V
-     - 0.920 V
-   * - 2/2 um, 180 um
-     - 0.950 to 1.080 V
-     - 0.985 V
-   * - 2/4 um against a 1.6/2 um sink, 90 um
-     - 0.990 to 1.160 V
-     - 1.110 V
-   * - 1/2 um, 100 um
-     - 0.915 to 1.045 V
-     - 0.970 V
-   * - 1/2 um, 92 um (the cell)
-     - 0.900 to 1.025 V
-     - 0.955 V
-
-Two other guards were considered and not built. A check of the bandgap's current sources against a
-replica with its drain held low reads nothing here, because the sources stay saturated and carry the
-same low current as the replica would. A headroom comparator with its gain kept at 0.8 V needs an
-input stage below ba, which is the same problem as the bandgap's own amplifier.
-
-Results with the reference guard
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Slow ramp, ``signoff sim signoff/flerm.toml slow_ramp --corner CORNER --samples 8 -j 2``
-(schematic of flerm_bias and flerm_dac, nominal run, 8 samples and the same samples at 125 C). The
-crossings are in doc/notes/crossings.rst.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - vdd_at_rdy
-     - over 8 samples
-     - at 125 C, 8 samples
-     - rdy_edges
-     - dac, nb, pb ratio at RDY
-   * - tt
-     - 1.040 V
-     - 1.019 to 1.051 V
-     - 1.020 to 1.052 V
-     - 1 in every run
-     - 0.996, 0.999, 0.994
-   * - ss_cold
-     - 1.043 V
-     - 1.017 to 1.055 V
-     - 1.029 to 1.059 V
-     - 1 in every run
-     - 0.997, 0.999, 0.994
-   * - ff_hot
-     - 1.038 V
-     - 1.020 to 1.052 V
-     - the same runs
-     - 1 in every run
-     - 0.992, 0.997, 0.991
-
-The nominal runs are unchanged. At ss_cold's process and supply at 125 C the samples rise 12 mV
-later at the low end, because the guard trips near 1.025 V there. Sample 7 at ss_cold still carries
-0.989 and 0.977 of NB's and PB's final currents at RDY, and at ff_hot sample 2 carries 0.989 of PB's.
-
-Start-up, ``signoff sim signoff/flerm.toml startup --corner CORNER -j 1`` (extracted core, schematic
-of every other block), with RDY read from the bench's enable.txt and ramp.txt:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - settle_ns (ramp, enable)
-     - RDY after EN
-     - RDY on the 200 ns ramp
-   * - tt
-     - 116.4 (38.6, 116.4)
-     - 101.9 ns
-     - 224.3 ns
-   * - ss_cold
-     - 139.5 (62.7, 139.5)
-     - 120.5 ns
-     - 243.4 ns
-   * - ff_hot
-     - 122.2 (36.0, 122.2)
-     - 86.3 ns
-     - 207.7 ns
-
-RDY rose once in each run. RDY after EN is within 0.1 ns of the cell before the guard, because the
-guard has settled before the supply detector trips. On the ramp RDY now waits for the supply to pass
-the guard's trip, so at ff_hot it rises after the ramp has ended instead of 25 ns before, and the
-ramp case no longer sets the settling time there (142.6 ns before). The ramp case settles later at
-tt and ss_cold (38.6 and 62.7 ns against 25.4 and 58.2 ns) but stays below the enable case.
-
-``signoff sim signoff/flerm.toml power --corner tt -j 1`` (extracted core, schematic of every other
-block) gave 15.98 mW and a power-down current (pd_ua) of 1.04 uA, against 15.96 mW and 1.04 uA
-before the guard. The whole bench was not rerun.
-
-Level detector output, tried and set aside
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In sample 3 of the slow ramp at ff with wcs passives and 27 C the level detector's output okn stays
-at 0.61 to 0.63 V from 1.0 V of supply on. The minimum inverter that reads it has a threshold near
-half the supply, so near 1.18 V okb rises past 0.5 V, the ready delay is discharged and RDY falls
-at 1.19 V, with or without the reference guard (doc/notes/crossings.rst). The slow-ramp bench counts
-rising edges only, so it does not report that fall.
-
-In a trial the inverter's PMOS was replaced by a 1 uA copy from pr (0.8/1 um), with okb pulled high
-while EN is low, so that okb reads okn against an NMOS threshold instead of half the supply. With it
-``python -m flerm.crossings --jobs 2 --bench slow_ramp --corner ff_wcs --out build/crossings_okfix``
-ran all 17 runs through (1.014 to 1.065 V over 8 samples, one edge each, schematic), and the hand-run
-copy of sample 3 kept RDY high to the end. At ss with bcs passives, however, sample 4 then rose at
-0.996 V, below the window (``--corner ss_bcs --out build/crossings_okfix2``). The added devices change
-every sample's mismatch draw, and that sample was not traced. The change was not adopted, and the
-other benches were not run with it.
+The cell above therefore stays in the product. What is left is a level detector with hysteresis
+or more margin, so that the precharge it ends cannot pull the core current back across its trip,
+and a bandgap and detector whose dc operating point ngspice finds directly, without the transient
+fallback, in the nf and model decks.
