@@ -201,24 +201,27 @@ fix taken, the run that covers it, and its status in the current design.
        trim against 3.19 mV before.
      - serious
      - The code rests at 100000 while the search is held, the comparator is powered from RDY, and
-       the TIA's Miller zero moved from near 19 MHz to near 8 MHz (Rz 1.1 kohm, Cz 3.5 pF) onto the
-       feedback factor's pole, so each step settles by its decision. The offset deck reads the
+       the TIA's Miller zero moved from near 19 MHz down onto the feedback factor's pole, first to
+       near 8 MHz (1.1 kohm, 3.5 pF) and, once Cb grew to 37 pF for row 9's pole, to near 5.6 MHz
+       (Rz 1.55 kohm, Cz 3.1 pF), so each step settles by its decision. The offset deck reads the
        pre-trim offset on the settled resting code and prints settle_mv.
      - offset at every corner with trim_code; project rows offset_settle (at most 0.5 mV) and
        offset_budget (at most 4.6 mV); the logic bench checks the resting code; comp alone over 8
        samples; the saved-node step response in doc/notes/calibration.rst
-     - Partly met: every search that left 100000 ended nearer zero, trimmed offsets 0.00 to 1.65 mV over the 24 runs (offset and offset_budget met), comparator alone 0.78 to 0.96 mV worst of 8 samples (schematic); settle_mv 0.04 to 0.31 mV at ss_cold and 0.36 to 0.47 at ff_hot but 0.77 to 0.85 at tt, because Cb grew to 37 pF for row 9's pole after the zero was tuned on 25 pF (whole run of commit 504ce7f, extracted core). Listed in signoff/pending as offset_settle.
+     - Met: settle_mv 0.054 to 0.087 mV at tt, 0.040 to 0.213 at ss_cold and 0.110 to 0.194 at ff_hot, trimmed offsets 0.04 to 2.69 mV over the 24 runs (offset_settle, offset_budget and offset met; signoff sim of the offset bench with 8 samples at each corner, extracted core, commit 4953464; doc/notes/calibration.rst). Sample 4 ends further from zero than it started at tt and ss_cold, because its comparator's offset decides its last bit, not the settling. The comparator alone gives 0.78 to 0.96 mV worst of 8 samples (schematic).
    * - 22
      - The model's IIP3 was the Gm stage's alone, +14.7 to +14.9 dBm across the band against +9.45
        to +9.80 dBm on the transistors, because its TIA output stage was linear.
      - serious
-     - The model's op-amp output limits as the class-AB stage does, with its knee from a DC
-       transfer of the closed TIA and its headroom from the TIA's IF IM3 at the corner, both block
-       runs on the extracted core; the model bench prints iip3_100_dbm; cb_pole raises if its
-       iteration has not settled; both gains over the same window; vlo and gcm from block runs.
+     - The model's op-amp has two stages like the circuit, with the Miller network read from the
+       netlist and the output limit inside the Miller loop; its stages are fitted to the held
+       core's .ac gain and first-stage ratio, and the limit's headroom and knee to the closed TIA's
+       DC transfer and IF IM3 at two tone levels, all block runs on the extracted core; the model
+       bench prints iip3_100_dbm; cb_pole raises if its iteration has not settled; both gains over
+       the same window; vlo and gcm from block runs.
      - model bench at every corner; make model-compare (doc/notes/model.rst); the datasheet's band
        plot
-     - Partly met: the model gives +9.21, +7.12 and +8.05 dBm at 100 MHz against +9.53, +6.86 and +7.69 dBm on the transistors, and +9.30 dBm at 48 MHz against +9.19, but +8.86 dBm at 860 MHz against +11.09 dBm, a 2.24 dB miss with the model low (make model-compare on commit 029b1ac, doc/notes/model.rst); model_gain 0.01 to 0.03 dB and cb_pole 22.2 to 42.0 MHz in the whole run of commit 504ce7f.
+     - Met on the core before the last compensation change: +8.87, +9.51 and +10.40 dBm at 48, 100 and 860 MHz at tt against +9.19, +9.53 and +11.09 dBm on the transistors, and +7.15 and +7.89 dBm at 100 MHz at ss_cold and ff_hot against +6.86 and +7.69, every point within 1 dB (model bench on commit e604edf against the transistor runs of make model-compare on commit 029b1ac, doc/notes/model.rst). The one-pole op-amp of the first fix missed 860 MHz by 2.24 dB, traced to its gain at the IF (118 against 36).
    * - 23
      - RDY could fail to rise at a legal operating point: at ss, 125 C and 1.14 V the detector
        tripped at 1.124 V and two of eight samples never raised RDY, and the switched hysteresis
@@ -227,20 +230,14 @@ fix taken, the run that covers it, and its status in the current design.
      - A trip point on a bandgap against an rppd divider, with a continuous hysteresis, was
        designed and simulated, and was not taken (doc/notes/flerm_bias.rst).
      - slow_ramp at every corner with 8 samples; rows at ss_cold's process and supply at 125 C
-     - Open: the bandgap detector met every slow-ramp row at tt and ff_hot and at the hot crossing,
-       but stopped the simulator in its cold pnp at ss_cold in the nominal run and two of eight
-       samples, where the cell in the product meets rdy_supply and rdy_edges, so the cell in the
-       product is still the old one. Listed in signoff/pending (rdy_supply_mismatch, crossings,
-       slow_ramp_hot_low_rows).
+     - Open: two redesigns met every slow-ramp row at every corner and at ss_cold's process and supply at 125 C, the second in every run, but its bandgap and detectors kept the nf and model benches from an operating point within their time-outs and RDY fell again in one offset sample (whole run of commit e23aa3a), so the cell in the product is still the old one (doc/notes/flerm_bias.rst). Listed in signoff/pending (rdy_supply_mismatch, rdy_falls_mismatch, crossings, slow_ramp_hot_low_rows). The slow ramp now also counts RDY's falling edges (rows rdy_falls and rdy_falls_mismatch).
    * - 24
      - The constant-gm core's current rises about 5 % per 100 mV, so NB and PB carry 0.925 and
        0.885 of final when RDY rises.
      - serious
      - An OTA that holds the core's mirror drains equal (tried with the detector of 23).
      - rdy_nb, rdy_pb at every corner
-     - Open: the OTA-held core gave 0.997 to 1.000 (NB) and 0.991 to 0.997 (PB) of final at RDY at
-       every corner (slow_ramp, schematic), but it came with the detector of 23 and was not taken.
-       Five attempts are recorded in doc/notes/flerm_bias.rst. Listed in signoff/pending.
+     - Open: the OTA-held core gave 0.997 to 0.999 (NB) and 0.991 to 0.994 (PB) of final at RDY at every corner (slow_ramp, schematic) in both redesigns of row 23 and was not taken with them. Six attempts are recorded in doc/notes/flerm_bias.rst. Listed in signoff/pending.
    * - 25
      - CI used 164 to 219 CPU minutes on the same sources, at the edge of 120 minutes on two
        cores, and the iip3aux bench repeated the iip3 bench's tt run.
@@ -257,11 +254,7 @@ fix taken, the run that covers it, and its status in the current design.
      - A time budget under 130 ns at ss_cold for core, reference, detector and delay, with a
        detector that trips near the final current.
      - startup at every corner; rdy_nb, rdy_pb
-     - Open: the fast-starting redesign gave 120.8, 144.4 and 143.7 ns at tt, ss_cold and ff_hot
-       but was not taken (see 23). The cell in the product keeps its 137 ns at ss_cold. Listed in
-       signoff/pending as bias_startup_budget. The drawn bias block's own configuration
-       (startup_bias) belongs to the block configurations that come with the drawn blocks and is
-       not built yet.
+     - Open: the second redesign raised RDY 120.4 ns after EN at ss_cold and gave startup of 139.5, 116.4 and 122.2 ns at ss_cold, tt and ff_hot, but was not taken (see 23). The cell in the product keeps its 137 ns at ss_cold. Listed in signoff/pending as bias_startup_budget. The drawn bias block's own configuration (startup_bias) belongs to the block configurations that come with the drawn blocks and is not built yet.
    * - 27
      - The locked gain_lo row cannot see slow or skewed LO edges at 860 MHz.
      - serious
