@@ -151,8 +151,9 @@ asecond, rsecond            nodes: the gain -V(OUTP,OUTN) / V(SUMP,SUMN) and the
                             100 kHz and 300 MHz with relative weights by the nodal equations of
                             one side, with the netlist's rz, cz, cmiller, rf and cf and the
                             fixture's load (2 pF a side, 10 kohm across)
-headroom, knee              start from the same run's ``.dc`` of a differential current of
-                            +/-1.4 mA into the summing nodes, which drives the outputs into
+headroom, knee              start from the same run's slow ramp of a differential current
+                            from 0 to -1.4 mA in 5 us and on to +1.4 mA in 10 us, with the
+                            calibration clock stopped, into the summing nodes, which drives the outputs into
                             their rails: the output limit's law fitted to V(OUTP,OUTN) against
                             the drive V(SUMP,SUMN) scaled by the small-signal gain, down to 1/1.6
                             of it, and the headroom divided by the part of the drive that
@@ -624,3 +625,20 @@ Every point is within 1 dB and every gain within 0.10 dB. The model's IIP3 now r
 from 48 to 860 MHz at tt, where the transistors' rises by 1.91 dB, and the worst point is 860 MHz
 at 0.69 dB low. ``make model-compare`` as a whole was not run on these sources, and the core's
 compensation may still change, so the comparison must be run again once it is settled.
+
+Block decks with the bias's own operating point
+-----------------------------------------------
+
+After the Miller zero was retuned for 37 pF of Cb (Rz 1.55 kohm, Cz 3.1 pF), ``make model-compare``
+stopped in the held core's deck at tt and ss_cold. The ``.dc`` of the closed TIA from -1.4 to +1.4
+mA found no operating point at its second step, and ngspice fell back to its transient operating
+point at every step after it. The transfer is now a slow ramp in time (``tran``, steps of at most 20
+ns), which starts from the operating point and follows the circuit continuously. With the same
+netlists its fit gave a headroom of 1.075 against 1.067 and a knee of 3.51 against 3.54 from the
+``.dc`` at tt. A ramp three times faster moved the headroom by 3 %, so the 10 us ramp was kept. The
+calibration clock is stopped during the ramp, because its edges cut the time steps to 0.7 ns on
+average (22000 points against 4087 without it, and about 2.1 CPU minutes for the deck at tt). Every
+block deck also allows 200 Newton iterations a dc point, because at ss_cold the switch sweep lost
+its operating point at 0.076 V of gate with the default 50 (hand runs of the decks that the model
+bench wrote, sources of commit 4742037).
+
