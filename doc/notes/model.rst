@@ -638,7 +638,8 @@ netlists its fit gave a headroom of 1.075 against 1.067 and a knee of 3.51 again
 ``.dc`` at tt. A ramp three times faster moved the headroom by 3 %, so the 10 us ramp was kept. The
 calibration clock is stopped during the ramp, because its edges cut the time steps to 0.7 ns on
 average (22000 points against 4087 without it, and about 2.1 CPU minutes for the deck at tt). Every
-block deck also allows 200 Newton iterations a dc point, because at ss_cold the switch sweep lost
-its operating point at 0.076 V of gate with the default 50 (hand runs of the decks that the model
-bench wrote, sources of commit 4742037).
+block deck also allows 200 Newton iterations a dc point, because at ss_cold the held core's
+switch-drop sweep and, with the bias cell that was tried and not taken (doc/notes/flerm_bias.rst),
+the switch sweep lost their operating point with the default 50 (hand runs of the decks that the
+model bench wrote). The iterations were kept with the cell in the product.
 
