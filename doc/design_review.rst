@@ -77,9 +77,10 @@ fix taken, the run that covers it, and its status in the current design.
      - R0 is the switch-path resistance, so with Cb of 10 pF the aux path's corner sits near
        100 MHz and the model would flatter the low-band IIP3.
      - serious
-     - Cb near 25 pF per side, model built on the shared XP/XN node, cb_pole from block runs.
+     - Cb near 25 pF per side, model built on the shared XP/XN node, cb_pole from block runs; Cb
+       then grew to 37 pF per side when the TIA's Miller zero moved down and lowered Zin.
      - cb_pole and xfer_err_db in the model bench
-     - Met: cb_pole 32.6, 22.4 and 43.3 MHz at tt, ss_cold and ff_hot from block runs on the extracted core, Cb of 25 pF per side; the held-phase transfer at 197.5 MHz agrees within 0.23 dB at tt and ff_hot and 0.9 dB at ss_cold with the auxiliary quad, 1.2 dB without (signoff sim of the model bench on the sources of commit 16e5b83, doc/notes/model.rst).
+     - Met: cb_pole 32.6, 22.4 and 43.3 MHz at tt, ss_cold and ff_hot from block runs on the extracted core, Cb of 25 pF per side; the held-phase transfer at 197.5 MHz agrees within 0.23 dB at tt and ff_hot and 0.9 dB at ss_cold with the auxiliary quad, 1.2 dB without (signoff sim of the model bench on the sources of commit 16e5b83, doc/notes/model.rst). With the zero near 5.6 MHz and Cb of 37 pF the pole is 36.9, 24.4 and 47.6 MHz (whole run of commit 4f66142, extracted core), 0.4 MHz under the row at ff_hot.
    * - 10
      - Calibrating at 860 MHz makes the power bench take 30 minutes and the faults push CI to 34
        minutes.
@@ -246,7 +247,7 @@ fix taken, the run that covers it, and its status in the current design.
        the auxiliary quad and Cb; the two-tone deck's step is free up to 200 ps (IIP3 within 0.09
        dB of the fixed 50 ps step at every corner); the offset deck's post-trim window is 100 ns.
      - the README's per-bench times from the whole run
-     - Met: 30.7 minutes on 8 cores and 180.3 CPU minutes by the shell's user time against 200 (whole run of commit 504ce7f), with the per-bench shares in the README; the offset deck's aim of 2.5 minutes a run is still missed (bench_cpu in signoff/pending).
+     - Met: 33.1 minutes on 8 cores and 176.4 CPU minutes by the shell's user time against 200 (whole run of commit 4f66142, with a model comparison sharing the machine), with the per-bench shares in the README; the offset deck's aim of 2.5 minutes a run is still missed (bench_cpu in signoff/pending). The bias cell that was tried and not taken (row 23) took that run to 309 CPU minutes, mostly in time-outs.
    * - 26
      - The supply-flat bias and a new detector add delay to a RDY path that had 13 ns to spare
        at ss_cold.

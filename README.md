@@ -20,7 +20,7 @@ enable.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 504ce7f on a fresh clone with an empty
+The figures below come from the whole sign-off run of commit 4f66142 on a fresh clone with an empty
 HOME (`.ci/run`, which calls `make check`). It ended SIGNOFF PASS for `signoff/flerm_core.toml` and
 SIGNOFF OPEN for `signoff/flerm.toml`, whose open rows are listed with their reasons in
 `signoff/pending`. flerm_core is simulated from its extracted layout in every bench of the whole
@@ -37,81 +37,92 @@ row and its main curves, made by `make datasheet` from that run and from `make m
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| gain | gain.gain_db | at least 14 dB | 15.64 | 15.59 | 15.33 | met |
-| iip3 | iip3.iip3_dbm | at least +4 dBm | +9.53 | +6.86 | +7.69 | met |
-| iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.53 |  |  | met |
-| iip3_aux | iip3.iip3_gain_db | at least 3 dB | 5.46 |  |  | met |
+| gain | gain.gain_db | at least 14 dB | 15.56 | 15.46 | 15.28 | met |
+| iip3 | iip3.iip3_dbm | at least +4 dBm | +9.81 | +7.52 | +7.80 | met |
+| iip3_stretch | iip3.iip3_dbm | +8 dBm, stretch | +9.81 |  |  | met |
+| iip3_aux | iip3.iip3_gain_db | at least 3 dB | 4.32 |  |  | met |
 | nf | nf.nf_db (estimate) | at most 15 dB | 13.33 | 13.28 | 14.42 | met |
-| offset | offset.offset_mv, 8 samples | at most 8 mV | 0.00 to 1.48 | 0.32 to 1.65 | 0.32 to 1.22 | met |
-| offset_budget | offset.offset_mv, 8 samples | at most 4.6 mV (project) | 0.00 to 1.48 | 0.32 to 1.65 | 0.32 to 1.22 | met |
-| offset_settle | offset.settle_mv, 8 samples | at most 0.5 mV (project) | 0.77 to 0.85 | 0.04 to 0.31 | 0.36 to 0.47 | open at tt (signoff/pending) |
+| offset | offset.offset_mv, 8 samples | at most 8 mV | 0.04 to 1.81 | 0.06 to 2.69 | 0.08 to 1.18 | met |
+| offset_budget | offset.offset_mv, 8 samples | at most 4.6 mV (project) | 0.04 to 1.81 | 0.06 to 2.69 | 0.08 to 1.18 | met |
+| offset_settle | offset.settle_mv, 8 samples | at most 0.5 mV (project) | 0.05 to 0.09 | 0.04 to 0.21 | 0.11 to 0.19 | met |
 | power | power.power_mw | at most 18 mW | 15.79 |  |  | met |
-| dac_range | dac.range_mv | at least 60 mV | 72.9 | 78.0 | 68.5 | met |
-| main | whole.gain_db | at least 14 dB | 15.64 | 15.58 | 15.32 | met |
-| tia_pm | stab.tia_pm_deg | at least 60 deg | 96.3 | 86.1 | 95.2 | met |
-| tia_cm_pm | stab.tia_cm_pm_deg | at least 45 deg | 51.8 | 48.6 | 57.4 | met |
+| dac_range | dac.range_mv | at least 60 mV | 72.9 | 78.0 | 68.4 | met |
+| main | whole.gain_db | at least 14 dB | 15.56 | 15.45 | 15.26 | met |
+| tia_pm | stab.tia_pm_deg | at least 60 deg | 91.7 | 94.4 | 91.8 | met |
+| tia_cm_pm | stab.tia_cm_pm_deg | at least 45 deg | 50.3 | 46.7 | 56.8 | met, 1.7 deg to spare at ss_cold |
 | gm_cm_pm | stab.gm_cm_pm_deg | at least 45 deg | 104.1 | 100.8 | 111.0 | met |
-| startup | startup.settle_ns | at most 150 ns | 103.4 | 137.4 | 82.5 | met |
+| startup | startup.settle_ns | at most 150 ns | 103.4 | 137.4 | 82.6 | met |
 | rdy_supply | slow_ramp.vdd_at_rdy | 1.00 to 1.10 V | 1.046 | 1.034 | 1.055 | met |
 | rdy_supply_mismatch | slow_ramp.vdd_at_rdy, 8 samples | 1.00 to 1.10 V | 1.016 to 1.075 (7 of 8) |  |  | open: sample 4 stops at the detector's snap |
+| rdy_falls | slow_ramp.rdy_falls | none (project) | 0 | 0 | 0 | met |
+| rdy_falls_mismatch | slow_ramp.rdy_falls, 8 samples | none (project) | 0 (7 of 8) |  |  | open: sample 4 stops at the detector's snap |
 | rdy_edges | slow_ramp.rdy_edges | exactly 1 | 1 | 1 | 1 | met |
 | rdy_dac | slow_ramp.dac_ratio_at_rdy | 0.99 to 1.01 | 0.996 | 0.996 | 0.992 | met |
-| rdy_nb | slow_ramp.nb_ratio_at_rdy | 0.99 to 1.01 | 0.925 | 0.930 | 0.925 | open, five attempts recorded |
-| rdy_pb | slow_ramp.pb_ratio_at_rdy | 0.99 to 1.01 | 0.885 | 0.890 | 0.892 | open, five attempts recorded |
-| iip3_48 | model.iip3_48_dbm | at least +2 dBm | +9.30 |  |  | met (model) |
-| iip3_200 | model.iip3_200_dbm | at least +2 dBm | +9.06 |  |  | met (model) |
-| iip3_500 | model.iip3_500_dbm | at least +2 dBm | +8.93 |  |  | met (model) |
-| iip3_860 | model.iip3_860_dbm | at least +2 dBm | +8.86 |  |  | met (model) |
-| flatness | model.flat_db | 1.5 dB, stretch | 0.67 |  |  | met (model) |
-| model_gain | model.gain_err_db | at most 0.5 dB | 0.01 | 0.02 | 0.03 | met (model against the extracted core) |
-| cb_pole | model.cb_pole_mhz | at most 48 MHz | 32.3 | 22.2 | 42.0 | met (block runs, extracted core) |
+| rdy_nb | slow_ramp.nb_ratio_at_rdy | 0.99 to 1.01 | 0.925 | 0.930 | 0.925 | open, six attempts recorded |
+| rdy_pb | slow_ramp.pb_ratio_at_rdy | 0.99 to 1.01 | 0.885 | 0.890 | 0.892 | open, six attempts recorded |
+| iip3_48 | model.iip3_48_dbm | at least +2 dBm | +9.13 |  |  | met (model) |
+| iip3_200 | model.iip3_200_dbm | at least +2 dBm | +9.97 |  |  | met (model) |
+| iip3_500 | model.iip3_500_dbm | at least +2 dBm | +10.25 |  |  | met (model) |
+| iip3_860 | model.iip3_860_dbm | at least +2 dBm | +10.68 |  |  | met (model) |
+| flatness | model.flat_db | 1.5 dB, stretch | 1.04 |  |  | met (model) |
+| model_gain | model.gain_err_db | at most 0.5 dB | 0.04 | 0.01 | 0.04 | met (model against the extracted core) |
+| cb_pole | model.cb_pole_mhz | at most 48 MHz | 36.9 | 24.4 | 47.6 | met (block runs, extracted core), 0.4 MHz to spare at ff_hot |
 | logic_bench | logic.failures | 0 | 0 |  |  | met (Icarus, RTL and routed netlist) |
 | logic_reset | logic.unknown_after_reset | 0 | 0 |  |  | met |
 | flow_violations | flow.violations | 0 | 0 |  |  | met |
 | flow_slack_slow | flow.slack_slow_ns | at least 0 ns | +0.402 |  |  | met |
 | flow_slack_fast | flow.slack_fast_ns | at least 0 ns | +0.141 |  |  | met |
-| tia_pm_core (flerm_core.toml) | stab.tia_pm_deg | at least 60 deg | 96.0 | 96.3 | 89.0 | met, with DRC at zero and an LVS match |
+| tia_pm_core (flerm_core.toml) | stab.tia_pm_deg | at least 60 deg | 91.9 | 97.2 | 88.4 | met, with DRC at zero and an LVS match |
 
 The NF is an estimate from `.noise` with the LO held in each phase, as the deck's equation states,
 because ngspice has no periodic noise analysis. The offset before trim, printed by the same bench on
-the settled resting code, is at most 6.96 mV over the 24 samples, and every search that left code
-100000 ended nearer zero than it started. The settling row is open at tt: Cb grew from 25 to 37 pF a
-side to keep the Cb pole below 48 MHz at ff_hot (62.3 MHz with 25 pF) after the TIA's Miller zero
-moved for the calibration, and the larger Cb moved the feedback factor's pole away from that zero
-again (doc/notes/calibration.rst, doc/porting.rst). The trimmed offsets still meet the 4.6 mV budget.
+the settled resting code, is at most 4.53 mV over the 24 samples. Every step of the search settles
+within 0.21 mV by its decision, after the TIA's Miller zero moved down to near 5.6 MHz for the 37 pF
+of Cb that keeps the Cb pole below 48 MHz at ff_hot (doc/notes/calibration.rst, doc/porting.rst).
+Sample 4 ends further from zero than it started at tt and ss_cold (1.81 and 2.69 mV), because its
+comparator's offset decides its last bit; both stay within the 4.6 mV budget.
 
-The model's IIP3 at 100 MHz is +9.21, +7.12 and +8.05 dBm at tt, ss_cold and ff_hot against +9.53,
-+6.86 and +7.69 dBm on the transistors, and +9.30 and +8.86 dBm at 48 and 860 MHz at tt against
-+9.19 and +11.09 dBm (`make model-compare` on commit 029b1ac, doc/notes/model.rst). The point at 860
-MHz misses the 1 dB aim by 2.24 dB, with the model below the transistors.
+The model's op-amp now has two stages with the Miller network inside, because the one-pole op-amp
+put its gain at the IF at 118 against the transistors' 36 and read 2.24 dB low at 860 MHz. On the
+core before the last compensation change the model gives +8.87, +9.51 and +10.40 dBm at 48, 100
+and 860 MHz at tt against +9.19, +9.53 and +11.09 dBm on the transistors, and +7.15 and +7.89 dBm
+at 100 MHz at ss_cold and ff_hot against +6.86 and +7.69 dBm, every point within 1 dB (model bench
+on commit e604edf against the transistor runs of `make model-compare` on commit 029b1ac,
+doc/notes/model.rst). `make model-compare` on the retuned core had not finished when this run was
+written up.
+
+The supply-flat bias with a bandgap supply detector, which meets rdy_nb, rdy_pb and every slow-ramp
+row, is not in the product: its operating point kept the nf and model benches past their time-outs
+and RDY fell again in one offset sample (doc/notes/flerm_bias.rst), so the earlier cell stays.
 
 The four planted faults (a Miller capacitor on the other side's output, a quad switch's gate on the
 wrong LO track, an inverted keep decision in the search logic, and the Gm loads' source resistors
 left at one unit) are caught by stab, LVS, the logic bench and the model's iip3_48, in the same run.
 
-The whole check took 30.7 minutes on 8 cores and 180.3 CPU minutes by the shell's user time, against
-the budget of 200. `make model-compare` shared the machine for the first 14 minutes of the run
-(two single-threaded simulations), which slowed the benches that ran then. The share of each bench,
+The whole check took 33.1 minutes on 8 cores and 176.4 CPU minutes by the shell's user time, against
+the budget of 200. The model comparison shared the machine for the whole run (two and then three
+single-threaded simulations), which slowed the benches that ran beside it. The share of each bench,
 taken from the run folders' file times (each run is one single-threaded ngspice process, eight at a
 time, and the iip3 bench's tt run holds two simulations one after the other), was:
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| offset | 24 | 2.9 to 3.9 | 78.5 |
-| iip3 | 3 | 8.4 to 17.7 (tt with and without the auxiliary quad) | 35.9 |
-| whole | 3 | 4.8 to 5.4 | 15.2 |
-| gain | 3 | 3.7 to 4.0 | 11.6 |
-| model | 3 | 3.7 to 3.9 | 11.5 |
-| nf | 3 | 1.9 to 5.0 | 10.2 |
-| power | 1 | 6.6 | 6.6 |
-| startup | 3 | 1.7 | 5.1 |
-| dac | 3 | 1.6 to 1.8 | 5.0 |
-| stab | 3 | 0.2 to 0.6 | 0.9 |
-| slow_ramp | 11 | 0.05 to 0.11 | 0.8 |
+| offset | 24 | 2.9 to 3.8 | 83.5 |
+| iip3 | 3 | 9.5 to 19.1 (tt with and without the auxiliary quad) | 39.4 |
+| whole | 3 | 5.3 to 6.1 | 17.1 |
+| model | 3 | 4.5 to 6.5 | 16.2 |
+| gain | 3 | 4.6 to 4.9 | 14.4 |
+| power | 1 | 7.5 | 7.5 |
+| nf | 3 | 0.5 to 5.5 | 7.0 |
+| startup | 3 | 1.8 to 2.5 | 6.4 |
+| dac | 3 | 1.6 to 1.9 | 5.2 |
+| stab | 3 | 0.3 to 1.7 | 2.9 |
+| slow_ramp | 11 | under 0.1 | 0.9 |
 | logic, flow | 1 each | under 0.1 (the flow itself runs in `make all`) | 0.0 |
 
-The rest of the 180 minutes is `make all` (venv, tables, model, layout, extraction and the flow),
-the pytest cases, the core's configuration and the three faults of `signoff/flerm.toml` (240 s).
+These file times add up to more than the CPU minutes, because the runs shared the machine with the
+model comparison. The rest of the CPU minutes is `make all` (venv, tables, model, layout, extraction and the flow),
+the pytest cases, the core's configuration and the three faults of `signoff/flerm.toml` (183 s).
 The decks' steps, spans and tolerances, and what each was checked against, are in
 doc/notes/benches.rst.
 
