@@ -222,7 +222,7 @@ fix taken, the run that covers it, and its status in the current design.
        the same window; vlo and gcm from block runs.
      - model bench at every corner; make model-compare (doc/notes/model.rst); the datasheet's band
        plot
-     - Met on the core before the last compensation change: +8.87, +9.51 and +10.40 dBm at 48, 100 and 860 MHz at tt against +9.19, +9.53 and +11.09 dBm on the transistors, and +7.15 and +7.89 dBm at 100 MHz at ss_cold and ff_hot against +6.86 and +7.69, every point within 1 dB (model bench on commit e604edf against the transistor runs of make model-compare on commit 029b1ac, doc/notes/model.rst). The one-pole op-amp of the first fix missed 860 MHz by 2.24 dB, traced to its gain at the IF (118 against 36).
+     - Met: on the retuned core +9.13, +9.88 and +10.68 dBm at 48, 100 and 860 MHz at tt against +9.44, +9.81 and +11.51 dBm on the transistors, and +7.96 and +8.01 dBm at 100 MHz at ss_cold and ff_hot against +7.52 and +7.80, every point within 1 dB (steps of make model-compare on commit 4f66142, doc/notes/model.rst). The one-pole op-amp of the first fix missed 860 MHz by 2.24 dB, traced to its gain at the IF (118 against 36).
    * - 23
      - RDY could fail to rise at a legal operating point: at ss, 125 C and 1.14 V the detector
        tripped at 1.124 V and two of eight samples never raised RDY, and the switched hysteresis

@@ -643,3 +643,23 @@ switch-drop sweep and, with the bias cell that was tried and not taken (doc/note
 the switch sweep lost their operating point with the default 50 (hand runs of the decks that the
 model bench wrote). The iterations were kept with the cell in the product.
 
+Comparison on the retuned core
+------------------------------
+
+The steps of ``make model-compare`` were run on the sources of commit 4f66142 (extracted core with
+Rz 1.55 kohm and Cz 3.1 pF, other blocks schematic), with the model bench at ``-j 3`` instead of
+``-j 1``, and then ``python -m flerm.compare`` on its three folders:
+
+========  ========  ===========  ============  ===========  ============  =======
+Corner    RF (MHz)  Gain, model  Gain, trans.  IIP3, model  IIP3, trans.  Miss
+========  ========  ===========  ============  ===========  ============  =======
+tt        48        15.61 dB     15.55 dB      +9.13 dBm    +9.44 dBm     -0.31
+tt        100       15.56 dB     15.48 dB      +9.88 dBm    +9.81 dBm     +0.07
+tt        860       14.60 dB     14.64 dB      +10.68 dBm   +11.51 dBm    -0.83
+ss_cold   100       15.40 dB     15.35 dB      +7.96 dBm    +7.52 dBm     +0.45
+ff_hot    100       15.24 dB     15.15 dB      +8.01 dBm    +7.80 dBm     +0.21
+========  ========  ===========  ============  ===========  ============  =======
+
+Every point is within 1 dB. The model's flatness at ss_cold is 1.62 dB in the same run, above the
+1.5 dB stretch row, which is set at tt only (1.04 dB there).
+

@@ -20,7 +20,7 @@ enable.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 4f66142 on a fresh clone with an empty
+The figures below come from the whole sign-off run of commit 4f66142 (repeated on commit c7a6fd0, which changes only documents and pending reasons: 28.7 minutes, 167.7 CPU minutes, the same verdicts) on a fresh clone with an empty
 HOME (`.ci/run`, which calls `make check`). It ended SIGNOFF PASS for `signoff/flerm_core.toml` and
 SIGNOFF OPEN for `signoff/flerm.toml`, whose open rows are listed with their reasons in
 `signoff/pending`. flerm_core is simulated from its extracted layout in every bench of the whole
@@ -84,12 +84,11 @@ comparator's offset decides its last bit; both stay within the 4.6 mV budget.
 
 The model's op-amp now has two stages with the Miller network inside, because the one-pole op-amp
 put its gain at the IF at 118 against the transistors' 36 and read 2.24 dB low at 860 MHz. On the
-core before the last compensation change the model gives +8.87, +9.51 and +10.40 dBm at 48, 100
-and 860 MHz at tt against +9.19, +9.53 and +11.09 dBm on the transistors, and +7.15 and +7.89 dBm
-at 100 MHz at ss_cold and ff_hot against +6.86 and +7.69 dBm, every point within 1 dB (model bench
-on commit e604edf against the transistor runs of `make model-compare` on commit 029b1ac,
-doc/notes/model.rst). `make model-compare` on the retuned core had not finished when this run was
-written up.
+retuned core the model gives +9.13, +9.88 and +10.68 dBm at 48, 100 and 860 MHz at tt against
++9.44, +9.81 and +11.51 dBm on the transistors, and +7.96 and +8.01 dBm at 100 MHz at ss_cold and
+ff_hot against +7.52 and +7.80 dBm, every point within 1 dB, the worst -0.83 dB at 860 MHz (the
+steps of `make model-compare` on commit 4f66142, with the model bench run at -j 3,
+doc/notes/model.rst).
 
 The supply-flat bias with a bandgap supply detector, which meets rdy_nb, rdy_pb and every slow-ramp
 row, is not in the product: its operating point kept the nf and model benches past their time-outs
