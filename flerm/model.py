@@ -84,8 +84,8 @@ def fixture(**values):
                                 for name, value in settings.items())
 
 
-# 200 iterations a dc point, because with the default 50 the dc sweeps lost their operating point
-# in the bias's bandgap and detectors at ss_cold
+# 200 iterations a dc point, because with the default 50 the held core's switch-drop sweep lost its
+# operating point at ss_cold once the miller zero was retuned
 DC_ITERATIONS = ".option itl2=200"
 
 
@@ -300,8 +300,8 @@ print xcm
 dc ixd -40u 40u 10u
 let drop = (v(xdut.xp) - v(xdut.xn)) - (v(xdut.sump) - v(xdut.sumn))
 wrdata core_drop.txt drop
-* a slow ramp in time rather than a dc sweep, because with the bias's detectors in the deck the
-* sweep lost its operating point at every step deep in the limit at ss_cold
+* a slow ramp in time rather than a dc sweep, because the sweep from one end lost its operating
+* point at its second step at tt once the miller zero was retuned
 * the calibration clock is stopped, because its edges set most of the ramp's time steps
 alter @vclk[pulse] = [ 0 0 50n 1n 1n 49n 100n ]
 tran 20n {TIA_RAMP_END} 0 20n
