@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
 through it by arithmetic. A second review of the plan added four cases (R1 to R4), and a review of
 the first cut, its netlists and its whole run added findings 11 to 20, and a review of the drawn
-core, the model and their whole run added findings 21 to 28. Each finding is kept below with the
-fix taken, the run that covers it, and its status in the current design.
+core, the model and their whole run added findings 21 to 28, and a reading of the datasheet against
+the crossings run added finding 29. Each finding is kept below with the fix taken, the run that
+covers it, and its status in the current design.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +274,10 @@ fix taken, the run that covers it, and its status in the current design.
      - Covered in part: benches/comp.sp measures the comparator alone, 0.78, 0.96 and 0.81 mV
        worst of 8 samples at tt, ss_cold and ff_hot (schematic, doc/notes/flerm_comp.rst). The
        rows themselves belong to the drawn comparator's configuration, which is not built yet.
+   * - 29
+     - The datasheet promised calibration on enable at every operating point; at ss 125 C 1.14 V
+       two of eight samples never raise RDY.
+     - serious
+     - Power-up and enable states it.
+     - crossings run
+     - Stated; the detector stays open in signoff/pending (crossings).
