@@ -218,9 +218,12 @@ above the detector's threshold and the bias currents, the DAC's included, are cl
 values. The rows rdy_supply, rdy_edges, rdy_dac, rdy_nb and rdy_pb give the window for each and the
 figures found on a 1 ms supply ramp. At slow process, 125 C and 1.14 V the detector trips at 1.124 V
 with nominal devices, and two of eight mismatch samples never raise RDY, so those parts never start
-the search or assert DONE. The search starts on the first CLK edge that sees EN and RDY high. EN
-may be tied high during a supply ramp, since RDY gates the search. The DAC's reference comes from
-the bias and not from VDD, so a code found early on the ramp still holds at full supply.
+the search or assert DONE. Both figures come from slow_ramp at that crossing in the crossings run of
+commit b2ed5b1 (schematic, doc/notes/crossings.rst), whose 1 ms ramp ends as the supply reaches
+1.14 V; flerm_bias and flerm_dac have not changed since. The search starts on the first CLK edge that
+sees EN and RDY high. EN may be tied high during a supply ramp, since RDY gates the search. The DAC's
+reference comes from the bias and not from VDD, so a code found early on the ramp still holds at
+full supply.
 
 The LO must be running before EN rises and must keep running until DONE. The search trims the
 offset of the running mixer, and a trim taken with the LO stopped is wrong because both phases high

@@ -279,5 +279,5 @@ covers it, and its status in the current design.
        two of eight samples never raise RDY.
      - serious
      - Power-up and enable states it.
-     - crossings run
-     - Stated; the detector stays open in signoff/pending (crossings).
+     - slow_ramp, ss_hot_low crossing
+     - Stated; detector open in signoff/pending (crossings).
