@@ -12,6 +12,7 @@ FLERM DSB noise figure at a 1 MHz IF, estimated from .noise with the LO held in 
 .param prf1=-300 prf2=-300 frf1=100e6 frf2=101e6 flo=97.5e6 flo2=97.5e6 loswitch=1 lostart=0 rfstart=0
 .param lodc={vdd} rq=1e12 ainj=0 aron=0
 .csparam flo_bench={flo}
+.csparam vdd_bench={vdd}
 .param acrf=1
 .include benches/fixture.inc
 vsup vdd 0 {vdd}
@@ -46,14 +47,19 @@ rxzn xzn xzmid 1meg noisy=0
 izinj xzp xzn dc 0 ac {ainj}
 .control
 set filetype=ascii
-* per-device listings at each folded sideband, LO held in phase a
+* every analysis finds its own operating point, so the sidebands are taken two to an analysis. the
+* comparator's clock is held high, its latch in reset, because with it low the regenerating latch
+* kept gmin stepping from the operating point and ngspice fell back to its transient op, about 15 s
+* an analysis at ss_cold; reset undoes alter, so it follows every reset
+alter @vclk[dc] = vdd_bench
+* per-device listings at both folded sidebands of each harmonic, one analysis a pair, LO held in phase a
 foreach n 1 3 5 7
   let fbelow = $n * flo_bench - 1e6
   let fabove = $n * flo_bench + 1e6
-  noise v(outp,outn) vtone1 lin 1 $&fbelow $&fbelow 1
-  write rf_a_{$n}lo.raw
-  noise v(outp,outn) vtone1 lin 1 $&fabove $&fabove 1
-  write rf_a_{$n}hi.raw
+  noise v(outp,outn) vtone1 lin 2 $&fbelow $&fabove 1
+  * a sweep of two points also makes an integrated-noise plot; the listing is the one before it
+  setplot previous
+  write rf_a_{$n}.raw
 end
 ac dec 100 500k 800meg
 wrdata h_a.txt mag(v(outp,outn))
@@ -62,6 +68,7 @@ wrdata h_a.txt mag(v(outp,outn))
 alterparam acrf=0
 alterparam ainj=1
 reset
+alter @vclk[dc] = vdd_bench
 ac dec 100 500k 800meg
 wrdata zt_a.txt mag(v(outp,outn))
 let zgmv = mag(v(xzp,xzn))
@@ -72,6 +79,7 @@ set zgmval = "$&zgm"
 alterparam ainj=0
 alterparam aron=1
 reset
+alter @vclk[dc] = vdd_bench
 ac lin 1 10k 10k
 let ron_p = min(mag(v(xp) - v(sump)), mag(v(xp) - v(sumn)))
 let ron_n = min(mag(v(xn) - v(sumn)), mag(v(xn) - v(sump)))
@@ -84,6 +92,7 @@ alterparam acrf=1
 alterparam aron=0
 alterparam rq=$rqval
 reset
+alter @vclk[dc] = vdd_bench
 noise v(outp,outn) vtone1 lin 1 1meg 1meg 1
 write bb_a.raw
 
@@ -91,16 +100,18 @@ write bb_a.raw
 alterparam rq=1e12
 alterparam lodc=0
 reset
+alter @vclk[dc] = vdd_bench
 foreach n 1 3 5 7
   let fbelow = $n * flo_bench - 1e6
   let fabove = $n * flo_bench + 1e6
-  noise v(outp,outn) vtone1 lin 1 $&fbelow $&fbelow 1
-  write rf_b_{$n}lo.raw
-  noise v(outp,outn) vtone1 lin 1 $&fabove $&fabove 1
-  write rf_b_{$n}hi.raw
+  noise v(outp,outn) vtone1 lin 2 $&fbelow $&fabove 1
+  * a sweep of two points also makes an integrated-noise plot; the listing is the one before it
+  setplot previous
+  write rf_b_{$n}.raw
 end
 alterparam rq=$rqval
 reset
+alter @vclk[dc] = vdd_bench
 noise v(outp,outn) vtone1 lin 1 1meg 1meg 1
 write bb_b.raw
 .endc

@@ -16,8 +16,8 @@ HARMONICS = (1, 3, 5, 7)
 BASEBAND = re.compile(r"\.x(core|dac|comp)\.|^onoise_rload$", re.I)
 
 
-def read_raw(path):
-    """{vector name: value} of a one-point ngspice ASCII raw file."""
+def read_points(path):
+    """[{vector name: value} for each point] of an ngspice ASCII raw file."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -26,16 +26,40 @@ def read_raw(path):
     if not match or "Variables:\n" not in text or "Values:\n" not in text:
         raise MeasureError(f"{path} is not an ngspice ASCII raw file")
     count, points = int(match[1]), int(match[2])
-    if points != 1:
-        raise MeasureError(f"{path}: expected one point, found {points}")
     names = [line.split()[1] for line in text.split("Variables:\n")[1].split("Values:\n")[0].strip().split("\n")]
     values = text.split("Values:\n")[1].split()
-    if len(names) != count or len(values) != count + 1:
-        raise MeasureError(f"{path}: {len(names)} names and {len(values) - 1} values for {count} vectors")
-    try:
-        return dict(zip(names, (float(value.split(",")[0]) for value in values[1:])))
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
+    if len(names) != count or len(values) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(names)} names and {len(values)} values for {points} points of {count} vectors")
+    listings = []
+    for point in range(points):
+        row = values[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise MeasureError(f"{path}: point {point} is numbered {row[0]}")
+        try:
+            listings.append(dict(zip(names, (float(value.split(",")[0]) for value in row[1:]))))
+        except ValueError:
+            raise MeasureError(f"{path}: a value is not a number") from None
+    return listings
+
+
+def read_raw(path):
+    """{vector name: value} of a one-point ngspice ASCII raw file."""
+    listings = read_points(path)
+    if len(listings) != 1:
+        raise MeasureError(f"{path}: expected one point, found {len(listings)}")
+    return listings[0]
+
+
+def read_sidebands(folder, phase):
+    """{n: (listing at n fLO - fIF, listing at n fLO + fIF)} from one two-point listing a harmonic."""
+    listings = {}
+    for n in HARMONICS:
+        path = folder / f"rf_{phase}_{n}.raw"
+        pair = read_points(path)
+        if len(pair) != 2:
+            raise MeasureError(f"{path}: expected the two sidebands, found {len(pair)} points")
+        listings[n] = tuple(pair)
+    return listings
 
 
 def split_sources(listing):
@@ -87,8 +111,7 @@ def sideband_lo(listings, fif=1e6):
 def from_folder(folder):
     rf, baseband, los = [], [], []
     for phase in ("a", "b"):
-        listings = {n: (read_raw(folder / f"rf_{phase}_{n}lo.raw"), read_raw(folder / f"rf_{phase}_{n}hi.raw"))
-                    for n in HARMONICS}
+        listings = read_sidebands(folder, phase)
         los.append(sideband_lo(listings))
         rf.append({n: (referred(below), referred(above)) for n, (below, above) in listings.items()})
         baseband.append(split_sources(read_raw(folder / f"bb_{phase}.raw"))[1])
@@ -133,8 +156,7 @@ def group_of(device):
 def shares(folder, fif=1e6):
     """{device: its part of the noise factor F}, combined as noise_factor does, so the parts sum to F."""
     source = 4 * BOLTZMANN * T0 * SOURCE_OHMS
-    listings = {phase: {n: (read_raw(folder / f"rf_{phase}_{n}lo.raw"), read_raw(folder / f"rf_{phase}_{n}hi.raw"))
-                        for n in HARMONICS} for phase in ("a", "b")}
+    listings = {phase: read_sidebands(folder, phase) for phase in ("a", "b")}
     flo = sideband_lo(listings["a"], fif)
     h_grid, (h_mag,) = read_waves(folder / "h_a.txt", 1)
     zt_grid, (zt_mag,) = read_waves(folder / "zt_a.txt", 1)

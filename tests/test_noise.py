@@ -90,11 +90,13 @@ def test_sideband_off_its_harmonic_fails():
 def listing_folder(folder):
     """A run folder whose every listing is the test case, with flat transfers."""
     text = (CASES / "noise_listing.txt").read_text()
+    header, values = text.split("Values:\n")
     for phase in ("a", "b"):
         for n in noise.HARMONICS:
-            for side, frequency in (("lo", n * 97.5e6 - 1e6), ("hi", n * 97.5e6 + 1e6)):
-                listing = text.replace("9.6500000000e+07", f"{frequency:.10e}")
-                (folder / f"rf_{phase}_{n}{side}.raw").write_text(listing)
+            below, above = (values.replace("9.6500000000e+07", f"{frequency:.10e}")
+                            for frequency in (n * 97.5e6 - 1e6, n * 97.5e6 + 1e6))
+            pair = header.replace("No. Points: 1", "No. Points: 2") + "Values:\n" + below + above.replace(" 0\t", " 1\t", 1)
+            (folder / f"rf_{phase}_{n}.raw").write_text(pair)
         (folder / f"bb_{phase}.raw").write_text(text)
     rows = "\n".join(f"{f:.6e} 2.0" for f in np.logspace(np.log10(5e5), np.log10(8e8), 20))
     (folder / "h_a.txt").write_text(rows + "\n")
@@ -128,3 +130,24 @@ def test_groups_sort_devices_and_keep_the_total(tmp_path):
     assert list(table)[0] == "source and shunt" and list(table)[-1] == "other"
     assert sum(table.values()) == pytest.approx(sum(parts.values()), rel=1e-12)
     assert table["Rf"] == pytest.approx(parts["onoise_n.xcore.xrfp.nr1"], rel=1e-12)
+
+
+def test_two_point_listing_gives_both_sidebands_in_order(tmp_path):
+    for phase in ("a", "b"):
+        for n in noise.HARMONICS:
+            (tmp_path / f"rf_{phase}_{n}.raw").write_text((CASES / "noise_sidebands.txt").read_text())
+    below, above = noise.read_sidebands(tmp_path, "a")[1]
+    assert below["frequency"] == pytest.approx(96.5e6) and above["frequency"] == pytest.approx(98.5e6)
+    assert below["onoise_spectrum"] == pytest.approx(3e-16) and above["onoise_spectrum"] == pytest.approx(5e-16)
+
+
+def test_sideband_listing_with_one_point_or_a_short_row_fails(tmp_path):
+    (tmp_path / "rf_a_1.raw").write_text((CASES / "noise_listing.txt").read_text())
+    with pytest.raises(MeasureError, match="two sidebands"):
+        noise.read_sidebands(tmp_path, "a")
+    short = (CASES / "noise_sidebands.txt").read_text().rsplit("\n\t", 1)[0] + "\n"
+    (tmp_path / "rf_a_1.raw").write_text(short)
+    with pytest.raises(MeasureError, match="values"):
+        noise.read_sidebands(tmp_path, "a")
+    with pytest.raises(MeasureError, match="one point"):
+        noise.read_raw(CASES / "noise_sidebands.txt")

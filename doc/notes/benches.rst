@@ -134,3 +134,45 @@ machine). The copy at ss_cold, with 100 ns more to run and about 70 more nodes s
 Run one after the other at tt without mismatch, the deck with the 200 ns window took 3.10 CPU
 minutes and the deck as committed 3.00, with the same figures, so the shorter window saves about
 3 % and the calibration's clock periods with the LO running still set the cost.
+
+Operating points of the noise deck
+----------------------------------
+
+In the check of commit fe8bd12 on a fresh clone, the nf run at ss_cold ran past its 10 minute
+time-out and the whole mixer ended SIGNOFF FAIL. The same run alone on the machine took 11.6
+minutes that day and 4.7 minutes on a later, faster day, so the host's speed alone decided it. Its
+log showed why it was slow. Each of the deck's 21 analyses finds its own operating point, and at
+ss_cold 16 of them went through direct Newton, dynamic and true gmin stepping and source stepping,
+all failing, to ngspice's transient op, about 15 s an analysis. The fixture's calibration clock is
+low at DC, so the comparator's StrongARM latch is regenerating there. With the comparator left
+out, or with its clock held high so that the latch is in reset, gmin stepping found the operating
+point in phase a (op-only copies of the ss_cold deck, six at a time: 6.9 s with the clock high and
+20.1 s as it was).
+
+The deck now holds the comparator's clock high in every analysis (``alter @vclk[dc]``, which every
+``reset`` undoes, so it follows each one). It also takes both sidebands of a harmonic in one
+two-point ``.noise`` sweep, 13 analyses in place of 21. The post reads the two-point listings, and
+``tests/test_noise.py`` covers the reader. The transient decks are unchanged, because a transient
+starts from the pulse's first level, and so are the other small-signal decks.
+
+Phase b (the LO held the other way) still falls back to the transient op at ss_cold, in 5 of the 13
+analyses, and so does the bench at tt in 2. Leaving out the comparator or the DAC let gmin stepping
+finish there. Going to the transient op at once (``optran 0 0 0``) halved ss_cold but cost more at
+tt, where gmin stepping takes about 2 s. Changing only gmin's step factor or leaving out source
+stepping made the transient op after it fail at ss_cold. Neither is used.
+
+The deck was run with ``signoff sim signoff/flerm.toml nf --corner CORNER`` on the extracted core,
+four runs at a time on the 8-core machine, beside the deck of commit fe8bd12 from a worktree of that
+commit. Times are the command's user time.
+
+========  ======================  ===================  ==================
+Corner    nf_db, before / after   CPU before           CPU after
+========  ======================  ===================  ==================
+tt        13.3253 / 13.3253       118 s                110 s
+ss_cold   13.2824 / 13.2824       351 s                177 s
+ff_hot    14.4213 / 14.4213       90 s                 84 s
+========  ======================  ===================  ==================
+
+The figures agree to the post's four decimals. The worst run takes half the time it did; scaled by
+the same ratio, the 11.6 minute run would have taken about 6 minutes, an estimate that was not run
+on that day's machine.

@@ -125,6 +125,14 @@ the pytest cases, the core's configuration and the three faults of `signoff/fler
 The decks' steps, spans and tolerances, and what each was checked against, are in
 doc/notes/benches.rst.
 
+That run was made on a faster host than the later fresh-clone checks of commits 5498020 and fe8bd12,
+which took 365.4 and 448.5 CPU minutes, over the budget (bench_cpu in `signoff/pending`); in the
+second the nf run at ss_cold passed its 10 minute time-out and the whole mixer ended SIGNOFF FAIL.
+The nf deck now holds the comparator's clock high and takes both sidebands of a harmonic in one
+analysis. Run four at a time beside the old deck, it took 110, 177 and 84 CPU seconds at tt, ss_cold
+and ff_hot against 118, 351 and 90, with the same nf_db to four decimals (13.3253, 13.2824 and
+14.4213 dB, `signoff sim` runs on the extracted core, doc/notes/benches.rst).
+
 ## Pins
 
 | Pin | Description |
