@@ -96,11 +96,14 @@ alter @vclk[dc] = vdd_bench
 noise v(outp,outn) vtone1 lin 1 1meg 1meg 1
 write bb_a.raw
 
-* phase b
+* phase b. with the LO held this way gmin stepping still failed at ss_cold, about 10 s before the
+* transient op, so these analyses go to the transient op at once (ngspice's default ramp, 100 ns
+* steps for 10 us); at tt and ff_hot, where gmin stepping finds it in about 2 s, that costs more
 alterparam rq=1e12
 alterparam lodc=0
 reset
 alter @vclk[dc] = vdd_bench
+optran 0 0 0 100n 10u 0
 foreach n 1 3 5 7
   let fbelow = $n * flo_bench - 1e6
   let fabove = $n * flo_bench + 1e6
@@ -112,6 +115,7 @@ end
 alterparam rq=$rqval
 reset
 alter @vclk[dc] = vdd_bench
+optran 0 0 0 100n 10u 0
 noise v(outp,outn) vtone1 lin 1 1meg 1meg 1
 write bb_b.raw
 .endc

@@ -249,7 +249,7 @@ covers it, and its status in the current design.
        the auxiliary quad and Cb; the two-tone deck's step is free up to 200 ps (IIP3 within 0.09
        dB of the fixed 50 ps step at every corner); the offset deck's post-trim window is 100 ns.
      - the README's per-bench times from the whole run
-     - Open: 33.1 minutes on 8 cores and 176.4 CPU minutes by the shell's user time against 200 (whole run of commit 4f66142, with a model comparison sharing the machine), with the per-bench shares in the README, but the fresh-clone checks of commits 5498020 and fe8bd12 took 365.4 and 448.5 CPU minutes on a slower host, where a gain run alone took 7.1 minutes against 4.6 to 4.9; the offset deck's aim of 2.5 minutes a run is still missed (bench_cpu in signoff/pending). The bias cell that was tried and not taken (row 23) took that run to 309 CPU minutes, mostly in time-outs.
+     - Open: 33.1 minutes on 8 cores and 176.4 CPU minutes by the shell's user time against 200 (whole run of commit 4f66142, with a model comparison sharing the machine), with the per-bench shares in the README, but the fresh-clone checks of commits 5498020 and fe8bd12 took 365.4 and 448.5 CPU minutes on a slower host, where a gain run alone took 7.1 minutes against 4.6 to 4.9, and that of commit cb32ba8 281.3; the offset deck's aim of 2.5 minutes a run is still missed (bench_cpu in signoff/pending). The bias cell that was tried and not taken (row 23) took that run to 309 CPU minutes, mostly in time-outs.
    * - 26
      - The supply-flat bias and a new detector add delay to a RDY path that had 13 ns to spare
        at ss_cold.
@@ -287,7 +287,7 @@ covers it, and its status in the current design.
        analyses failed gmin and source stepping before the transient op, the comparator's latch
        regenerating at DC.
      - serious
-     - The nf deck holds the comparator's clock high and takes both sidebands of a harmonic in one
-       two-point sweep, 13 analyses.
+     - The nf deck holds the comparator's clock high, takes both sidebands of a harmonic in one
+       two-point sweep (13 analyses), and sends phase b to the transient op at once.
      - nf at every corner; tests/test_noise.py (two-point listings)
-     - Mended: 177 CPU seconds at ss_cold against 351 for the old deck beside it, figures unchanged (doc/notes/benches.rst); phase b still falls back at ss_cold.
+     - Mended: 158 CPU seconds at ss_cold against 352 for the old deck beside it, and 138 and 122 against 110 and 104 at tt and ff_hot, figures unchanged (doc/notes/benches.rst).

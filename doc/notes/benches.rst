@@ -150,29 +150,36 @@ point in phase a (op-only copies of the ss_cold deck, six at a time: 6.9 s with 
 20.1 s as it was).
 
 The deck now holds the comparator's clock high in every analysis (``alter @vclk[dc]``, which every
-``reset`` undoes, so it follows each one). It also takes both sidebands of a harmonic in one
-two-point ``.noise`` sweep, 13 analyses in place of 21. The post reads the two-point listings, and
+``reset`` undoes, so it follows each one). It takes both sidebands of a harmonic in one two-point
+``.noise`` sweep, 13 analyses in place of 21. The post reads the two-point listings, and
 ``tests/test_noise.py`` covers the reader. The transient decks are unchanged, because a transient
 starts from the pulse's first level, and so are the other small-signal decks.
 
-Phase b (the LO held the other way) still falls back to the transient op at ss_cold, in 5 of the 13
-analyses, and so does the bench at tt in 2. Leaving out the comparator or the DAC let gmin stepping
-finish there. Going to the transient op at once (``optran 0 0 0``) halved ss_cold but cost more at
-tt, where gmin stepping takes about 2 s. Changing only gmin's step factor or leaving out source
-stepping made the transient op after it fail at ss_cold. Neither is used.
+With the LO held the other way (phase b), gmin stepping still failed at ss_cold, even with the
+clock high. Leaving out the comparator or the DAC let it finish, and so did ``.option
+gminfactor=3``, but ``gminfactor=2`` did not, so that setting is not used. In phase a with the
+clock low, leaving out source stepping made the transient op after the failed gmin stepping fail
+too. A run alone at ss_cold, timed line by line, spent 3.3 to 5.9 s on each of phase a's eight
+operating points and about 18 s on each of phase b's five: 9 to 11 s failing the search and 6 to 9 s
+in the transient op. Phase b's analyses therefore go to the transient op at once (``optran 0 0 0
+100n 10u 0``, ngspice's default ramp, again after each reset). At tt and ff_hot, where gmin stepping
+found these points, that costs a few seconds an analysis: beside the deck without it, six runs at a
+time, it took 133 and 101 CPU seconds against 124 and 85, and 150 against 191 at ss_cold.
 
 The deck was run with ``signoff sim signoff/flerm.toml nf --corner CORNER`` on the extracted core,
-four runs at a time on the 8-core machine, beside the deck of commit fe8bd12 from a worktree of that
-commit. Times are the command's user time.
+six runs at a time on the 8-core machine, beside the deck of commit fe8bd12 from a worktree of that
+commit. Times are each command's user time.
 
 ========  ======================  ===================  ==================
 Corner    nf_db, before / after   CPU before           CPU after
 ========  ======================  ===================  ==================
-tt        13.3253 / 13.3253       118 s                110 s
-ss_cold   13.2824 / 13.2824       351 s                177 s
-ff_hot    14.4213 / 14.4213       90 s                 84 s
+tt        13.3253 / 13.3253       110 s                138 s
+ss_cold   13.2824 / 13.2824       352 s                158 s
+ff_hot    14.4213 / 14.4213       104 s                122 s
 ========  ======================  ===================  ==================
 
-The figures agree to the post's four decimals. The worst run takes half the time it did; scaled by
-the same ratio, the 11.6 minute run would have taken about 6 minutes, an estimate that was not run
-on that day's machine.
+The figures agree to the post's four decimals. The worst run takes 45 % of the time it did, and the
+three runs 74 %. Scaled by the same ratio, the 11.6 minute run would have taken about 5 minutes; that
+is an estimate, not a run on that day's machine. In the fresh-clone check of commit cb32ba8, the
+deck before phase b went to the transient op at once, the nf runs took 3.1, 4.7 and 2.2 minutes
+at tt, ss_cold and ff_hot, eight runs at a time.

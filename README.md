@@ -128,10 +128,13 @@ doc/notes/benches.rst.
 That run was made on a faster host than the later fresh-clone checks of commits 5498020 and fe8bd12,
 which took 365.4 and 448.5 CPU minutes, over the budget (bench_cpu in `signoff/pending`); in the
 second the nf run at ss_cold passed its 10 minute time-out and the whole mixer ended SIGNOFF FAIL.
-The nf deck now holds the comparator's clock high and takes both sidebands of a harmonic in one
-analysis. Run four at a time beside the old deck, it took 110, 177 and 84 CPU seconds at tt, ss_cold
-and ff_hot against 118, 351 and 90, with the same nf_db to four decimals (13.3253, 13.2824 and
-14.4213 dB, `signoff sim` runs on the extracted core, doc/notes/benches.rst).
+The check of commit cb32ba8, with the nf deck's first change, passed in 43.9 minutes on 8 cores and
+281.3 CPU minutes of user time, still over the budget.
+The nf deck now holds the comparator's clock high, takes both sidebands of a harmonic in one
+analysis, and sends phase b's analyses to ngspice's transient op at once. Run six at a time beside
+the old deck, it took 138, 158 and 122 CPU seconds at tt, ss_cold and ff_hot against 110, 352 and
+104, with the same nf_db to four decimals (13.3253, 13.2824 and 14.4213 dB, `signoff sim` runs on
+the extracted core, doc/notes/benches.rst).
 
 ## Pins
 
