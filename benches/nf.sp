@@ -98,7 +98,8 @@ write bb_a.raw
 
 * phase b. with the LO held this way gmin stepping still failed at ss_cold, about 10 s before the
 * transient op, so these analyses go to the transient op at once (ngspice's default ramp, 100 ns
-* steps for 10 us); at tt and ff_hot, where gmin stepping finds it in about 2 s, that costs more
+* steps for 10 us); at tt and ff_hot, where gmin stepping found most of them in about 2 s, that
+* costs more
 alterparam rq=1e12
 alterparam lodc=0
 reset

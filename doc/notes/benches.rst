@@ -163,7 +163,7 @@ too. A run alone at ss_cold, timed line by line, spent 3.3 to 5.9 s on each of p
 operating points and about 18 s on each of phase b's five: 9 to 11 s failing the search and 6 to 9 s
 in the transient op. Phase b's analyses therefore go to the transient op at once (``optran 0 0 0
 100n 10u 0``, ngspice's default ramp, again after each reset). At tt and ff_hot, where gmin stepping
-found these points, that costs a few seconds an analysis: beside the deck without it, six runs at a
+found most of these points, that costs a few seconds an analysis: beside the deck without it, six runs at a
 time, it took 133 and 101 CPU seconds against 124 and 85, and 150 against 191 at ss_cold.
 
 The deck was run with ``signoff sim signoff/flerm.toml nf --corner CORNER`` on the extracted core,
@@ -182,4 +182,7 @@ The figures agree to the post's four decimals. The worst run takes 45 % of the t
 three runs 74 %. Scaled by the same ratio, the 11.6 minute run would have taken about 5 minutes; that
 is an estimate, not a run on that day's machine. In the fresh-clone check of commit cb32ba8, the
 deck before phase b went to the transient op at once, the nf runs took 3.1, 4.7 and 2.2 minutes
-at tt, ss_cold and ff_hot, eight runs at a time.
+at tt, ss_cold and ff_hot, eight runs at a time. In the check of commit c518982 they took 3.3, 3.4
+and 2.4 minutes. Its logs show gmin stepping finding all eight of phase a's operating points at
+ss_cold and ff_hot, and seven at tt, where the baseband analysis still failed the search and fell
+back to the transient op.

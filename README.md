@@ -20,7 +20,7 @@ enable.
 
 ## Results
 
-The figures below come from the whole sign-off run of commit 4f66142 (repeated on commit c7a6fd0, which changes only documents and pending reasons: 28.7 minutes, 167.7 CPU minutes, the same verdicts) on a fresh clone with an empty
+The figures below come from the whole sign-off run of commit 4f66142 (repeated on commit c7a6fd0, which changes only documents and pending reasons: 28.7 minutes, 167.7 CPU minutes, the same verdicts; and on commit c518982, whose check gave every figure of the table to its digits) on a fresh clone with an empty
 HOME (`.ci/run`, which calls `make check`). It ended SIGNOFF PASS for `signoff/flerm_core.toml` and
 SIGNOFF OPEN for `signoff/flerm.toml`, whose open rows are listed with their reasons in
 `signoff/pending`. flerm_core is simulated from its extracted layout in every bench of the whole
